@@ -1,0 +1,1 @@
+"""Measurements on belpac bench results."""

@@ -1,0 +1,56 @@
+"""Power control figures of the control bench."""
+
+import math
+import os
+
+from measure import spectrum, wrdata
+
+CARRIER = 2267.52e6
+LOAD = 50.0
+CODES = 16
+CODE_TIME = 6e-9
+FIRST_CODE_AT = 4e-9
+SETTLE = 2.2e-9
+PERIODS = 8
+
+
+def code_powers(columns, first=FIRST_CODE_AT, step=CODE_TIME, settle=SETTLE, periods=PERIODS):
+    """Return the output power of each code, in dBm, codes 0 to 15 in order."""
+    time = columns["time"]
+    duration = periods / CARRIER
+    if settle + duration > step:
+        raise wrdata.MeasureError("measuring window longer than a code step")
+    powers = []
+    for code in range(CODES):
+        start = first + code * step + settle
+        amplitude = spectrum.tone(time, columns["v(out)"], CARRIER, start, duration)
+        powers.append(spectrum.power_dbm(amplitude, LOAD))
+    return powers
+
+
+def figures(powers):
+    """Return the control figures from the power of each code."""
+    if len(powers) != CODES or not all(math.isfinite(power) for power in powers):
+        raise wrdata.MeasureError(f"need {CODES} finite code powers")
+    steps = [powers[code] - powers[code - 1] for code in range(1, CODES)]
+    result = {
+        "range_db": powers[15] - powers[1],
+        "off_db": powers[15] - powers[0],
+        "nonrising_steps": float(sum(1 for step in steps if step <= 0)),
+        "min_step_db": min(steps),
+    }
+    for code, power in enumerate(powers):
+        result[f"code{code}_dbm"] = power
+    return result
+
+
+def main():
+    """Print the figures of one control run."""
+    print("control: reading control.txt")
+    columns = wrdata.read(os.path.join(wrdata.run_dir(), "control.txt"), ["time", "v(out)"])
+    for name, value in figures(code_powers(columns)).items():
+        wrdata.emit(name, value)
+
+
+if __name__ == "__main__":
+    wrdata.main(main)

@@ -1,0 +1,86 @@
+"""Full-power figures of the power bench."""
+
+import os
+
+import numpy as np
+
+from measure import spectrum, wrdata
+
+CARRIER = 2267.52e6
+LOAD = 50.0
+AVAILABLE_INPUT_MW = 1.0
+SETTLE = 10e-9
+PERIODS = 40
+UNITS = 15
+
+
+def figures(columns, supplies, start=SETTLE, periods=PERIODS):
+    """Return the power bench figures from the saved columns.
+
+    supplies maps a source name to its voltage, and the columns hold i(NAME)
+    for each, flowing into the positive terminal as ngspice reports it.
+    """
+    time = columns["time"]
+    duration = periods / CARRIER
+    window = (time >= start) & (time <= start + duration)
+    if np.count_nonzero(window) < periods * 4:
+        raise wrdata.MeasureError("too few points in the measuring window")
+
+    # output power at the carrier
+    amplitude = spectrum.tone(time, columns["v(out)"], CARRIER, start, duration)
+    pout_dbm = spectrum.power_dbm(amplitude, LOAD)
+    pout_mw = 10 ** (pout_dbm / 10)
+
+    # DC power of every supply over the same whole periods
+    pdc_mw = 0.0
+    for name, volts in supplies.items():
+        current = columns[f"i({name})"]
+        grid = start + duration * np.arange(periods * 64) / (periods * 64)
+        pdc_mw += -volts * np.mean(np.interp(grid, time, current)) * 1e3
+    if pdc_mw <= 0:
+        raise wrdata.MeasureError("supplies deliver no power")
+
+    # peak stress over every unit
+    switch = max(np.max(columns[f"v(xdut.xarr.xu{unit}.xsw.mid)"][window])
+                 for unit in range(1, UNITS + 1))
+    cascode = max(np.max(columns["v(xdut.xarr.drain_t)"][window]
+                         - columns[f"v(xdut.xarr.xu{unit}.xsw.mid)"][window])
+                  for unit in range(1, UNITS + 1))
+    vcas = columns["v(xdut.xarr.vcas_t)"][window]
+
+    return {
+        "pout_dbm": pout_dbm,
+        "pae_pct": 100.0 * (pout_mw - AVAILABLE_INPUT_MW) / pdc_mw,
+        "pdc_mw": pdc_mw,
+        "vds_switch_v": switch,
+        "vds_cascode_v": cascode,
+        "vcas_ripple_mv": 1e3 * (np.max(vcas) - np.min(vcas)),
+    }
+
+
+def supply_voltages():
+    """Return the bench's supply sources and their voltages from the corner."""
+    try:
+        return {
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vdr": float(os.environ["SIGNOFF_VDRAIN"]),
+            "vb": float(os.environ["SIGNOFF_VBIAS"]),
+        }
+    except (KeyError, ValueError) as error:
+        raise wrdata.MeasureError(f"corner supply not set: {error}") from None
+
+
+def main():
+    """Print the figures of one power run."""
+    print("power: reading power.txt")
+    supplies = supply_voltages()
+    names = ["time", "v(out)", "v(xdut.xarr.drain_t)", "v(xdut.xarr.vcas_t)"]
+    names += [f"i({name})" for name in supplies]
+    names += [f"v(xdut.xarr.xu{unit}.xsw.mid)" for unit in range(1, UNITS + 1)]
+    columns = wrdata.read(os.path.join(wrdata.run_dir(), "power.txt"), names)
+    for name, value in figures(columns, supplies).items():
+        wrdata.emit(name, value)
+
+
+if __name__ == "__main__":
+    wrdata.main(main)

@@ -1,0 +1,74 @@
+"""Tests of the power bench figures."""
+
+import math
+
+import numpy as np
+import pytest
+
+from measure import power
+from measure.wrdata import MeasureError
+
+PERIOD = 1 / power.CARRIER
+
+
+def columns(amplitude=2.0, peak_unit=3, peak=1.6, drain_peak=5.0):
+    """Return bench columns with known figures."""
+    time = np.linspace(0, 30e-9, 30000)
+    phase = 2 * math.pi * power.CARRIER * time
+    data = {
+        "time": time,
+        "v(out)": amplitude * np.sin(phase),
+        "v(xdut.xarr.drain_t)": 1.8 + (drain_peak - 1.8) * np.sin(phase),
+        "v(xdut.xarr.vcas_t)": 2.5 + 0.02 * np.sin(phase),
+        "i(vdd)": np.full_like(time, -0.010),
+        "i(vdr)": np.full_like(time, -0.100),
+        "i(vb)": np.full_like(time, -20e-6),
+    }
+    for unit in range(1, power.UNITS + 1):
+        top = peak if unit == peak_unit else 1.2
+        data[f"v(xdut.xarr.xu{unit}.xsw.mid)"] = top / 2 * (1 + np.sin(phase))
+    return data
+
+
+SUPPLIES = {"vdd": 1.8, "vdr": 1.8, "vb": 3.3}
+
+
+def test_known_figures():
+    result = power.figures(columns(), SUPPLIES)
+    assert result["pout_dbm"] == pytest.approx(16.0206, abs=0.01)
+    assert result["pdc_mw"] == pytest.approx(18 + 180 + 0.066, rel=1e-3)
+    assert result["pae_pct"] == pytest.approx(100 * (40 - 1) / 198.066, rel=2e-3)
+    assert result["vds_switch_v"] == pytest.approx(1.6, abs=0.01)
+    assert result["vcas_ripple_mv"] == pytest.approx(40, abs=1)
+
+
+@pytest.mark.parametrize("unit", [1, 15])
+def test_worst_unit_found_wherever_it_sits(unit):
+    result = power.figures(columns(peak_unit=unit, peak=1.9), SUPPLIES)
+    assert result["vds_switch_v"] == pytest.approx(1.9, abs=0.01)
+
+
+def test_cascode_stress_is_drain_less_middle():
+    result = power.figures(columns(drain_peak=5.0), SUPPLIES)
+    # drain and middle node peak together here, so the cascode sees less than the drain
+    assert 3.0 < result["vds_cascode_v"] < 5.0
+
+
+def test_supply_that_delivers_power_is_positive():
+    data = columns()
+    data["i(vdr)"] = -data["i(vdr)"]
+    with pytest.raises(MeasureError):
+        power.figures(data, {"vdr": 1.8})
+
+
+def test_missing_column_fails():
+    data = columns()
+    del data["i(vb)"]
+    with pytest.raises(KeyError):
+        power.figures(data, SUPPLIES)
+
+
+def test_missing_corner_supply_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(MeasureError):
+        power.supply_voltages()
