@@ -1,5 +1,7 @@
 # belpac build and test
 
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLIST_DIR := build/netlist
 CELLS := belpac_driver belpac_enable belpac_switch belpac_bias belpac_detector belpac_comparator
@@ -20,3 +22,23 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# main job and tests
+.PHONY: power test unit signoff pending
+
+power: netlists
+	signoff sim signoff/belpac.toml power --corner tt
+
+unit:
+	python3 -m pytest -q
+
+# judge every configuration in signoff/, whole
+signoff: netlists
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    echo "signoff run $$config"; signoff run $$config; done
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+test: unit pending signoff

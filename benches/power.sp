@@ -49,7 +49,7 @@ save v(out) v(xdut.xarr.drain_t) v(xdut.xarr.vcas_t) i(vdd) i(vdr) i(vb)
 + v(xdut.xarr.xu7.xsw.mid) v(xdut.xarr.xu8.xsw.mid) v(xdut.xarr.xu9.xsw.mid)
 + v(xdut.xarr.xu10.xsw.mid) v(xdut.xarr.xu11.xsw.mid) v(xdut.xarr.xu12.xsw.mid)
 + v(xdut.xarr.xu13.xsw.mid) v(xdut.xarr.xu14.xsw.mid) v(xdut.xarr.xu15.xsw.mid)
-tran 1p 28n 0 2p
+tran 1p 20n 0 2p
 set wr_singlescale
 set wr_vecnames
 wrdata power.txt v(out) v(xdut.xarr.drain_t) v(xdut.xarr.vcas_t) i(vdd) i(vdr) i(vb)

@@ -16,21 +16,25 @@ rloss mid b {1/(omega_carrier*c*q_passive)}
 .ends belpac_lumped_cap
 
 * input match, 50 ohm source to the driver gate
+* the series capacitor blocks DC, so the gate keeps its own bias
 .subckt belpac_input_match rf_src rf_in vss
-xcin rf_src rf_in belpac_lumped_cap c=1p
+xcblock rf_src series belpac_lumped_cap c=5p
+xlmatch series rf_in belpac_coil l=8n
 .ends belpac_input_match
 
 * driver tank coil, returned to vdd
+* 9.1 nH resonates the driver drain and its coupled load at the carrier
 .subckt belpac_driver_tank drv_tank vdd vss
-xltank drv_tank vdd belpac_coil l=3n
+xltank drv_tank vdd belpac_coil l=9.1n
 .ends belpac_driver_tank
 
-* class-E load network: DC feed, series resonator and L match to 50 ohm
-* The match puts about 16 ohm at the drain. The feed coil (omega L near 1.2 R) and
-* the resonator come from sweeps of the whole array at tt and ss_hot.
+* class-E load network: DC feed, DC block and L match to 50 ohm
+* The match puts about 20 ohm at the drain. A separate series resonator was dropped
+* because each Q-15 element costs more than its harmonic filtering is worth here: the
+* values come from sweeps of the whole amplifier for power at ss_hot and DC power at tt.
 .subckt belpac_load_network drain vdrain out vss
-xlfeed vdrain drain belpac_coil l=1.3n
-xcser drain series belpac_lumped_cap c=6p
-xlser series out belpac_coil l=2.2n
-xcmatch out vss belpac_lumped_cap c=2.05p
+xlfeed vdrain drain belpac_coil l=1.6n
+xcblock drain series belpac_lumped_cap c=20p
+xlmatch series out belpac_coil l=2.2n
+xcmatch out vss belpac_lumped_cap c=1.72p
 .ends belpac_load_network

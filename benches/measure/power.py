@@ -9,9 +9,23 @@ from measure import spectrum, wrdata
 CARRIER = 2267.52e6
 LOAD = 50.0
 AVAILABLE_INPUT_MW = 1.0
-SETTLE = 10e-9
-PERIODS = 40
+SETTLE = 6e-9
+PERIODS = 30
 UNITS = 15
+
+
+def unit_nodes():
+    """Return the middle node of every unit, where the thin switch meets its cascode."""
+    return [f"v(xdut.xarr.xu{unit}.xsw.mid)" for unit in range(1, UNITS + 1)]
+
+
+def peak_stress(columns, window):
+    """Return the largest thin-switch and cascode drain-source voltages over every unit."""
+    drain = columns["v(xdut.xarr.drain_t)"][window]
+    middles = [columns[name][window] for name in unit_nodes()]
+    switch = max(np.max(middle) for middle in middles)
+    cascode = max(np.max(drain - middle) for middle in middles)
+    return switch, cascode
 
 
 def figures(columns, supplies, start=SETTLE, periods=PERIODS):
@@ -40,12 +54,7 @@ def figures(columns, supplies, start=SETTLE, periods=PERIODS):
     if pdc_mw <= 0:
         raise wrdata.MeasureError("supplies deliver no power")
 
-    # peak stress over every unit
-    switch = max(np.max(columns[f"v(xdut.xarr.xu{unit}.xsw.mid)"][window])
-                 for unit in range(1, UNITS + 1))
-    cascode = max(np.max(columns["v(xdut.xarr.drain_t)"][window]
-                         - columns[f"v(xdut.xarr.xu{unit}.xsw.mid)"][window])
-                  for unit in range(1, UNITS + 1))
+    switch, cascode = peak_stress(columns, window)
     vcas = columns["v(xdut.xarr.vcas_t)"][window]
 
     return {
@@ -76,7 +85,7 @@ def main():
     supplies = supply_voltages()
     names = ["time", "v(out)", "v(xdut.xarr.drain_t)", "v(xdut.xarr.vcas_t)"]
     names += [f"i({name})" for name in supplies]
-    names += [f"v(xdut.xarr.xu{unit}.xsw.mid)" for unit in range(1, UNITS + 1)]
+    names += unit_nodes()
     columns = wrdata.read(os.path.join(wrdata.run_dir(), "power.txt"), names)
     for name, value in figures(columns, supplies).items():
         wrdata.emit(name, value)

@@ -1,0 +1,39 @@
+"""Drain current without a carrier, and stress as the carrier starts."""
+
+import os
+
+import numpy as np
+
+from measure import power, wrdata
+
+IDLE = (6e-9, 10e-9)
+START = (10e-9, 25e-9)
+
+
+def figures(columns):
+    """Return the idle bench figures from the saved columns."""
+    time = columns["time"]
+    idle = (time >= IDLE[0]) & (time <= IDLE[1])
+    start = (time >= START[0]) & (time <= START[1])
+    if np.count_nonzero(idle) < 10 or np.count_nonzero(start) < 10:
+        raise wrdata.MeasureError("run too short for the idle and start windows")
+    switch, cascode = power.peak_stress(columns, start)
+    return {
+        "idle_drain_ma": -1e3 * np.mean(columns["i(vdr)"][idle]),
+        "start_drain_v": np.max(columns["v(xdut.xarr.drain_t)"][start]),
+        "start_vds_switch_v": switch,
+        "start_vds_cascode_v": cascode,
+    }
+
+
+def main():
+    """Print the figures of one idle run."""
+    print("idle: reading idle.txt")
+    names = ["time", "v(xdut.xarr.drain_t)", "i(vdr)"] + power.unit_nodes()
+    columns = wrdata.read(os.path.join(wrdata.run_dir(), "idle.txt"), names)
+    for name, value in figures(columns).items():
+        wrdata.emit(name, value)
+
+
+if __name__ == "__main__":
+    wrdata.main(main)

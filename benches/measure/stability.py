@@ -1,0 +1,54 @@
+"""Least Edwards-Sinsky stability factor of the driver."""
+
+import os
+
+import numpy as np
+
+from measure import wrdata
+
+LOW = 0.1e9
+HIGH = 10e9
+PORTS = ["s11", "s21", "s12", "s22"]
+NAMES = ["frequency"] + [f"{port}_{part}" for port in PORTS for part in ("re", "im")]
+
+
+def mu(s11, s12, s21, s22):
+    """Return mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|) at every point."""
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def two_port(columns):
+    """Return S11, S12, S21 and S22 as complex arrays from the saved columns."""
+    parameter = {port: columns[f"{port}_re"] + 1j * columns[f"{port}_im"] for port in PORTS}
+    return parameter["s11"], parameter["s12"], parameter["s21"], parameter["s22"]
+
+
+def least_mu(columns, low=LOW, high=HIGH):
+    """Return the least mu and its frequency, after checking that the sweep spans low to high."""
+    frequency = columns["frequency"]
+    if frequency.min() > low * (1 + 1e-6) or frequency.max() < high * (1 - 1e-6):
+        raise wrdata.MeasureError(
+            f"sweep {frequency.min():.4g} to {frequency.max():.4g} Hz misses {low:.4g} to {high:.4g} Hz"
+        )
+
+    with np.errstate(divide="ignore", invalid="ignore"):
+        values = mu(*two_port(columns))
+    if not np.all(np.isfinite(values)):
+        raise wrdata.MeasureError("mu is not finite at some frequency")
+    worst = int(np.argmin(values))
+    return float(values[worst]), float(frequency[worst])
+
+
+def main():
+    """Print the least mu of one stability run."""
+    path = os.path.join(wrdata.run_dir(), "stability.txt")
+    print(f"stability: reading {path}")
+    columns = wrdata.read(path, NAMES)
+    value, frequency = least_mu(columns)
+    print(f"stability: {len(columns['frequency'])} points, least mu at {frequency / 1e9:.3g} GHz")
+    wrdata.emit("mu_min", value)
+
+
+if __name__ == "__main__":
+    wrdata.main(main)

@@ -1,0 +1,52 @@
+belpac driver stability: S-parameters of the driver with its real load
+
+.include ../spice/belpac_passives.spice
+.include ../spice/belpac_switch_array.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vdr vdrain 0 {vdrain}
+
+* port 1 at the 50 ohm side of the input match
+vport1 rf_src 0 dc 0 ac 1 portnum=1 z0=50
+xmatch rf_src rf_in 0 belpac_input_match
+
+* driver and its tank
+xdrv rf_in drv_tank rf_drive vdd 0 belpac_driver
+xtank drv_tank vdd 0 belpac_driver_tank
+
+* port 2 at rf_drive
+* A port loads its node with z0 at DC as well, so a bench blocking capacitor
+* keeps the enable inputs at their own bias and the switches off.
+vport2 port2 0 dc 0 ac 0 portnum=2 z0=50
+cblock port2 rf_drive 1
+
+* every branch enabled
+ven en_drv 0 {vdd}
+ren en_drv en 200
+xarr rf_drive en en en en vcas drain vdd 0 belpac_switch_array
+
+* cascode gate and drain from bench supplies
+vcas vcas_drv 0 2.5
+rvcas vcas_drv vcas 100
+xload drain vdrain out 0 belpac_load_network
+rload out 0 50
+
+.control
+set num_threads=1
+sp dec 40 100meg 10g
+
+* write the two-port as real and imaginary parts
+let s11_re = real(S_1_1)
+let s11_im = imag(S_1_1)
+let s21_re = real(S_2_1)
+let s21_im = imag(S_2_1)
+let s12_re = real(S_1_2)
+let s12_im = imag(S_1_2)
+let s22_re = real(S_2_2)
+let s22_im = imag(S_2_2)
+set wr_singlescale
+set wr_vecnames
+wrdata stability.txt s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im
+.endc
+.end

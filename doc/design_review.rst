@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading, single-device operating
+points and ideal-switch class-E calculations, and nothing of the design was simulated
+then. A second reading of the plan and the specification added cases C1 to C3. The
+table keeps each failing case, its severity, the fix and the run that covers it.
+"Not yet run" marks a case whose test comes with a later part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - At ss_hot and 1.71 V, a switch array of 2 ohm at typical saturates near 250 mA
+       against a class-E peak of 0.44 to 0.52 A, so full power lands at 16.4 to 17.1 dBm.
+     - high
+     - The array is sized by saturation current: 15 units of 88 um thin and 324 um
+       cascode width (1.3 mm and 4.9 mm). The load network was swept at ss_hot.
+       The first cut still lands below 17.8 dBm at ss_hot (see the README).
+     - power bench at ss_hot, run once outside CI; pout_full at every corner (pending)
+   * - R2
+     - At ff_cold the strong array that ss_hot needs also makes a strong LSB, and code 1
+       comes within 12 dB of code 15.
+     - high
+     - Exact binary weights of identical units. The thin width was raised only as far
+       as the LSB allows.
+     - control bench at ff_cold, run once outside CI; control_range at every corner
+   * - R3
+     - A follower peak detector rises only a few thermal voltages for a small input, so
+       no threshold clears both the LSB alone and every branch off by 40 mV.
+     - high
+     - Near-unity MIM coupling from the drain, follower drain on vdd, and a follower gate
+       swing budget of 300 mV for the LSB alone at ss_hot.
+     - selftest bench; selftest_margin with 6 mismatch samples at every corner
+   * - R4
+     - A follower gate biased from vbias moves 400 mV over the corners.
+     - high
+     - The gate is biased from det_ref through a poly resistor and the replica from vref,
+       so the threshold is vref minus det_ref.
+     - selftest bench prints the threshold and the comparator common mode
+   * - R5
+     - A branch held off reads pass when the previous branch's ring-down charges the
+       hold capacitor after reset is released.
+     - high
+     - Each step clears en with det_rst asserted and holds det_rst one clock after the
+       new en.
+     - selftest bench runs the five cases back to back from code 14; seqbench not yet run
+   * - R6
+     - Cascode gate charge bounces vcas by 0.2 to 0.46 Vpp on 20 pF.
+     - medium
+     - 204 pF of MIM on vcas at the array.
+     - power bench prints vcas_ripple_mv and vds_switch_v
+   * - R7
+     - The planned CI run time is about twice its budget.
+     - medium
+     - Codes stepped in one transient, five self-test cases in one transient, one ripple
+       window, 6 mismatch samples. The measured rate is in the README.
+     - CI wall time recorded in the README
+   * - R8
+     - vdd ripple moves the enable-chain delay and turns into phase modulation.
+     - medium
+     - Short chain (NOR and two inverters) and an RF input bias that tracks vdd.
+     - ripple bench at ss_cold, run once outside CI; ripple_sidebands
+   * - R9
+     - The drain peaks at 2.8 to 3.3 times vdrain, above the planned 5.5 V port range.
+     - medium
+     - Drain port range 6.5 V, cascode Vds budget 5.0 V.
+     - power bench; vds_cascode at every corner
+   * - R10
+     - The sequencer never acts in a transistor run at the corners.
+     - medium
+     - A sequence bench with the sequencer in d_cosim at every corner.
+     - not yet run (sequencer not built)
+   * - C1
+     - With code 15 and no carrier, each NOR input rests at its trip point and enabled
+       switches can stay on, shorting the drain supply through the feed coil.
+     - high
+     - The RF input is biased above the NOR trip point at every corner, so idle gates
+       stay low.
+     - see the driver entry in the README
+   * - C2
+     - The self-test margin was planned faster than the sequencer can run, which hides
+       the follower's subthreshold creep at a slow clock.
+     - medium
+     - Both followers get the same defined load so their Vgs settles and cancels.
+     - selftest bench; a run at the minimum clock is not yet run
+   * - C3
+     - Rows required on the extracted core can pass on the schematic array.
+     - medium
+     - A configuration of kind analog for the drawn switch array will hold the power,
+       PAE and stress rows on the extracted array.
+     - not yet run (the core is not drawn); listed in signoff/pending

@@ -1,0 +1,89 @@
+"""Tests of the driver stability figure."""
+
+import os
+
+import numpy as np
+import pytest
+
+from measure import stability, wrdata
+from measure.wrdata import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def least(name):
+    """Return the least mu and its frequency for one case file."""
+    columns = wrdata.read(os.path.join(CASES, name), stability.NAMES)
+    return stability.least_mu(columns)
+
+
+def test_unilateral_two_port():
+    # S11 0.6, S22 0.2, S12 0: mu = 0.64 / |0.2 - 0.12 * 0.6| = 5
+    value, _ = least("stability_unilateral.txt")
+    assert value == pytest.approx(5.0, rel=1e-6)
+
+
+def test_ports_swapped():
+    # same two-port from the other side: mu = 0.96 / |0.6 - 0.12 * 0.2| = 1.6667
+    value, _ = least("stability_swapped.txt")
+    assert value == pytest.approx(0.96 / 0.576, rel=1e-6)
+
+
+def test_conjugate_of_s11():
+    # S11 0.5j, S21 1, S12 0.1, S22 0.3: 0.75 / (|0.225 - 0.05j| + 0.1) = 2.2694
+    s11, s12, s21, s22 = np.array([0.5j]), np.array([0.1]), np.array([1.0]), np.array([0.3])
+    expected = 0.75 / (abs(0.225 - 0.05j) + 0.1)
+    assert stability.mu(s11, s12, s21, s22)[0] == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(2.2694, abs=1e-4)
+
+
+@pytest.mark.parametrize(
+    "name, frequency",
+    [("stability_worst_last.txt", 10e9), ("stability_worst_first.txt", 0.1e9)],
+)
+def test_least_found_wherever_it_sits(name, frequency):
+    # feedback point: S11 = S22 = 0.9, S21 2, S12 0.2 gives 0.19 / 0.931
+    value, at = least(name)
+    assert value == pytest.approx(0.19 / 0.931, rel=1e-6)
+    assert at == pytest.approx(frequency)
+
+
+def test_columns_read_by_name():
+    value, _ = least("stability_reordered.txt")
+    assert value == pytest.approx(5.0, rel=1e-6)
+
+
+def test_sweep_short_of_the_band_fails():
+    with pytest.raises(MeasureError):
+        least("stability_short_sweep.txt")
+
+
+@pytest.mark.parametrize("name", ["stability_garbled.txt", "stability_truncated.txt", "no_such_file.txt"])
+def test_bad_file_fails(name):
+    with pytest.raises(MeasureError):
+        least(name)
+
+
+def test_lossless_reflection_fails():
+    # |S11| = 1 with S22 = D conj(S11) and S12 S21 = 0 leaves 0 / 0
+    columns = {
+        "frequency": np.array([0.1e9, 10e9]),
+        "s11_re": np.array([1.0, 1.0]),
+        "s11_im": np.zeros(2),
+        "s21_re": np.zeros(2),
+        "s21_im": np.zeros(2),
+        "s12_re": np.zeros(2),
+        "s12_im": np.zeros(2),
+        "s22_re": np.zeros(2),
+        "s22_im": np.zeros(2),
+    }
+    with pytest.raises(MeasureError):
+        stability.least_mu(columns)
+
+
+def test_main_prints_the_figure(monkeypatch, tmp_path, capsys):
+    source = os.path.join(CASES, "stability_unilateral.txt")
+    (tmp_path / "stability.txt").write_text(open(source).read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stability.main()
+    assert "mu_min = 5" in capsys.readouterr().out
