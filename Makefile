@@ -42,3 +42,10 @@ pending:
 	@cat signoff/pending
 
 test: unit pending signoff
+
+# design window runs, outside CI: one bench at the corner that bounds it
+.PHONY: window
+window: netlists
+	signoff sim signoff/belpac.toml power --corner ss_hot
+	signoff sim signoff/belpac.toml control --corner ff_cold
+	signoff sim signoff/belpac.toml ripple --corner ss_cold

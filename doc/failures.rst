@@ -28,3 +28,20 @@ full power. The cascode gate current at the carrier is some 100 mA, so any serie
 resistance between the MIM and the gates shows up directly. The MIM is to be spread
 along the array, and the estimate was cut to 0.05 ohm, which gave 68 mVpp. This is
 still above the 50 mV budget.
+
+Bias never reached in short benches
+-----------------------------------
+
+The benches first forced vcas to 2.5 V with an initial condition. The 204 pF MIM behind
+the 7 kohm isolation resistor has a time constant of 1.4 us, so in a 20 ns transient
+vcas stayed where it was put and the bias stack was never exercised. The initial
+condition was removed, so the operating point now sets vcas from the stack at each
+corner.
+
+Thin switch near its limit as the carrier starts
+------------------------------------------------
+
+With code 15 and no carrier, the cascode passes the drain supply to the middle node, and
+the first drain swing lifted it to 1.979 V at ff_cold against the 1.98 V rating. The bias
+stack was widened from 4 um to 6 um, which lowers vcas to 2.34 V at ff_cold and the
+start peak to 1.95 V, with no loss of power at ss_hot.
