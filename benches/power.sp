@@ -10,7 +10,7 @@ vdr vdrain 0 {vdrain}
 vb vbias 0 {vbias}
 ibias vbias ibias 20u
 vdet_ref det_ref 0 2.0
-vvref vref 0 2.15
+vvref vref 0 2.1
 
 * carrier, 0 dBm available from 50 ohm
 vcarrier src 0 sin(0 0.632 2267.52e6)
@@ -23,7 +23,7 @@ ven0 en0_drv 0 pwl(0 0 0.2n 0 {0.2n+logic_rise} {vdd})
 ven1 en1_drv 0 pwl(0 0 0.2n 0 {0.2n+logic_rise} {vdd})
 ven2 en2_drv 0 pwl(0 0 0.2n 0 {0.2n+logic_rise} {vdd})
 ven3 en3_drv 0 pwl(0 0 0.2n 0 {0.2n+logic_rise} {vdd})
-vrst rst_drv 0 {vdd}
+vrst rst_drv 0 0
 vclk clk_drv 0 0
 ren0 en0_drv en0 200
 ren1 en1_drv en1 200
