@@ -45,3 +45,85 @@ With code 15 and no carrier, the cascode passes the drain supply to the middle n
 the first drain swing lifted it to 1.979 V at ff_cold against the 1.98 V rating. The bias
 stack was widened from 4 um to 6 um, which lowers vcas to 2.34 V at ff_cold and the
 start peak to 1.95 V, with no loss of power at ss_hot.
+
+Driver tank left untuned
+------------------------
+
+The first 3 nH tank coil left the driver drain barely swinging, so no switch gate
+toggled. The drain node carries about 0.55 pF with its coupled load, found by an AC
+impedance sweep, and the coil was set to 9.1 nH to resonate it at the carrier.
+
+Driver coupled too hard into the NOR inputs
+-------------------------------------------
+
+Coupling about 0.9 of the clipped drain swing put the NOR inputs at -0.55 to 3.5 V. A
+capacitive divider (0.8 pF to the inputs, 0.4 pF to ground) now passes about 0.55 of the
+drain swing.
+
+Soft drive missed the NOR at ss_cold
+------------------------------------
+
+A heavily loaded, nearly square drive had a shoulder and never fell below about 0.3 V,
+so the NOR never switched and the ss_cold switch gates stayed low. The driver is now a
+tuned stage driven into saturation, whose drain rests near 0 V for half a period.
+
+Driver unstable
+---------------
+
+With a 500 ohm gate termination and an undamped tank, mu fell to 0.17 at 2.24 GHz. A
+180 ohm gate termination and 1.5 kohm across the tank bring mu to 1.02 or more from
+0.1 to 10 GHz.
+
+Gate bias from a divider weak at ss_cold
+----------------------------------------
+
+A divider of vdd on the driver gate gave 44.9 % switch duty at ss_cold. A diode-connected
+replica of the driver, fed from vdd through a poly resistor, makes the driver current
+follow the threshold and gives 46.5 %.
+
+Complex S-parameters lost in the file
+-------------------------------------
+
+wrdata writes a complex vector as two columns with the same name, so the reader kept
+only the imaginary part. The stability bench now writes named real and imaginary
+vectors.
+
+Follower loaded into moderate inversion
+---------------------------------------
+
+With a 10 uA resistor load the detector follower sat in moderate inversion, and the hold
+rose only 85 mV for 310 mV at the gate. The load was removed, so both holds creep alike
+after reset, and the follower runs at W/L 40 in weak inversion.
+
+Carrier on the hold node
+------------------------
+
+The follower's overlap capacitance put 26 to 56 mVpp of carrier on the hold, which the
+StrongARM samples at once. An RC filter of about 3 ns follows each hold.
+
+Comparator with memory
+----------------------
+
+A NAND SR latch straight on the StrongARM outputs gave 12 mV of offset that depended on
+the last decision. Inverter buffers now isolate the latch nodes, followed by a NOR SR
+latch.
+
+Offsets above budget
+--------------------
+
+The comparator pair at W 4 and L 0.5 gave 5.2 mV sigma, and the follower pair at W 4
+and L 1 gave 4.1 mV. The comparator pair went to 8 um by 1 um with L 0.3 latch devices
+(2.7 mV), and the followers to W 20 and L 0.5 (2.9 mV). Together they come to 11.9 mV
+at 3 sigma, within the 15 mV budget.
+
+Reset switch fighting the follower
+----------------------------------
+
+A W 1, L 0.15 reset switch fought the wide follower at 0.77 mA and left the hold at
+0.5 V. The switch is now W 0.42 and L 1, which limits the current to 100 uA at tt.
+
+Slow gate recovery after a drain step
+-------------------------------------
+
+A 15 ns gate time constant let a DC step on the drain pull the follower gate 300 mV low
+for tens of nanoseconds. The bias resistor was cut to about 6 kohm (5 ns).

@@ -11,7 +11,7 @@ from measure.wrdata import MeasureError
 PERIOD = 1 / power.CARRIER
 
 
-def columns(amplitude=2.0, peak_unit=3, peak=1.6, drain_peak=5.0):
+def columns(amplitude=2.0, peak_unit=3, peak=1.6, drain_peak=5.0, drive_mean=1.0, drive_swing=1.1):
     """Return bench columns with known figures."""
     time = np.linspace(0, 30e-9, 30000)
     phase = 2 * math.pi * power.CARRIER * time
@@ -20,6 +20,7 @@ def columns(amplitude=2.0, peak_unit=3, peak=1.6, drain_peak=5.0):
         "v(out)": amplitude * np.sin(phase),
         "v(xdut.xarr.drain_t)": 1.8 + (drain_peak - 1.8) * np.sin(phase),
         "v(xdut.xarr.vcas_t)": 2.5 + 0.02 * np.sin(phase),
+        "v(xdut.xarr.rf_t)": drive_mean + drive_swing * np.sin(phase),
         "i(vdd)": np.full_like(time, -0.010),
         "i(vdr)": np.full_like(time, -0.100),
         "i(vb)": np.full_like(time, -20e-6),
@@ -72,3 +73,10 @@ def test_missing_corner_supply_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(MeasureError):
         power.supply_voltages()
+
+
+@pytest.mark.parametrize("mean, expected", [(1.0, 2.1), (0.6, 1.8 - (0.6 - 1.1))])
+def test_nor_gate_stress_against_either_rail(mean, expected):
+    # a drive high above vss, then one that dips below vss, so vdd minus the trough wins
+    result = power.figures(columns(drive_mean=mean, drive_swing=1.1), SUPPLIES)
+    assert result["vg_nor_v"] == pytest.approx(expected, abs=0.01)

@@ -57,6 +57,10 @@ def figures(columns, supplies, start=SETTLE, periods=PERIODS):
     switch, cascode = peak_stress(columns, window)
     vcas = columns["v(xdut.xarr.vcas_t)"][window]
 
+    # NOR RF input against either rail
+    drive = columns["v(xdut.xarr.rf_t)"][window]
+    nor_gate = max(np.max(drive), supplies["vdd"] - np.min(drive))
+
     return {
         "pout_dbm": pout_dbm,
         "pae_pct": 100.0 * (pout_mw - AVAILABLE_INPUT_MW) / pdc_mw,
@@ -64,6 +68,7 @@ def figures(columns, supplies, start=SETTLE, periods=PERIODS):
         "vds_switch_v": switch,
         "vds_cascode_v": cascode,
         "vcas_ripple_mv": 1e3 * (np.max(vcas) - np.min(vcas)),
+        "vg_nor_v": nor_gate,
     }
 
 
@@ -83,7 +88,7 @@ def main():
     """Print the figures of one power run."""
     print("power: reading power.txt")
     supplies = supply_voltages()
-    names = ["time", "v(out)", "v(xdut.xarr.drain_t)", "v(xdut.xarr.vcas_t)"]
+    names = ["time", "v(out)", "v(xdut.xarr.drain_t)", "v(xdut.xarr.vcas_t)", "v(xdut.xarr.rf_t)"]
     names += [f"i({name})" for name in supplies]
     names += unit_nodes()
     columns = wrdata.read(os.path.join(wrdata.run_dir(), "power.txt"), names)

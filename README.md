@@ -21,7 +21,39 @@ the thick device takes the drain swing of about three times the drain supply.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is drawn yet) with the
+lumped Q-15 passives, and was made by the whole sign-off run `signoff run
+signoff/belpac.toml` (the one that CI runs) unless the run column says otherwise. The
+model, the sequencer and the drawn core are not built yet, so no figure comes from the
+model or the extracted core.
+
+| Figure | Limit | Result | Where | Source | Run |
+|---|---|---|---|---|---|
+| Output power, code 15 (main function) | 17 dBm or more | 18.93 dBm | tt | schematic | `signoff run`, and `make power` |
+| Output power, code 15, worst corner | 17 dBm or more | 17.44 dBm | ss_hot | schematic | `signoff run`, and `make window` |
+| PAE, driver included | 30 % or more (stretch 38 %) | 37.0 % | tt | schematic | `signoff run` |
+| DC power, all supplies | 220 mW or less | 208.3 mW | tt | schematic | `signoff run` |
+| Thin switch peak Vds | 1.98 V or less | 1.43 V | ss_cold | schematic | `signoff run` |
+| Cascode peak Vds | 5.5 V or less | 4.13 V | ff_cold | schematic | `signoff run` |
+| Control range, code 15 over code 1 | 12 dB or more | 13.03 dB | ff_cold | schematic | `signoff run`, and `make window` |
+| Codes that do not rise | 0 | 0 | every corner | schematic | `signoff run` |
+| Off isolation, code 15 over code 0 | 35 dB or more | 139 dB | ss_hot | schematic | `signoff run` |
+| Sidebands from 50 mVpp on vdd | -30 dBc or less | -28.75 dBc (missed) | ss_cold | schematic | `signoff run`, and `make window` |
+| Self-test misreads, 6 mismatch samples | 0 | 0 | every corner | schematic | `signoff run` |
+| Self-test margin, 6 mismatch samples | 40 mV or more | 75.5 mV | ss_hot | schematic | `signoff run` |
+| Driver stability, least mu 0.1 to 10 GHz | 1 or more | 1.024 | ss_cold | schematic | `signoff run` |
+| Drain current, code 15 without carrier | 1 mA or less | under 0.01 uA | every corner | schematic | `signoff run` |
+| Thin switch peak Vds as the carrier starts | 1.98 V or less | 1.95 V | ff_cold | schematic | `signoff run` |
+| NOR RF input against either rail | 1.98 V or less | 2.53 V (missed) | ff_cold | schematic | `signoff run` |
+| vcas ripple at full power (budget 50 mV) | none | 54 to 90 mVpp | ss_hot to ff_cold | schematic | `signoff run` |
+| CPU time of the power bench | none | 14.9 s for 20 ns | tt | schematic | `/usr/bin/time signoff sim signoff/belpac.toml power --corner tt` |
+| CPU time of the whole sign-off run | none | 53 CPU minutes, 7 minutes on 8 cores | | | `signoff run` |
+| CI wall time | 30 minutes aimed | CI_WALL | | | `bash .ci/run` from a clean clone |
+
+The last four rows of the sign-off table (drain current, start stress and NOR input) are
+the project's own rows in `signoff/belpac.toml`. The off isolation is high because the
+netlists hold no substrate or package coupling, so only the devices couple the carrier
+to the output.
 
 ## Getting started
 
