@@ -24,16 +24,23 @@ clean:
 	rm -rf build
 
 # main job and tests
-.PHONY: power test unit signoff pending
+.PHONY: deps power test unit signoff pending
 
-power: netlists
+# install the Python packages and check the machine's tools
+deps:
+	python3 -m pip install -q --disable-pip-version-check numpy pytest
+	@for tool in xschem ngspice signoff; do \
+	    command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
+	@test -d $(PDK_ROOT)/sky130A || { echo "no sky130A under $(PDK_ROOT)"; exit 1; }
+
+power: deps netlists
 	signoff sim signoff/belpac.toml power --corner tt
 
-unit:
+unit: deps
 	python3 -m pytest -q
 
 # judge every configuration in signoff/, whole
-signoff: netlists
+signoff: deps netlists
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; signoff run $$config; done
 
@@ -41,7 +48,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit pending signoff
+test: deps unit pending signoff
 
 # design window runs, outside CI: one bench at the corner that bounds it
 # A missed row makes signoff sim exit non-zero, so each run goes on to the next.

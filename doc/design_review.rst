@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work, by reading, single-device operating
 points and ideal-switch class-E calculations, and nothing of the design was simulated
-then. A second reading of the plan and the specification added cases C1 to C3. The
-table keeps each failing case, its severity, the fix and the run that covers it.
+then. A second reading of the plan and the specification added cases C1 to C3, and D1
+was found while building the first circuit. The table keeps each failing case, its
+severity, the fix and the run that covers it.
 "Not yet run" marks a case whose test comes with a later part.
 
 .. list-table::
@@ -21,28 +22,31 @@ table keeps each failing case, its severity, the fix and the run that covers it.
        against a class-E peak of 0.44 to 0.52 A, so full power lands at 16.4 to 17.1 dBm.
      - high
      - The array is sized by saturation current: 15 units of 88 um thin and 324 um
-       cascode width (1.3 mm and 4.9 mm). The load network was swept at ss_hot.
-       The first cut still lands below 17.8 dBm at ss_hot (see the README).
+       cascode width (1.3 mm and 4.9 mm). The load network was swept at ss_hot and tt
+       together, for power at ss_hot and DC power at tt. The schematic gives 17.44 dBm at
+       ss_hot, so 0.44 dB is left for extraction against the planned 0.7 dB.
      - power bench at ss_hot, run once outside CI; pout_full at every corner (pending)
    * - R2
      - At ff_cold the strong array that ss_hot needs also makes a strong LSB, and code 1
        comes within 12 dB of code 15.
      - high
      - Exact binary weights of identical units. The thin width was raised only as far
-       as the LSB allows.
+       as the LSB allows. The schematic gives 13.03 dB at ff_cold.
      - control bench at ff_cold, run once outside CI; control_range at every corner
    * - R3
      - A follower peak detector rises only a few thermal voltages for a small input, so
        no threshold clears both the LSB alone and every branch off by 40 mV.
      - high
-     - Near-unity MIM coupling from the drain, follower drain on vdd, and a follower gate
-       swing budget of 300 mV for the LSB alone at ss_hot.
+     - Near-unity MIM coupling from the drain (0.97), follower drain on vdd. The LSB alone
+       gives 316 mV at the follower gate at ss_hot, and the least margin is 75.5 mV over
+       6 mismatch samples at every corner.
      - selftest bench; selftest_margin with 6 mismatch samples at every corner
    * - R4
      - A follower gate biased from vbias moves 400 mV over the corners.
      - high
      - The gate is biased from det_ref through a poly resistor and the replica from vref,
-       so the threshold is vref minus det_ref.
+       so the threshold is vref minus det_ref (100 mV with 2.0 V and 2.1 V). The common
+       mode is 1.0 V or more at ss_cold.
      - selftest bench prints the threshold and the comparator common mode
    * - R5
      - A branch held off reads pass when the previous branch's ring-down charges the
@@ -54,19 +58,23 @@ table keeps each failing case, its severity, the fix and the run that covers it.
    * - R6
      - Cascode gate charge bounces vcas by 0.2 to 0.46 Vpp on 20 pF.
      - medium
-     - 204 pF of MIM on vcas at the array.
+     - 204 pF of MIM on vcas at the array. The ripple is 54 to 90 mVpp over the corners,
+       above the 50 mV budget, but the thin switch peaks at 1.43 V at most.
      - power bench prints vcas_ripple_mv and vds_switch_v
    * - R7
      - The planned CI run time is about twice its budget.
      - medium
      - Codes stepped in one transient, five self-test cases in one transient, one ripple
-       window, 6 mismatch samples. The measured rate is in the README.
+       window, 6 mismatch samples. The whole sign-off run took 53 CPU minutes, 7 minutes
+       on 8 cores, with the self-test at the real 50 MHz clock counts (421 ns a run).
      - CI wall time recorded in the README
    * - R8
      - vdd ripple moves the enable-chain delay and turns into phase modulation.
      - medium
-     - Short chain (NOR and two inverters) and an RF input bias that tracks vdd.
-     - ripple bench at ss_cold, run once outside CI; ripple_sidebands
+     - Short chain (NOR and two inverters) and an RF input bias that tracks vdd. The case
+       holds: the chain moves by about 0.16 ps/mV at ss_cold and the sidebands reach
+       -28.75 dBc there. Three attempts are recorded in signoff/pending.
+     - ripple bench at ss_cold, run once outside CI; ripple_sidebands (open)
    * - R9
      - The drain peaks at 2.8 to 3.3 times vdrain, above the planned 5.5 V port range.
      - medium
@@ -81,18 +89,29 @@ table keeps each failing case, its severity, the fix and the run that covers it.
      - With code 15 and no carrier, each NOR input rests at its trip point and enabled
        switches can stay on, shorting the drain supply through the feed coil.
      - high
-     - The RF input is biased above the NOR trip point at every corner, so idle gates
-       stay low.
-     - see the driver entry in the README
+     - The RF input is biased at 0.567 of vdd, 0.05 of vdd above the highest NOR trip
+       point, so idle gates stay low. The idle bench holds the drain current without
+       carrier under 1 mA and the stress as the carrier starts.
+     - idle bench at every corner; idle_drain, start_drain, start_vds_switch and
+       start_vds_cascode
    * - C2
      - The self-test margin was planned faster than the sequencer can run, which hides
        the follower's subthreshold creep at a slow clock.
      - medium
-     - Both followers get the same defined load so their Vgs settles and cancels.
-     - selftest bench; a run at the minimum clock is not yet run
+     - Both followers carry the same hold, reset and filter, with no resistive load, so
+       their creep after reset is alike and cancels. The self-test bench runs the real
+       clock counts at 50 MHz. The sequencer must state a minimum clock.
+     - selftest bench; the held-off case at the minimum clock is not yet run (listed)
    * - C3
      - Rows required on the extracted core can pass on the schematic array.
      - medium
      - A configuration of kind analog for the drawn switch array will hold the power,
-       PAE and stress rows on the extracted array.
+       PAE and stress rows on the extracted array. Until then every report says the
+       figures come from the schematic.
      - not yet run (the core is not drawn); listed in signoff/pending
+   * - D1
+     - Found while building: the driver swings the NOR's thin RF input to 2.53 V at
+       ff_cold, above the 1.98 V rating.
+     - medium
+     - None yet. Three attempts are recorded in signoff/pending.
+     - power bench; own row nor_input_stress (open)

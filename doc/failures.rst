@@ -127,3 +127,21 @@ Slow gate recovery after a drain step
 
 A 15 ns gate time constant let a DC step on the drain pull the follower gate 300 mV low
 for tens of nanoseconds. The bias resistor was cut to about 6 kohm (5 ns).
+
+Supply ripple sidebands at ss_cold
+----------------------------------
+
+With 50 mVpp on vdd, the sidebands reach -28.75 dBc at ss_cold against -30 dBc. The
+delay of the NOR and its two inverters moves by about 0.16 ps/mV there, which phase
+modulates the switching instant. Widening the NOR, moving the RF bias and low-Vt
+nfets gained at most 0.6 dB. No fix is in the design yet, and the row stays open in
+`signoff/pending` with the attempts.
+
+NOR input driven beyond its oxide rating
+----------------------------------------
+
+The driver swings the NOR's thin RF input to 2.53 V at ff_cold (2.28 V at tt). The NOR
+needs its input near 0 V at ss_cold with a bias above its trip point, and the tuned
+driver's swing grows with vdd and process. Thick-oxide inputs stopped the switching at
+ss_cold, and a smaller coupling ratio that meets 1.98 V at ff_cold costs full power at
+the slow corners. The own row stays open in `signoff/pending` with the attempts.

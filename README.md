@@ -48,10 +48,10 @@ model or the extracted core.
 | vcas ripple at full power (budget 50 mV) | none | 54 to 90 mVpp | ss_hot to ff_cold | schematic | `signoff run` |
 | CPU time of the power bench | none | 14.9 s for 20 ns | tt | schematic | `/usr/bin/time signoff sim signoff/belpac.toml power --corner tt` |
 | CPU time of the whole sign-off run | none | 53 CPU minutes, 7 minutes on 8 cores | | | `signoff run` |
-| CI wall time | 30 minutes aimed | CI_WALL | | | `bash .ci/run` from a clean clone |
+| CI wall time | 30 minutes aimed | 6.0 minutes on 8 cores | | | `bash .ci/run` from a clean clone, empty HOME |
 
-The last four rows of the sign-off table (drain current, start stress and NOR input) are
-the project's own rows in `signoff/belpac.toml`. The off isolation is high because the
+The rows on drain current without carrier, thin switch stress as the carrier starts and
+the NOR input are the project's own rows in `signoff/belpac.toml`. The off isolation is high because the
 netlists hold no substrate or package coupling, so only the devices couple the carrier
 to the output.
 
@@ -67,11 +67,12 @@ Two commands do all the set-up and work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make power` | Netlists the leaf cells and runs the power bench at tt (the main job) |
-| `bash .ci/run` | Installs the Python packages, builds everything from source, runs the unit tests, prints `signoff/pending` and runs `signoff run` whole on each configuration in `signoff/` |
+| `make power` | Installs the Python packages, netlists the leaf cells and runs the power bench at tt (the main job) |
+| `make test` | Installs the Python packages, builds everything from source, runs the unit tests, prints `signoff/pending` and runs `signoff run` whole on each configuration in `signoff/` |
 
-`make test` runs the same tests without the installs. `make window` runs the three
-design-window benches once (power at ss_hot, control at ff_cold, ripple at ss_cold).
+CI runs `.ci/run`, which installs make where it is missing and calls `make test` from a
+clean build. `make window` runs the three design-window benches once, outside CI (power
+at ss_hot, control at ff_cold, ripple at ss_cold).
 
 ## Ports
 
