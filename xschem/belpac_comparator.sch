@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 20 -130 0 0 {name=l5 sig_type=std_logic lab=clk_b}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l7 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {clock buffer input} 40 -160 0 0 0.2 0.2 {}
+T {clock buffer input, 2 to 1 for equal edges} 40 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M3 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l9 sig_type=std_logic lab=clk_i}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l10 sig_type=std_logic lab=vdd}
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 320 -130 0 0 {name=l13 sig_type=std_logic lab=clk_i}
 C {devices/lab_pin.sym} 320 -70 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l15 sig_type=std_logic lab=clk_b}
 C {devices/lab_pin.sym} 320 -100 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {clock buffer output} 340 -160 0 0 0.2 0.2 {}
+T {clock buffer output, fan-out about 3} 340 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M5 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l18 sig_type=std_logic lab=vss}
@@ -81,13 +81,13 @@ C {devices/lab_pin.sym} 1220 -270 0 0 {name=l45 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1220 -330 0 0 {name=l46 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l47 sig_type=std_logic lab=clk_i}
 C {devices/lab_pin.sym} 1220 -300 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {output precharge} 1240 -360 0 0 0.2 0.2 {}
+T {output precharge, 1 um: resets a latch node well within half a clock} 1240 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -270 0 0 {name=l49 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 1420 -330 0 0 {name=l50 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l51 sig_type=std_logic lab=clk_i}
 C {devices/lab_pin.sym} 1420 -300 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {output precharge} 1440 -360 0 0 0.2 0.2 {}
+T {output precharge, 1 um: resets a latch node well within half a clock} 1440 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -70 0 0 {name=l53 sig_type=std_logic lab=di_n}
 C {devices/lab_pin.sym} 1220 -130 0 0 {name=l54 sig_type=std_logic lab=vdd}
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 1420 -70 0 0 {name=l57 sig_type=std_logic lab=di_p}
 C {devices/lab_pin.sym} 1420 -130 0 0 {name=l58 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 -100 0 0 {name=l59 sig_type=std_logic lab=clk_i}
 C {devices/lab_pin.sym} 1420 -100 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {inner precharge} 1440 -160 0 0 0.2 0.2 {}
+T {inner precharge, same size as M14} 1440 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=M16 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -270 0 0 {name=l61 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 1720 -330 0 0 {name=l62 sig_type=std_logic lab=vdd}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 1720 -130 0 0 {name=l65 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 1720 -70 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 -100 0 0 {name=l67 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1720 -100 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {output buffer} 1740 -160 0 0 0.2 0.2 {}
+T {output buffer, minimum size: drives only the SR latch} 1740 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -270 0 0 {name=l69 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 1920 -330 0 0 {name=l70 sig_type=std_logic lab=vdd}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 1920 -130 0 0 {name=l73 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 1920 -70 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1880 -100 0 0 {name=l75 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 1920 -100 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {output buffer} 1940 -160 0 0 0.2 0.2 {}
+T {output buffer, minimum size: drives only the SR latch} 1940 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M20 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -270 0 0 {name=l77 sig_type=std_logic lab=nor_q}
 C {devices/lab_pin.sym} 2120 -330 0 0 {name=l78 sig_type=std_logic lab=vdd}
@@ -135,43 +135,43 @@ C {devices/lab_pin.sym} 2120 -70 0 0 {name=l81 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 2120 -130 0 0 {name=l82 sig_type=std_logic lab=nor_q}
 C {devices/lab_pin.sym} 2080 -100 0 0 {name=l83 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 2120 -100 0 0 {name=l84 sig_type=std_logic lab=vdd}
-T {SR latch} 2140 -160 0 0 0.2 0.2 {}
+T {SR latch, small: static load, 4 to 1 for the series pull-up} 2140 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=M22 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 70 0 0 {name=l85 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 2120 130 0 0 {name=l86 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2080 100 0 0 {name=l87 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 2120 100 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {SR latch} 2140 40 0 0 0.2 0.2 {}
+T {SR latch, small: static load, 4 to 1 for the series pull-up} 2140 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=M23 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 70 0 0 {name=l89 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 2320 130 0 0 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2280 100 0 0 {name=l91 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 2320 100 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {SR latch} 2340 40 0 0 0.2 0.2 {}
+T {SR latch, small: static load, 4 to 1 for the series pull-up} 2340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -300 0 0 {name=M24 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -270 0 0 {name=l93 sig_type=std_logic lab=nor_qb}
 C {devices/lab_pin.sym} 2520 -330 0 0 {name=l94 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2480 -300 0 0 {name=l95 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 2520 -300 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {SR latch} 2540 -360 0 0 0.2 0.2 {}
+T {SR latch, small: static load, 4 to 1 for the series pull-up} 2540 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -100 0 0 {name=M25 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -70 0 0 {name=l97 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 2520 -130 0 0 {name=l98 sig_type=std_logic lab=nor_qb}
 C {devices/lab_pin.sym} 2480 -100 0 0 {name=l99 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 2520 -100 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {SR latch} 2540 -160 0 0 0.2 0.2 {}
+T {SR latch, small: static load, 4 to 1 for the series pull-up} 2540 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 100 0 0 {name=M26 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 70 0 0 {name=l101 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 2520 130 0 0 {name=l102 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2480 100 0 0 {name=l103 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 2520 100 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {SR latch} 2540 40 0 0 0.2 0.2 {}
+T {SR latch, small: static load, 4 to 1 for the series pull-up} 2540 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 100 0 0 {name=M27 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 70 0 0 {name=l105 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 2720 130 0 0 {name=l106 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2680 100 0 0 {name=l107 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 2720 100 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {SR latch} 2740 40 0 0 0.2 0.2 {}
+T {SR latch, small: static load, 4 to 1 for the series pull-up} 2740 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 -300 0 0 {name=M28 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 -270 0 0 {name=l109 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2920 -330 0 0 {name=l110 sig_type=std_logic lab=vdd}
@@ -183,4 +183,4 @@ C {devices/lab_pin.sym} 2920 -130 0 0 {name=l113 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2920 -70 0 0 {name=l114 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2880 -100 0 0 {name=l115 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 2920 -100 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {output inverter} 2940 -160 0 0 0.2 0.2 {}
+T {output inverter, 2 to 1 for equal edges into cmp_out} 2940 -160 0 0 0.2 0.2 {}
