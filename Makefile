@@ -53,7 +53,7 @@ test: deps unit pending signoff
 # design window runs, outside CI: one bench at the corner that bounds it
 # A missed row makes signoff sim exit non-zero, so each run goes on to the next.
 .PHONY: window
-window: netlists
+window: deps netlists
 	-signoff sim signoff/belpac.toml power --corner ss_hot
 	-signoff sim signoff/belpac.toml control --corner ff_cold
 	-signoff sim signoff/belpac.toml ripple --corner ss_cold

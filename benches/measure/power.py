@@ -46,11 +46,11 @@ def figures(columns, supplies, start=SETTLE, periods=PERIODS):
     pout_mw = 10 ** (pout_dbm / 10)
 
     # DC power of every supply over the same whole periods
+    count = periods * spectrum.POINTS_PER_PERIOD
+    grid = start + duration * np.arange(count) / count
     pdc_mw = 0.0
     for name, volts in supplies.items():
-        current = columns[f"i({name})"]
-        grid = start + duration * np.arange(periods * 64) / (periods * 64)
-        pdc_mw += -volts * np.mean(np.interp(grid, time, current)) * 1e3
+        pdc_mw += -volts * np.mean(np.interp(grid, time, columns[f"i({name})"])) * 1e3
     if pdc_mw <= 0:
         raise wrdata.MeasureError("supplies deliver no power")
 

@@ -48,7 +48,7 @@ model or the extracted core.
 | vcas ripple at full power (budget 50 mV) | none | 54 to 90 mVpp | ss_hot to ff_cold | schematic | `signoff run` |
 | CPU time of the power bench | none | 14.9 s for 20 ns | tt | schematic | `/usr/bin/time signoff sim signoff/belpac.toml power --corner tt` |
 | CPU time of the whole sign-off run | none | 53 CPU minutes, 7 minutes on 8 cores | | | `signoff run` |
-| CI wall time | 30 minutes aimed | 6.0 minutes on 8 cores | | | `bash .ci/run` from a clean clone, empty HOME |
+| CI wall time | 30 minutes aimed | 6 to 7 minutes on 8 cores (two runs) | | | `bash .ci/run` from a clean clone, empty HOME |
 
 The rows on drain current without carrier, thin switch stress as the carrier starts and
 the NOR input are the project's own rows in `signoff/belpac.toml`. The off isolation is high because the
