@@ -59,7 +59,9 @@ severity, the fix and the run that covers it.
      - Cascode gate charge bounces vcas by 0.2 to 0.46 Vpp on 20 pF.
      - medium
      - 204 pF of MIM on vcas at the array. The ripple is 54 to 90 mVpp over the corners,
-       above the 50 mV budget, but the thin switch peaks at 1.43 V at most.
+       above the 50 mV budget, but the thin switch peaks at 1.43 V at most, well inside
+       the 1.85 V that the budget protects. 306 pF cut the ff_cold ripple only to 66 mV,
+       so the area was not spent.
      - power bench prints vcas_ripple_mv and vds_switch_v
    * - R7
      - The planned CI run time is about twice its budget.
