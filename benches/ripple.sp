@@ -39,7 +39,6 @@ xload drain vdrain out 0 belpac_load_network
 rload out 0 50
 ccmp_out cmp_out 0 5f
 
-
 .control
 set num_threads=1
 save v(out)

@@ -6,6 +6,8 @@ belpac driver stability: S-parameters of the driver with its real load
 * supplies
 vdd vdd 0 {vdd}
 vdr vdrain 0 {vdrain}
+vb vbias 0 {vbias}
+ibias vbias ibias 20u
 
 * port 1 at the 50 ohm side of the input match
 vport1 rf_src 0 dc 0 ac 1 portnum=1 z0=50
@@ -26,9 +28,8 @@ ven en_drv 0 {vdd}
 ren en_drv en 200
 xarr rf_drive en en en en vcas drain vdd 0 belpac_switch_array
 
-* cascode gate and drain from bench supplies
-vcas vcas_drv 0 2.5
-rvcas vcas_drv vcas 100
+* cascode gate from the bias stack, drain through the load network
+xbias vbias ibias vcas 0 belpac_bias
 xload drain vdrain out 0 belpac_load_network
 rload out 0 50
 
