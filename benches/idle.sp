@@ -41,7 +41,7 @@ ccmp_out cmp_out 0 5f
 
 .control
 set num_threads=1
-save v(xdut.xarr.drain_t) i(vdr)
+save v(xdut.arr_drain) v(xdut.arr_vss) i(vdr)
 + v(xdut.xarr.xu1.xsw.mid) v(xdut.xarr.xu2.xsw.mid) v(xdut.xarr.xu3.xsw.mid)
 + v(xdut.xarr.xu4.xsw.mid) v(xdut.xarr.xu5.xsw.mid) v(xdut.xarr.xu6.xsw.mid)
 + v(xdut.xarr.xu7.xsw.mid) v(xdut.xarr.xu8.xsw.mid) v(xdut.xarr.xu9.xsw.mid)
@@ -50,7 +50,7 @@ save v(xdut.xarr.drain_t) i(vdr)
 tran 1p 25n 0 2p
 set wr_singlescale
 set wr_vecnames
-wrdata idle.txt v(xdut.xarr.drain_t) i(vdr)
+wrdata idle.txt v(xdut.arr_drain) v(xdut.arr_vss) i(vdr)
 + v(xdut.xarr.xu1.xsw.mid) v(xdut.xarr.xu2.xsw.mid) v(xdut.xarr.xu3.xsw.mid)
 + v(xdut.xarr.xu4.xsw.mid) v(xdut.xarr.xu5.xsw.mid) v(xdut.xarr.xu6.xsw.mid)
 + v(xdut.xarr.xu7.xsw.mid) v(xdut.xarr.xu8.xsw.mid) v(xdut.xarr.xu9.xsw.mid)

@@ -41,7 +41,7 @@ ccmp_out cmp_out 0 5f
 
 .control
 set num_threads=1
-save v(out) v(xdut.xarr.drain_t) v(xdut.xarr.vcas_t) v(xdut.xarr.rf_t) i(vdd) i(vdr) i(vb)
+save v(out) v(xdut.arr_drain) v(xdut.arr_vss) v(xdut.arr_vcas) v(xdut.rf_drive) i(vdd) i(vdr) i(vb)
 + v(xdut.xarr.xu1.xsw.mid) v(xdut.xarr.xu2.xsw.mid) v(xdut.xarr.xu3.xsw.mid)
 + v(xdut.xarr.xu4.xsw.mid) v(xdut.xarr.xu5.xsw.mid) v(xdut.xarr.xu6.xsw.mid)
 + v(xdut.xarr.xu7.xsw.mid) v(xdut.xarr.xu8.xsw.mid) v(xdut.xarr.xu9.xsw.mid)
@@ -50,7 +50,7 @@ save v(out) v(xdut.xarr.drain_t) v(xdut.xarr.vcas_t) v(xdut.xarr.rf_t) i(vdd) i(
 tran 1p 20n 0 2p
 set wr_singlescale
 set wr_vecnames
-wrdata power.txt v(out) v(xdut.xarr.drain_t) v(xdut.xarr.vcas_t) v(xdut.xarr.rf_t) i(vdd) i(vdr) i(vb)
+wrdata power.txt v(out) v(xdut.arr_drain) v(xdut.arr_vss) v(xdut.arr_vcas) v(xdut.rf_drive) i(vdd) i(vdr) i(vb)
 + v(xdut.xarr.xu1.xsw.mid) v(xdut.xarr.xu2.xsw.mid) v(xdut.xarr.xu3.xsw.mid)
 + v(xdut.xarr.xu4.xsw.mid) v(xdut.xarr.xu5.xsw.mid) v(xdut.xarr.xu6.xsw.mid)
 + v(xdut.xarr.xu7.xsw.mid) v(xdut.xarr.xu8.xsw.mid) v(xdut.xarr.xu9.xsw.mid)

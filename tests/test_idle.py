@@ -18,7 +18,8 @@ def columns(idle_amps=-0.0002, on_amps=-0.1, drain_peak=5.5, worst_unit=7):
     data = {
         "time": time,
         "i(vdr)": np.where(started, on_amps, idle_amps),
-        "v(xdut.xarr.drain_t)": 1.8 + (drain_peak - 1.8) * swing,
+        "v(xdut.arr_drain)": 1.8 + (drain_peak - 1.8) * swing,
+        "v(xdut.arr_vss)": np.zeros_like(time),
     }
     for unit, name in enumerate(power.unit_nodes(), start=1):
         top = 1.7 if unit == worst_unit else 1.4

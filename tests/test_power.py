@@ -18,9 +18,10 @@ def columns(amplitude=2.0, peak_unit=3, peak=1.6, drain_peak=5.0, drive_mean=1.0
     data = {
         "time": time,
         "v(out)": amplitude * np.sin(phase),
-        "v(xdut.xarr.drain_t)": 1.8 + (drain_peak - 1.8) * np.sin(phase),
-        "v(xdut.xarr.vcas_t)": 2.5 + 0.02 * np.sin(phase),
-        "v(xdut.xarr.rf_t)": drive_mean + drive_swing * np.sin(phase),
+        "v(xdut.arr_drain)": 1.8 + (drain_peak - 1.8) * np.sin(phase),
+        "v(xdut.arr_vss)": np.zeros_like(time),
+        "v(xdut.arr_vcas)": 2.5 + 0.02 * np.sin(phase),
+        "v(xdut.rf_drive)": drive_mean + drive_swing * np.sin(phase),
         "i(vdd)": np.full_like(time, -0.010),
         "i(vdr)": np.full_like(time, -0.100),
         "i(vb)": np.full_like(time, -20e-6),
@@ -47,6 +48,15 @@ def test_known_figures():
 def test_worst_unit_found_wherever_it_sits(unit):
     result = power.figures(columns(peak_unit=unit, peak=1.9), SUPPLIES)
     assert result["vds_switch_v"] == pytest.approx(1.9, abs=0.01)
+
+
+def test_switch_stress_is_taken_from_the_source_return():
+    data = columns(peak_unit=4, peak=1.9)
+    phase = 2 * math.pi * power.CARRIER * data["time"]
+    data["v(xdut.arr_vss)"] = 0.05 * (1 + np.sin(phase))
+    result = power.figures(data, SUPPLIES)
+    # the source rises with the middle node, so the switch sees 0.1 V less than the peak
+    assert result["vds_switch_v"] == pytest.approx(1.8, abs=0.01)
 
 
 def test_cascode_stress_is_drain_less_middle():

@@ -25,10 +25,6 @@ C {devices/lab_pin.sym} 300 -180 0 0 {name=l9 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 300 -120 0 0 {name=l10 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 280 -150 0 0 {name=l11 sig_type=std_logic lab=vss}
 T {isolates the bench current pin from the RF on vcas, about 6 kohm} 340 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=112 spiceprefix=X}
-C {devices/lab_pin.sym} 500 -130 0 0 {name=l12 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 500 -70 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {204 pF at the array: keeps the cascode gate bounce under 50 mV} 540 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -130 0 0 {name=l14 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 700 -70 0 0 {name=l15 sig_type=std_logic lab=vss}

@@ -20,7 +20,7 @@ def figures(columns):
     switch, cascode = power.peak_stress(columns, start)
     return {
         "idle_drain_ma": -1e3 * np.mean(columns["i(vdr)"][idle]),
-        "start_drain_v": np.max(columns["v(xdut.xarr.drain_t)"][start]),
+        "start_drain_v": np.max(columns["v(xdut.arr_drain)"][start]),
         "start_vds_switch_v": switch,
         "start_vds_cascode_v": cascode,
     }
@@ -29,7 +29,7 @@ def figures(columns):
 def main():
     """Print the figures of one idle run."""
     print("idle: reading idle.txt")
-    names = ["time", "v(xdut.xarr.drain_t)", "i(vdr)"] + power.unit_nodes()
+    names = ["time", "v(xdut.arr_drain)", "v(xdut.arr_vss)", "i(vdr)"] + power.unit_nodes()
     columns = wrdata.read(os.path.join(wrdata.run_dir(), "idle.txt"), names)
     for name, value in figures(columns).items():
         wrdata.emit(name, value)

@@ -21,9 +21,10 @@ def unit_nodes():
 
 def peak_stress(columns, window):
     """Return the largest thin-switch and cascode drain-source voltages over every unit."""
-    drain = columns["v(xdut.xarr.drain_t)"][window]
+    drain = columns["v(xdut.arr_drain)"][window]
+    source = columns["v(xdut.arr_vss)"][window]
     middles = [columns[name][window] for name in unit_nodes()]
-    switch = max(np.max(middle) for middle in middles)
+    switch = max(np.max(middle - source) for middle in middles)
     cascode = max(np.max(drain - middle) for middle in middles)
     return switch, cascode
 
@@ -55,10 +56,10 @@ def figures(columns, supplies, start=SETTLE, periods=PERIODS):
         raise wrdata.MeasureError("supplies deliver no power")
 
     switch, cascode = peak_stress(columns, window)
-    vcas = columns["v(xdut.xarr.vcas_t)"][window]
+    vcas = columns["v(xdut.arr_vcas)"][window]
 
     # NOR RF input against either rail
-    drive = columns["v(xdut.xarr.rf_t)"][window]
+    drive = columns["v(xdut.rf_drive)"][window]
     nor_gate = max(np.max(drive), supplies["vdd"] - np.min(drive))
 
     return {
@@ -88,7 +89,8 @@ def main():
     """Print the figures of one power run."""
     print("power: reading power.txt")
     supplies = supply_voltages()
-    names = ["time", "v(out)", "v(xdut.xarr.drain_t)", "v(xdut.xarr.vcas_t)", "v(xdut.xarr.rf_t)"]
+    names = ["time", "v(out)", "v(xdut.arr_drain)", "v(xdut.arr_vss)", "v(xdut.arr_vcas)"]
+    names += ["v(xdut.rf_drive)"]
     names += [f"i({name})" for name in supplies]
     names += unit_nodes()
     columns = wrdata.read(os.path.join(wrdata.run_dir(), "power.txt"), names)
