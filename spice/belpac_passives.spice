@@ -35,6 +35,6 @@ xltank drv_tank vdd belpac_coil l=9.1n
 .subckt belpac_load_network drain vdrain out vss
 xlfeed vdrain drain belpac_coil l=1.6n
 xcblock drain series belpac_lumped_cap c=20p
-xlmatch series out belpac_coil l=2.2n
+xlmatch series out belpac_coil l=2.1n
 xcmatch out vss belpac_lumped_cap c=1.72p
 .ends belpac_load_network
