@@ -32,6 +32,11 @@ def test_idle_current_is_taken_before_the_carrier():
     assert result["idle_drain_ma"] == pytest.approx(0.2, rel=1e-6)
 
 
+def test_current_back_into_the_supply_counts_as_much():
+    result = idle.figures(columns(idle_amps=0.003))
+    assert result["idle_drain_ma"] == pytest.approx(3, rel=1e-6)
+
+
 def test_idle_short_shows_up():
     result = idle.figures(columns(idle_amps=-0.5))
     assert result["idle_drain_ma"] == pytest.approx(500, rel=1e-6)

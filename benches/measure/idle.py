@@ -18,8 +18,10 @@ def figures(columns):
     if np.count_nonzero(idle) < 10 or np.count_nonzero(start) < 10:
         raise wrdata.MeasureError("run too short for the idle and start windows")
     switch, cascode = power.peak_stress(columns, start)
+
+    # take the magnitude, because a leak of a few nA reads either way as the drain settles
     return {
-        "idle_drain_ma": -1e3 * np.mean(columns["i(vdr)"][idle]),
+        "idle_drain_ma": 1e3 * abs(np.mean(columns["i(vdr)"][idle])),
         "start_drain_v": np.max(columns["v(xdut.arr_drain)"][start]),
         "start_vds_switch_v": switch,
         "start_vds_cascode_v": cascode,
