@@ -3,15 +3,20 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLIST_DIR := build/netlist
+LAYOUT_DIR := build/layout
 CELLS := belpac_driver belpac_enable belpac_switch belpac_bias belpac_detector belpac_comparator
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
+ARRAY_NETLIST := $(NETLIST_DIR)/belpac_switch_array.spice
+ARRAY_GDS := $(LAYOUT_DIR)/belpac_switch_array.gds
+ARRAY_MERGED := $(LAYOUT_DIR)/belpac_switch_array.merged.spice
 
-.PHONY: all netlists clean
+.PHONY: all netlists layout extracted clean
 
-all: netlists
+all: netlists layout extracted
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(ARRAY_NETLIST)
 
 # netlist each leaf cell as a subcircuit
 $(NETLIST_DIR)/%.spice: xschem/%.sch
@@ -19,6 +24,25 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(NETLIST_DIR) --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# gather the switch array with its leaf cells, for LVS of the drawn core
+$(ARRAY_NETLIST): spice/belpac_switch_array.spice $(NETLIST_DIR)/belpac_enable.spice $(NETLIST_DIR)/belpac_switch.spice
+	cat $^ > $@
+
+# draw the switch array from its Magic script
+layout: $(ARRAY_GDS)
+
+$(ARRAY_GDS): layout/belpac_switch_array.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# extract the drawn array with the LVS match, then merge each device's parallel fingers
+extracted: $(ARRAY_MERGED)
+
+$(ARRAY_MERGED): $(ARRAY_GDS) $(ARRAY_NETLIST) layout/merge_parallel.py
+	signoff extract signoff/belpac_switch_array.toml belpac_switch_array
+	python3 layout/merge_parallel.py build/extracted/belpac_switch_array.spice $@
 
 clean:
 	rm -rf build
@@ -29,18 +53,25 @@ clean:
 # install the Python packages and check the machine's tools
 deps:
 	python3 -m pip install -q --disable-pip-version-check numpy pytest
-	@for tool in xschem ngspice signoff; do \
+	@for tool in xschem ngspice magic netgen klayout signoff; do \
 	    command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -d $(PDK_ROOT)/sky130A || { echo "no sky130A under $(PDK_ROOT)"; exit 1; }
 
-power: deps netlists
-	signoff sim signoff/belpac.toml power --corner tt
+# run the power bench at tt and list the rows it misses
+# signoff sim exits 1 for a missed row as well as for a failed run, so the run is judged by its figures.
+power: deps all
+	@signoff sim signoff/belpac.toml power --corner tt | tee build/power.log || true
+	@grep -q '^power tt: pout_dbm=' build/power.log || { echo "power: the bench did not run"; exit 1; }
+	@if grep -q ', missed' build/power.log; then \
+	    echo "power: rows missed at tt (open items are listed in signoff/pending):"; \
+	    grep ', missed' build/power.log | sed 's/^row /  /'; \
+	else echo "power: every row met at tt"; fi
 
 unit: deps
 	python3 -m pytest -q
 
 # judge every configuration in signoff/, whole
-signoff: deps netlists
+signoff: deps all
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; signoff run $$config; done
 
@@ -50,10 +81,26 @@ pending:
 
 test: deps unit pending signoff
 
-# design window runs, outside CI: one bench at the corner that bounds it
+# runs outside CI, each recorded in the README
+.PHONY: window crossings gate_cost layout_picture
+
+# run one bench at the corner that bounds it
 # A missed row makes signoff sim exit non-zero, so each run goes on to the next.
-.PHONY: window
-window: deps netlists
+window: deps all
 	-signoff sim signoff/belpac.toml power --corner ss_hot
 	-signoff sim signoff/belpac.toml control --corner ff_cold
 	-signoff sim signoff/belpac.toml ripple --corner ss_cold
+
+# run each block's shortest bench once at every process crossing
+# A missed row is a finding, so every crossing runs and the table is printed before make fails.
+crossings: deps all
+	python3 crossings/run_crossings.py
+
+# estimate the cost of the drawn gate resistance at ss_hot, on the schematic
+gate_cost: deps netlists
+	-signoff sim signoff/belpac.toml power --corner ss_hot --schematic
+	-signoff sim estimates/belpac_gate_cost.toml power --corner ss_hot
+
+# draw the picture of the switch array for the documents
+layout_picture: layout
+	$${PYTHON_EXE:-python3} layout/belpac_switch_array_png.py

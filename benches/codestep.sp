@@ -62,19 +62,19 @@ ccmp_out cmp_out 0 5f
 .control
 set num_threads=1
 save v(en0) v(en1) v(en2) v(en3) v(xdut.arr_drain) v(xdut.arr_vss)
-+ v(xdut.xarr.xu1.xsw.mid) v(xdut.xarr.xu2.xsw.mid) v(xdut.xarr.xu3.xsw.mid)
-+ v(xdut.xarr.xu4.xsw.mid) v(xdut.xarr.xu5.xsw.mid) v(xdut.xarr.xu6.xsw.mid)
-+ v(xdut.xarr.xu7.xsw.mid) v(xdut.xarr.xu8.xsw.mid) v(xdut.xarr.xu9.xsw.mid)
-+ v(xdut.xarr.xu10.xsw.mid) v(xdut.xarr.xu11.xsw.mid) v(xdut.xarr.xu12.xsw.mid)
-+ v(xdut.xarr.xu13.xsw.mid) v(xdut.xarr.xu14.xsw.mid) v(xdut.xarr.xu15.xsw.mid)
++ v(xdut.xarr.mid1) v(xdut.xarr.mid2) v(xdut.xarr.mid3)
++ v(xdut.xarr.mid4) v(xdut.xarr.mid5) v(xdut.xarr.mid6)
++ v(xdut.xarr.mid7) v(xdut.xarr.mid8) v(xdut.xarr.mid9)
++ v(xdut.xarr.mid10) v(xdut.xarr.mid11) v(xdut.xarr.mid12)
++ v(xdut.xarr.mid13) v(xdut.xarr.mid14) v(xdut.xarr.mid15)
 tran 1p 26n 0 2p
 set wr_singlescale
 set wr_vecnames
 wrdata codestep.txt v(en0) v(en1) v(en2) v(en3) v(xdut.arr_drain) v(xdut.arr_vss)
-+ v(xdut.xarr.xu1.xsw.mid) v(xdut.xarr.xu2.xsw.mid) v(xdut.xarr.xu3.xsw.mid)
-+ v(xdut.xarr.xu4.xsw.mid) v(xdut.xarr.xu5.xsw.mid) v(xdut.xarr.xu6.xsw.mid)
-+ v(xdut.xarr.xu7.xsw.mid) v(xdut.xarr.xu8.xsw.mid) v(xdut.xarr.xu9.xsw.mid)
-+ v(xdut.xarr.xu10.xsw.mid) v(xdut.xarr.xu11.xsw.mid) v(xdut.xarr.xu12.xsw.mid)
-+ v(xdut.xarr.xu13.xsw.mid) v(xdut.xarr.xu14.xsw.mid) v(xdut.xarr.xu15.xsw.mid)
++ v(xdut.xarr.mid1) v(xdut.xarr.mid2) v(xdut.xarr.mid3)
++ v(xdut.xarr.mid4) v(xdut.xarr.mid5) v(xdut.xarr.mid6)
++ v(xdut.xarr.mid7) v(xdut.xarr.mid8) v(xdut.xarr.mid9)
++ v(xdut.xarr.mid10) v(xdut.xarr.mid11) v(xdut.xarr.mid12)
++ v(xdut.xarr.mid13) v(xdut.xarr.mid14) v(xdut.xarr.mid15)
 .endc
 .end

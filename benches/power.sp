@@ -3,6 +3,10 @@ belpac power bench: full power, code 15
 .include ../spice/belpac_passives.spice
 .include ../spice/belpac_switch_array.spice
 .include ../spice/belpac.spice
+.include ../build/netlist/belpac_driver.spice
+.include ../build/netlist/belpac_bias.spice
+.include ../build/netlist/belpac_detector.spice
+.include ../build/netlist/belpac_comparator.spice
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -42,19 +46,19 @@ ccmp_out cmp_out 0 5f
 .control
 set num_threads=1
 save v(out) v(xdut.arr_drain) v(xdut.arr_vss) v(xdut.arr_vcas) v(xdut.rf_drive) i(vdd) i(vdr) i(vb)
-+ v(xdut.xarr.xu1.xsw.mid) v(xdut.xarr.xu2.xsw.mid) v(xdut.xarr.xu3.xsw.mid)
-+ v(xdut.xarr.xu4.xsw.mid) v(xdut.xarr.xu5.xsw.mid) v(xdut.xarr.xu6.xsw.mid)
-+ v(xdut.xarr.xu7.xsw.mid) v(xdut.xarr.xu8.xsw.mid) v(xdut.xarr.xu9.xsw.mid)
-+ v(xdut.xarr.xu10.xsw.mid) v(xdut.xarr.xu11.xsw.mid) v(xdut.xarr.xu12.xsw.mid)
-+ v(xdut.xarr.xu13.xsw.mid) v(xdut.xarr.xu14.xsw.mid) v(xdut.xarr.xu15.xsw.mid)
++ v(xdut.xarr.mid1) v(xdut.xarr.mid2) v(xdut.xarr.mid3)
++ v(xdut.xarr.mid4) v(xdut.xarr.mid5) v(xdut.xarr.mid6)
++ v(xdut.xarr.mid7) v(xdut.xarr.mid8) v(xdut.xarr.mid9)
++ v(xdut.xarr.mid10) v(xdut.xarr.mid11) v(xdut.xarr.mid12)
++ v(xdut.xarr.mid13) v(xdut.xarr.mid14) v(xdut.xarr.mid15)
 tran 1p 20n 0 2p
 set wr_singlescale
 set wr_vecnames
 wrdata power.txt v(out) v(xdut.arr_drain) v(xdut.arr_vss) v(xdut.arr_vcas) v(xdut.rf_drive) i(vdd) i(vdr) i(vb)
-+ v(xdut.xarr.xu1.xsw.mid) v(xdut.xarr.xu2.xsw.mid) v(xdut.xarr.xu3.xsw.mid)
-+ v(xdut.xarr.xu4.xsw.mid) v(xdut.xarr.xu5.xsw.mid) v(xdut.xarr.xu6.xsw.mid)
-+ v(xdut.xarr.xu7.xsw.mid) v(xdut.xarr.xu8.xsw.mid) v(xdut.xarr.xu9.xsw.mid)
-+ v(xdut.xarr.xu10.xsw.mid) v(xdut.xarr.xu11.xsw.mid) v(xdut.xarr.xu12.xsw.mid)
-+ v(xdut.xarr.xu13.xsw.mid) v(xdut.xarr.xu14.xsw.mid) v(xdut.xarr.xu15.xsw.mid)
++ v(xdut.xarr.mid1) v(xdut.xarr.mid2) v(xdut.xarr.mid3)
++ v(xdut.xarr.mid4) v(xdut.xarr.mid5) v(xdut.xarr.mid6)
++ v(xdut.xarr.mid7) v(xdut.xarr.mid8) v(xdut.xarr.mid9)
++ v(xdut.xarr.mid10) v(xdut.xarr.mid11) v(xdut.xarr.mid12)
++ v(xdut.xarr.mid13) v(xdut.xarr.mid14) v(xdut.xarr.mid15)
 .endc
 .end

@@ -28,7 +28,7 @@ def columns(amplitude=2.0, peak_unit=3, peak=1.6, drain_peak=5.0, drive_mean=1.0
     }
     for unit in range(1, power.UNITS + 1):
         top = peak if unit == peak_unit else 1.2
-        data[f"v(xdut.xarr.xu{unit}.xsw.mid)"] = top / 2 * (1 + np.sin(phase))
+        data[f"v(xdut.xarr.mid{unit})"] = top / 2 * (1 + np.sin(phase))
     return data
 
 

@@ -13,7 +13,7 @@ C {devices/lab_pin.sym} 20 -180 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 -120 0 0 {name=l2 sig_type=std_logic lab=stack}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {upper diode: 18/1 puts vcas low enough that an off unit's middle node stays 0.2 V under the thin switch rating at ff_cold, for 0.06 dB at ss_hot} 40 -210 0 0 0.2 0.2 {}
+T {upper diode: 18/1 puts vcas low enough that an off unit's middle node stays 0.2 V under the thin switch rating at ff_cold, at a cost of 0.06 dB at ss_hot} 40 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 50 0 0 {name=M2 W=18 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 20 0 0 {name=l5 sig_type=std_logic lab=stack}
 C {devices/lab_pin.sym} 20 80 0 0 {name=l6 sig_type=std_logic lab=vss}

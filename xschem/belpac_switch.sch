@@ -8,6 +8,7 @@ C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=gate}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vcas}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=drain}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vss}
+C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=mid}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -150 0 0 {name=M1 W=324 L=0.5 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 0 {name=l1 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} 20 -120 0 0 {name=l2 sig_type=std_logic lab=mid}

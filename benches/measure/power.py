@@ -16,7 +16,7 @@ UNITS = 15
 
 def unit_nodes():
     """Return the middle node of every unit, where the thin switch meets its cascode."""
-    return [f"v(xdut.xarr.xu{unit}.xsw.mid)" for unit in range(1, UNITS + 1)]
+    return [f"v(xdut.xarr.mid{unit})" for unit in range(1, UNITS + 1)]
 
 
 def peak_stress(columns, window):
