@@ -178,7 +178,7 @@ set thin [device sky130_fd_pr__nfet_01v8 $thin_w $thin_l $thin_nf ndc psc \
     topc 1 botc 1 viagl 100 viagr 0]
 set fingers [expr {$cascode_nf / $cascode_rows}]
 set cascode [device sky130_fd_pr__nfet_g5v0d10v5 [expr {$cascode_w / $cascode_rows}] $cascode_l \
-    $fingers mvndc mvpsc topc 1 botc 1 viagr 100 viagl 0]
+    $fingers mvndc mvpsc topc 1 botc 1 viagl 100 viagr 0]
 set pfets {}
 set nfets {}
 foreach column $enable_columns {
@@ -265,10 +265,11 @@ foreach k {0 1 2 3 4} sources {{0} {0 2} {} {0 2} {0 2 4}} {
 foreach k {0 1 2 3 4} sources {{0} {0} {0} {0} {0 2}} {
     lassign [ring n$k] rx1 ry1 rx2 ry2
     strap n$k $sources [expr {$ry1 + 0.085}]
-    stack {via1 via2 via3} [expr {$rx1 + 0.18}] [expr {$ry1 + 0.085}] 0.36 0.6
+    stack {via1 via2} [expr {$rx1 + 0.18}] [expr {$ry1 + 0.085}] 0.36 0.6
     set vss_bottom [expr {min($vss_bottom, $ry1)}]
 }
 rect nwell 0 [expr {$well_low - 0.2}] $unit_pitch [expr {$vdd_top + 0.2}]
+set unit_bottom [expr {$vss_bottom - 0.5}]
 
 # place the thin switch and feed its gate
 set x_gate [expr {[lindex $columns 4] + 0.46}]
@@ -281,8 +282,10 @@ rect m2 [expr {$x_gate - 0.15}] [lindex [span p4] 1] [expr {$x_gate + 0.15}] [ex
 stack via1 $x_gate $y_gate_low 0.3 0.3
 stack via1 $x_gate $y_gate_high 0.3 0.3
 
-# take thin sources to ground, drains up
-along switch [indices 0 $thin_nf] {via1 via2} 0.3
+# take thin sources to ground from both ends, drains up
+lassign [span switch] low high
+along switch [indices 0 $thin_nf] {via1 via2} 0.28 $low [expr {$low + 0.6}]
+along switch [indices 0 $thin_nf] {via1 via2} 0.28 [expr {$high - 0.6}] $high
 along switch [indices 1 $thin_nf] via1
 lassign [ring switch] sx1 sy1 sx2 sy2
 stack {via1 via2} [expr {$sx1 + 0.085}] [expr {($sy1 + $sy2) / 2}] 0.3 [expr {$sy2 - $sy1 - 1.5}]
@@ -303,20 +306,26 @@ for {set row 0} {$row < $cascode_rows} {incr row} {
     lappend cascodes cascode$row
     set y [expr {$y + $cy2 - $cy1 + 0.4}]
 }
-set x_vcas [expr {[lindex [ring cascode0] 0] - 0.5}]
-set x_strap [expr {[lindex [ring cascode0] 2] - 0.085}]
+set cascode_top [lindex [ring [lindex $cascodes end]] 3]
+
+# feed every gate row from one vcas riser
+set x_vcas [expr {[lindex [ring cascode0] 2] + 1.0}]
 foreach name $cascodes {
     foreach side {bottom top} {
-        stack {via1 via2} $x_vcas [gate_to $name $side $x_vcas] 0.4 0.4
+        set y_vcas_top [gate_to $name $side $x_vcas]
+        stack {via1 via2} $x_vcas $y_vcas_top 0.4 0.4
     }
-    along $name [indices 1 $fingers] {via1 via2 via3} 0.32
-    along $name [indices 0 $fingers] via1
-    lassign [ring $name] rx1 ry1 rx2 ry2
-    stack {via1 via2} $x_strap [expr {($ry1 + $ry2) / 2}] 0.3 [expr {$ry2 - $ry1 - 1.5}]
 }
-set drain_low [lindex [span cascode0] 0]
+rect m3 [expr {$x_vcas - 0.3}] [expr {$sy1 + 1.0}] [expr {$x_vcas + 0.3}] [expr {$y_vcas_top + 0.2}]
+contact via3 [expr {$x_vcas - 0.2}] [expr {$sy1 + 1.2}] [expr {$x_vcas + 0.2}] [expr {$sy2 - 1.0}]
+
+# tie the cascode rings to the thin ring on first metal
+set x_tie [expr {[lindex [ring cascode0] 0] + 0.085}]
+rect m1 [expr {$x_tie - 0.125}] [expr {$sy2 - 0.5}] [expr {$x_tie + 0.125}] [expr {$cascode_top - 1.0}]
+
+# join each unit's middle node on second metal
+foreach name $cascodes {along $name [indices 0 $fingers] via1}
 set drain_high [lindex [span [lindex $cascodes end]] 1]
-set cascode_top [lindex [ring [lindex $cascodes end]] 3]
 foreach i [indices 0 $fingers] {
     set xs [strip cascode0 $i]
     rect m2 [expr {$xs - 0.13}] [expr {$y_mid - 0.25}] [expr {$xs + 0.13}] $drain_high
@@ -324,36 +333,78 @@ foreach i [indices 0 $fingers] {
 set mid_x1 [expr {min([strip switch 1], [strip cascode0 0]) - 0.13}]
 set mid_x2 [expr {max([strip switch [expr {$thin_nf - 1}]], [strip cascode0 $fingers]) + 0.13}]
 rect m2 $mid_x1 [expr {$y_mid - 0.25}] $mid_x2 [expr {$y_mid + 0.25}]
-rect m3 [expr {$x_vcas - 0.3}] [lindex [gate cascode0 bottom] 1] [expr {$x_vcas + 0.3}] [expr {$cascode_top + 1.2}]
-stack via3 $x_vcas [expr {$cascode_top + 0.9}] 0.6 0.6
-rect m3 [expr {$x_strap - 0.15}] [expr {$sy2 - 1.0}] [expr {$x_strap + 1.3}] [expr {$cascode_top + 3.0}]
+
+# lift the drain strips only at their ends
+# Over the diffusion a drain strip keeps only the first metal that the generator draws. Second metal on both sides of each gap nearly doubles the drain's coupling to the middle node.
+set drain_strips [indices 1 $fingers]
+foreach name $cascodes {
+    lassign [span $name] low high
+    along $name $drain_strips {via1 via2} 0.28 $low [expr {$low + 0.6}]
+    along $name $drain_strips {via1 via2} 0.28 [expr {$high - 0.6}] $high
+}
+
+# land the drain ends on fourth metal bars
+set landings [list [expr {[lindex [ring cascode0] 1] + 0.35}]]
+for {set row 1} {$row < $cascode_rows} {incr row} {
+    set below [lindex [ring cascode[expr {$row - 1}]] 3]
+    set above [lindex [ring cascode$row] 1]
+    lappend landings [expr {($below + $above) / 2}]
+}
+lappend landings [expr {$cascode_top - 0.35}]
+set bar_x1 [expr {[strip cascode0 [lindex $drain_strips 0]] - 0.6}]
+set bar_x2 [expr {[strip cascode0 [lindex $drain_strips end]] + 0.6}]
+foreach y $landings {
+    foreach i $drain_strips {
+        set xs [strip cascode0 $i]
+        contact via3 [expr {$xs - 0.16}] [expr {$y - 0.55}] [expr {$xs + 0.16}] [expr {$y + 0.55}]
+    }
+    rect m4 $bar_x1 [expr {$y - 0.65}] $bar_x2 [expr {$y + 0.65}]
+    contact via4 [expr {$bar_x1 + 0.05}] [expr {$y - 0.65}] [expr {$bar_x2 - 0.05}] [expr {$y + 0.65}]
+}
+foreach i $drain_strips {
+    set xs [strip cascode0 $i]
+    foreach name $cascodes landing [lrange $landings 0 end-1] next [lrange $landings 1 end] {
+        lassign [span $name] low high
+        rect m3 [expr {$xs - 0.19}] [expr {$landing - 0.6}] [expr {$xs + 0.19}] [expr {$low + 0.6}]
+        rect m3 [expr {$xs - 0.19}] [expr {$high - 0.6}] [expr {$xs + 0.19}] [expr {$next + 0.6}]
+    }
+}
+
+# lay the drain bus on the top edge
+set bus_low [expr {[lindex $landings 0] - 0.8}]
+set bus_high [expr {[lindex $landings end] + 0.8}]
+rect m5 0 $bus_low $unit_pitch $bus_high
+set ground_top [expr {$bus_low - 2.6}]
 
 # run lines and bands across the unit
 rect m3 0 [expr {$y_rf - 0.4}] $unit_pitch [expr {$y_rf + 0.4}]
 foreach {name y} $y_line {rect m3 0 [expr {$y - 0.25}] $unit_pitch [expr {$y + 0.25}]}
 rect m3 0 [expr {$channel - 0.1}] $unit_pitch [expr {$vdd_top + 0.3}]
-rect m3 0 [expr {$sy1 - 0.3}] $unit_pitch [expr {$sy2 + 0.3}]
+set band_x1 [expr {$sx1 + 0.085 - 0.18}]
+set band_x2 [expr {$x_vcas - 0.7}]
+rect m3 $band_x1 [expr {$sy1 - 0.3}] $band_x2 [expr {$sy2 + 0.3}]
+
+# spread ground under the enable cells for the MIM's bottom plate
+set x_sheet [expr {[lindex [ring n4] 0] - 0.3}]
+rect m3 0 $unit_bottom $x_sheet 0.5
+rect m3 0 $unit_bottom $unit_pitch [expr {$vss_bottom + 0.6}]
+
+# lay vcas on fourth metal from the MIM up to the riser
+# The fourth metal under the enable cells and beside the thin switch carries vcas, so the ground islands are cut out of it.
+set island_enable [list 1.0 [expr {$unit_bottom + 4.0}] 5.0 [expr {$unit_bottom + 8.0}]]
+set island_thin [list [expr {$band_x1 + 0.3}] [expr {$sy1 - 0.1}] [expr {$band_x2 - 0.3}] [expr {$sy2 + 0.1}]]
+set vcas_top [expr {[lindex $landings 0] - 1.65}]
+rect m4 0 $unit_bottom $unit_pitch $vcas_top
+foreach island [list $island_enable $island_thin] {
+    lassign $island x1 y1 x2 y2
+    box values [um [expr {$x1 - 0.5}]] [um [expr {$y1 - 0.5}]] [um [expr {$x2 + 0.5}]] [um [expr {$y2 + 0.5}]]
+    erase m4
+    contact via3 $x1 $y1 $x2 $y2
+    contact via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.2}] [expr {$x2 - 0.1}] [expr {min($y2 - 0.2, $ground_top - 0.15)}]
+}
 
 # cover enable and thin with ground
-set ground_top [expr {$sy2 + 0.3}]
-rect {m4 m5} 0 $vss_bottom $unit_pitch $ground_top
-contact via3 0.5 [expr {$sy1 - 0.1}] [expr {$unit_pitch - 0.5}] [expr {$sy2 + 0.1}]
-contact via4 0.5 [expr {$vss_bottom + 0.5}] [expr {$unit_pitch - 0.5}] [expr {$ground_top - 0.5}]
-
-# lay the drain bus over the cascodes
-set bus_low [expr {$ground_top + 1.6}]
-set bus_high [expr {$drain_high + 0.3}]
-rect m4 [expr {[strip cascode0 0] - 0.3}] $drain_low [expr {[strip cascode0 $fingers] + 0.3}] $drain_high
-rect m5 0 $bus_low $unit_pitch $bus_high
-contact via4 [strip cascode0 0] [expr {$drain_low + 0.3}] [strip cascode0 $fingers] [expr {$drain_high - 0.3}]
-
-# lay the vcas line along the gates
-set vcas_low [expr {$cascode_top + 0.3}]
-set vcas_high [expr {$cascode_top + 4.0}]
-set plate_low [expr {$bus_high + 1.6}]
-rect m4 0 $vcas_low $unit_pitch $vcas_high
-rect m5 0 $plate_low $unit_pitch $vcas_high
-contact via4 0.5 [expr {$plate_low + 0.3}] [expr {$unit_pitch - 0.5}] [expr {$vcas_high - 0.3}]
+rect m5 0 $unit_bottom $unit_pitch $ground_top
 
 # place units and tap their enable lines
 puts "placing [llength $row_order] units"
@@ -368,7 +419,7 @@ foreach unit $row_order slot [lsearch -all $row_order *] {
     stack {via1 via2} [expr {$x0 + [lindex $columns 0]}] [dict get $y_line $line] 0.3 0.3
 }
 
-# add the vcas MIM above the line
+# add the vcas MIM below the enable cells
 puts "drawing the vcas MIM"
 set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $mim_w l $mim_l \
     nx $mim_columns ny $mim_rows]
@@ -378,12 +429,12 @@ lassign [selected m3 -5000 -5000 5000 5000] bx1 by1 bx2 by2
 lassign [selected m4 -5000 -5000 5000 5000] fx1 fy1 fx2 fy2
 load belpac_switch_array
 set mim_dx [expr {$length / 2 - ($bx1 + $bx2) / 2}]
-set mim_dy [expr {$vcas_high + 0.5 - $fy1}]
+set mim_dy [expr {$unit_bottom - 4.5 - $fy2}]
 getcell $mim child 0 0 parent [um $mim_dx] [um $mim_dy]
 set mim_left [expr {$bx1 + $mim_dx}]
 set mim_right [expr {$bx2 + $mim_dx}]
-set mim_top [expr {$by2 + $mim_dy}]
-rect m3 $mim_left [expr {$cascode_top + 2.6}] $mim_right $mim_top
+set mim_bottom [expr {$by1 + $mim_dy}]
+rect m3 0 [expr {$by2 + $mim_dy - 0.5}] $length [expr {$unit_bottom + 0.3}]
 
 # join top plates to the fifth metal
 # Vias to the fifth metal sit between the MIM rows, because Magic cannot stack a via4 on a MIM contact.
@@ -400,7 +451,13 @@ for {set i 0} {$i < $mim_columns} {incr i} {
             [expr {$px + $plate_w - 0.5}] [expr {$py - 0.05}]
     }
 }
-rect m5 $mim_left $plate_low $mim_right $mim_top
+set plate_top [expr {$unit_bottom - 1.6}]
+rect m5 $mim_left $mim_bottom $mim_right $plate_top
+
+# drop the plate onto the vcas sheet above the MIM
+# The MIM's own fourth metal along its top edge is its bottom plate, so the sheet stops short of it.
+rect m4 0 [expr {$fy2 + $mim_dy + 0.4}] $length $unit_bottom
+contact via4 0.5 [expr {$fy2 + $mim_dy + 0.6}] [expr {$length - 0.5}] [expr {$plate_top - 0.3}]
 
 # label ports on patches of metal
 proc port {name layer x y} {
@@ -412,8 +469,8 @@ port rf metal3 0.5 $y_rf
 foreach {name y} $y_line {port $name metal3 0.5 $y}
 port vdd metal3 0.5 [expr {($channel + $vdd_top) / 2}]
 port vss metal5 [expr {$length / 2}] [expr {$ground_top - 0.25}]
-port drain metal5 [expr {$length / 2}] [expr {$bus_low + 0.25}]
-port vcas metal5 [expr {$length / 2}] [expr {$plate_low + 0.25}]
+port drain metal5 [expr {$length / 2}] [expr {$bus_high - 0.25}]
+port vcas metal5 [expr {$length / 2}] [expr {$plate_top - 0.25}]
 
 # label each unit's middle node
 foreach unit $row_order slot [lsearch -all $row_order *] {
@@ -432,13 +489,18 @@ set half [expr {($units - 1) / 2 * $unit_pitch}]
 # take the drain bus from the row's centre port to the farthest unit
 set drain_ohm [expr {[sheet allm5] * $half / ($bus_high - $bus_low)}]
 
-# take the source return likewise, fourth and fifth metal in parallel
-set parallel [expr {1.0 / (1.0 / [sheet allm4] + 1.0 / [sheet allm5])}]
-set source_ohm [expr {$parallel * $half / ($ground_top - $vss_bottom)}]
+# take the source return likewise on the fifth metal
+set source_ohm [expr {[sheet allm5] * $half / ($ground_top - $unit_bottom)}]
 
-# take the vcas line likewise
-# The plate over the line and the MIM counts no taller than the run it feeds, since current spreads about that far.
-set vcas_ohm [expr {[sheet allm5] * $half / min($mim_top - $plate_low, $half)}]
+# take the vcas plate likewise, then its fourth metal up to the risers
+# The plate counts no taller than the run it feeds, since current spreads about that far.
+# Under the enable cells the sheet loses the ground islands, and beside the thin switch only the two gaps are left.
+lassign $island_enable ex1 ey1 ex2 ey2
+lassign $island_thin tx1 ty1 tx2 ty2
+set enable_width [expr {$units * ($unit_pitch - ($ex2 - $ex1 + 1.0))}]
+set thin_width [expr {$units * ($unit_pitch - ($tx2 - $tx1 + 1.0))}]
+set vcas_ohm [expr {[sheet allm5] * $half / min($plate_top - $mim_bottom, $half) \
+    + [sheet allm4] * (($ty1 - 0.5 - $unit_bottom) / $enable_width + ($sy2 - 1.0 - $ty1 + 0.5) / $thin_width)}]
 
 # estimate gate resistance per unit
 # A finger fed at both ends gives a twelfth of its poly, and each gate bar adds a sixth of its first metal.
@@ -450,7 +512,7 @@ set cascode_gate_ohm [expr {$poly * $cascode_w / $cascode_nf / $cascode_l / 12 /
 
 foreach {name value} [list drain_bus_ohm $drain_ohm source_return_ohm $source_ohm \
         vcas_line_ohm $vcas_ohm thin_gate_ohm $thin_gate_ohm cascode_gate_ohm $cascode_gate_ohm \
-        width_um [expr {$mim_right - $mim_left}] height_um [expr {$mim_top - $vss_bottom}]] {
+        width_um [expr {max($mim_right, $length) - min($mim_left, 0)}] height_um [expr {$bus_high - $mim_bottom}]] {
     puts [format "%s = %.4g" $name $value]
 }
 

@@ -8,9 +8,9 @@ xarr rf_drive en0 en1 en2 en3 arr_vcas arr_drain vdd arr_vss belpac_switch_array
 
 * drawn metal of the switch array, from the layout script
 * Extraction is capacitance only, so the bus resistances are placed here at the array's ports.
-rdrain_bus drain arr_drain 0.072
-rsource_return arr_vss vss 0.046
-rvcas_line vcas arr_vcas 0.029
+rdrain_bus drain arr_drain 0.069
+rsource_return arr_vss vss 0.077
+rvcas_line vcas arr_vcas 0.044
 
 * cascode gate bias
 xbias vbias ibias vcas vss belpac_bias
