@@ -10,7 +10,7 @@ vdr vdrain 0 {vdrain}
 vb vbias 0 {vbias}
 ibias vbias ibias 20u
 vdet_ref det_ref 0 2.0
-vvref vref 0 2.1
+vvref vref 0 2.08
 
 * carrier, 0 dBm available from 50 ohm
 vcarrier src 0 sin(0 0.632 2267.52e6)

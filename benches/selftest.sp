@@ -9,8 +9,9 @@ vdd vdd 0 {vdd}
 vdr vdrain 0 {vdrain}
 vb vbias 0 {vbias}
 ibias vbias ibias 20u
+* The 80 mV threshold sits midway between the LSB alone at ss_hot and every branch off.
 vdet_ref det_ref_drv 0 2.0
-vvref vref_drv 0 2.1
+vvref vref_drv 0 2.08
 rdet_ref det_ref_drv det_ref 100
 rvref vref_drv vref 100
 
