@@ -45,7 +45,7 @@ severity, the fix and the run that covers it.
      - A follower gate biased from vbias moves 400 mV over the corners.
      - high
      - The gate is biased from det_ref through a poly resistor and the replica from vref,
-       so the threshold is vref minus det_ref (100 mV with 2.0 V and 2.1 V). The common
+       so the threshold is vref minus det_ref (80 mV with 2.0 V and 2.08 V). The common
        mode is 1.0 V or more at ss_cold.
      - selftest bench prints the threshold and the comparator common mode
    * - R5
@@ -107,13 +107,107 @@ severity, the fix and the run that covers it.
    * - C3
      - Rows required on the extracted core can pass on the schematic array.
      - medium
-     - A configuration of kind analog for the drawn switch array will hold the power,
-       PAE and stress rows on the extracted array. Until then every report says the
-       figures come from the schematic.
-     - not yet run (the core is not drawn); listed in signoff/pending
+     - The switch array is drawn, and every whole-amplifier bench of
+       `signoff/belpac.toml` simulates its extracted netlist. Its own configuration of
+       kind analog holds DRC, LVS and full power on the extracted array.
+     - every bench of `signoff run signoff/belpac.toml`; core_pout in
+       `signoff run signoff/belpac_switch_array.toml`
    * - D1
      - Found while building: the driver swings the NOR's thin RF input to 2.53 V at
        ff_cold, above the 1.98 V rating.
      - medium
      - None yet. Three attempts are recorded in signoff/pending.
      - power bench; own row nor_input_stress (open)
+
+Review of the first whole circuit
+---------------------------------
+
+A second round followed the first whole circuit. Its netlists and waveforms were read,
+the benches were run at extra process and supply points (V cases), and the plan for the
+drawn core, the model, the logic and the faults was read against the specification (W
+cases). W2 and W4 belong to the model and the sequencer, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - V1
+     - An off or starting unit's middle node reaches 1.95 V at ff_cold, 30 mV under the
+       thin switch's rating, because the cascode passes the drain supply to it and the
+       first gate edge kicks it higher.
+     - high
+     - Bias diodes widened from 6 um to 18 um, so vcas is 2.11 V at tt. The worst middle
+       node over every mode is 1.78 V at ff_cold on the schematic and VDS_STEP on the
+       extracted core, for 0.06 dB at ss_hot.
+     - idle and code-step benches at every corner; own rows start_vds_switch and
+       step_vds_switch (1.88 V); `make crossings`
+   * - V2
+     - The harmonics are high and not reported.
+     - medium
+     - The power bench prints h2_dbc and h3_dbc. The board needs a harmonic filter.
+     - power bench at every corner
+   * - V3
+     - Drain efficiency is well under the switch's bound, because the drain is still
+       near 1.5 V when the switch closes.
+     - medium
+     - The power bench prints drain_eff_pct. Retuning the load network, the switch's
+       on-time and its size moved every point along one line of power at ss_hot
+       against DC power at tt (see W1), so no zero-voltage point was found inside the
+       220 mW limit.
+     - power bench; pae_stretch (printed)
+   * - V4
+     - Skewed process is never run.
+     - medium
+     - `make crossings` runs each block's shortest bench at twelve crossings: ss cold
+       and ff hot at the other supply ends, sf and fs at both temperatures and both
+       supply ends, and the passives against the transistors.
+     - `make crossings`, figures in the README
+   * - V5
+     - The taper, not the driver, turns vdd ripple into phase modulation.
+     - medium
+     - None yet. A faster taper or a local rail for the NOR and taper is work for after
+       the specification is built. The row stays open with its attempts.
+     - ripple bench; ripple_sidebands (open)
+   * - W1
+     - Capacitance-only extraction hides the gate and bus resistances, and full power at
+       ss_hot falls to 16.94 to 17.20 dBm with them.
+     - high
+     - The thin switch has 16 fingers of 5.5 um, contacted at both ends (9.55 ohm a
+       unit, 8.19 ohm on the cascode). The layout script prints the bus resistances,
+       and the top netlist places them at the array's ports. `make gate_cost` shows
+       the gate resistance costing 0.07 dB at ss_hot (17.72 to 17.65 dBm). The
+       17.7 dBm budget is not met with it and stays open with three attempts.
+     - `make gate_cost`; core_pout and pout_full on the extracted array
+   * - W2
+     - The model cannot agree at code 0, where the transistors give a numerical floor.
+     - high
+     - Codes 1 to 15 are compared in dB, and code 0 agrees when both lie 35 dB below
+       code 15.
+     - not yet run (model not built)
+   * - W3
+     - The planned circuit fault moves no figure of the model and is caught only by
+       chance.
+     - high
+     - fault_circuit_model gives the enable cell's last pull-up its width per finger in
+       the schematic and the layout alike, which weakens every unit's drive and drops
+       full power at ss_hot to 10 dBm. fault_circuit types the driver's gate
+       termination ten times too long, which takes mu under 0.5.
+     - the faults check of `signoff run signoff/belpac.toml`; the model bench is not
+       yet run under the fault
+   * - W4
+     - The planned logic fault changes no bit of the pass vector.
+     - medium
+     - The sequencer bench will assert the order of det_rst, en and cmp_clk.
+     - not yet run (sequencer not built)
+   * - W5
+     - The drawn array would not match its netlist or its benches.
+     - medium
+     - The vcas MIM moved into the array's netlist. The benches probe the array's port
+       nets and each unit's middle node, named midN at the array level. The layout
+       fault swaps two branches' enable lines and is caught by LVS.
+     - LVS and the faults check of `signoff run signoff/belpac_switch_array.toml`

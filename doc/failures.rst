@@ -145,3 +145,71 @@ needs its input near 0 V at ss_cold with a bias above its trip point, and the tu
 driver's swing grows with vdd and process. Thick-oxide inputs stopped the switching at
 ss_cold, and a smaller coupling ratio that meets 1.98 V at ff_cold costs full power at
 the slow corners. The own row stays open in `signoff/pending` with the attempts.
+
+Off units' middle node near the thin-switch rating
+--------------------------------------------------
+
+With vcas at 2.36 V, an off unit's cascode passes the drain supply to its middle node,
+which sat at 1.84 V at ff_cold, and the first gate edge after a code change kicked it
+through the thin switch's gate-drain overlap to 1.93 V. That left 50 mV under the 1.98 V
+rating where 100 mV is budgeted. The bias diodes were widened from 6 um to 18 um, which
+lowers vcas to 2.11 V at tt and the worst middle node to 1.78 V at ff_cold, at a cost of
+0.06 dB at ss_hot. The code-step bench holds it with its own 1.88 V row.
+
+Full power at ss_hot short of its budget
+----------------------------------------
+
+The budget keeps 0.7 dB for the drawn core, so full power at ss_hot should reach
+17.7 dBm on the schematic with the layout's gate resistances. Sweeps of the load network,
+the last inverter's pull-up (the switch's on-time), the RF bias point, the switch and
+cascode widths, vcas and a low-Vt switch all landed on one line: about 0.035 dB more at
+ss_hot for each extra milliwatt of DC power at tt, with PAE at tt stuck near 36.5 %. The
+feed coil alone burns 15 mW at tt in its series resistance, and each unit's middle node
+is charged and discharged every cycle. The chosen point (a 42 um pull-up, 2.1 nH match)
+gives 17.72 dBm at ss_hot on the schematic, 17.65 dBm with the drawn gate resistance
+and 213.7 mW at tt. The budget stays open in `signoff/pending`.
+
+Idle drain current read as negative
+-----------------------------------
+
+With the wire-load estimates gone, the mean drain current without carrier read
+-2.7 nA at ff_cold, because the drain node was still settling by a few femtocoulombs. A
+negative figure would pass a lone maximum only by its sign. The idle bench now reports
+the magnitude of the mean current.
+
+Middle nodes lost in the extracted array
+----------------------------------------
+
+The benches probed each unit's middle node inside its switch cell, which the flat
+extracted netlist of the nested array does not keep, so ngspice stopped with no such
+vector. Each middle node is now a port of the switch cell and the unit, named midN at
+the array level, and labelled so in the layout.
+
+Extracted array five times slower
+---------------------------------
+
+Magic extracts every finger as its own transistor, so the array grew from 181 to 877
+devices and the power bench from 20 s to 100 s at tt, which put the self-test runs out
+of CI's reach. The parallel fingers of each device are merged into one instance with m
+fingers and their mean junction areas, which gives the same figures (18.646 dBm against
+18.646 dBm at tt) in a fifth of the time.
+
+Drain port enclosed by the vcas plate
+-------------------------------------
+
+The first drawing put the MIM above the drain bus and the source return below it, both
+on the top metal, so the drain could leave the core only through other metal, and the
+drain carried 1.6 pF of wiring (0.9 pF to the middle nodes through the cascodes'
+interleaved strips). Full power at ss_hot on the extracted array was 17.20 dBm. The MIM
+moved below the enable cells, the drain bus now forms the core's top edge, and the
+cascode drain strips rise to the bus only at their ends. The drain's wiring fell to
+1.0 pF and full power at ss_hot rose to 17.37 dBm.
+
+Self-test margin lost on the extracted array
+--------------------------------------------
+
+The drain capacitance of the drawn array loads the LSB branch when it runs alone, and
+at ss_hot its comparator input cleared the 100 mV threshold by only 28.5 mV in the worst
+mismatch sample, while every branch off stayed 75 mV below it. The threshold was moved to
+80 mV (vref 2.08 V), midway between the two cases, which gives 55.9 mV at ss_hot over the
+six samples.

@@ -11,13 +11,14 @@ from measure.wrdata import MeasureError
 PERIOD = 1 / power.CARRIER
 
 
-def columns(amplitude=2.0, peak_unit=3, peak=1.6, drain_peak=5.0, drive_mean=1.0, drive_swing=1.1):
-    """Return bench columns with known figures."""
+def columns(amplitude=2.0, peak_unit=3, peak=1.6, drain_peak=5.0, drive_mean=1.0, drive_swing=1.1,
+            second=0.2, third=0.02):
+    """Return bench columns with known figures, the harmonics given as fractions of the carrier."""
     time = np.linspace(0, 30e-9, 30000)
     phase = 2 * math.pi * power.CARRIER * time
     data = {
         "time": time,
-        "v(out)": amplitude * np.sin(phase),
+        "v(out)": amplitude * (np.sin(phase) + second * np.sin(2 * phase + 0.3) + third * np.cos(3 * phase)),
         "v(xdut.arr_drain)": 1.8 + (drain_peak - 1.8) * np.sin(phase),
         "v(xdut.arr_vss)": np.zeros_like(time),
         "v(xdut.arr_vcas)": 2.5 + 0.02 * np.sin(phase),
@@ -63,6 +64,32 @@ def test_cascode_stress_is_drain_less_middle():
     result = power.figures(columns(drain_peak=5.0), SUPPLIES)
     # drain and middle node peak together here, so the cascode sees less than the drain
     assert 3.0 < result["vds_cascode_v"] < 5.0
+
+
+def test_harmonics_in_dbc():
+    result = power.figures(columns(second=0.1, third=0.01), SUPPLIES)
+    assert result["h2_dbc"] == pytest.approx(-20.0, abs=0.05)
+    assert result["h3_dbc"] == pytest.approx(-40.0, abs=0.05)
+
+
+def test_harmonics_are_not_swapped():
+    result = power.figures(columns(second=0.01, third=0.1), SUPPLIES)
+    assert result["h2_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert result["h3_dbc"] == pytest.approx(-20.0, abs=0.05)
+
+
+def test_drain_efficiency_counts_the_drain_supply_alone():
+    result = power.figures(columns(), SUPPLIES)
+    # 40 mW out of the 180 mW that the drain supply gives
+    assert result["drain_eff_pct"] == pytest.approx(100 * 40 / 180, rel=2e-3)
+
+
+def test_pure_tone_leaves_harmonics_far_down():
+    data = columns(second=0.0, third=0.0)
+    data["v(out)"] = 2.0 * np.sin(2 * math.pi * power.CARRIER * data["time"])
+    result = power.figures(data, SUPPLIES)
+    # a pure tone still leaves a numerical floor, far under any real harmonic
+    assert result["h2_dbc"] < -100
 
 
 def test_supply_that_delivers_power_is_positive():

@@ -1,5 +1,6 @@
 """Full-power figures of the power bench."""
 
+import math
 import os
 
 import numpy as np
@@ -12,6 +13,7 @@ AVAILABLE_INPUT_MW = 1.0
 SETTLE = 6e-9
 PERIODS = 30
 UNITS = 15
+DRAIN_SUPPLY = "vdr"
 
 
 def unit_nodes():
@@ -41,18 +43,21 @@ def figures(columns, supplies, start=SETTLE, periods=PERIODS):
     if np.count_nonzero(window) < periods * 4:
         raise wrdata.MeasureError("too few points in the measuring window")
 
-    # output power at the carrier
+    # output power at the carrier and its harmonics
     amplitude = spectrum.tone(time, columns["v(out)"], CARRIER, start, duration)
     pout_dbm = spectrum.power_dbm(amplitude, LOAD)
     pout_mw = 10 ** (pout_dbm / 10)
+    harmonics = [abs(spectrum.tone(time, columns["v(out)"], order * CARRIER, start, duration)) for order in (2, 3)]
+    if min(harmonics) <= 0:
+        raise wrdata.MeasureError("no power at a harmonic")
 
     # DC power of every supply over the same whole periods
     count = periods * spectrum.POINTS_PER_PERIOD
     grid = start + duration * np.arange(count) / count
-    pdc_mw = 0.0
-    for name, volts in supplies.items():
-        pdc_mw += -volts * np.mean(np.interp(grid, time, columns[f"i({name})"])) * 1e3
-    if pdc_mw <= 0:
+    supply_mw = {name: -volts * np.mean(np.interp(grid, time, columns[f"i({name})"])) * 1e3
+                 for name, volts in supplies.items()}
+    pdc_mw = sum(supply_mw.values())
+    if pdc_mw <= 0 or supply_mw.get(DRAIN_SUPPLY, 0) <= 0:
         raise wrdata.MeasureError("supplies deliver no power")
 
     switch, cascode = peak_stress(columns, window)
@@ -66,6 +71,9 @@ def figures(columns, supplies, start=SETTLE, periods=PERIODS):
         "pout_dbm": pout_dbm,
         "pae_pct": 100.0 * (pout_mw - AVAILABLE_INPUT_MW) / pdc_mw,
         "pdc_mw": pdc_mw,
+        "drain_eff_pct": 100.0 * pout_mw / supply_mw[DRAIN_SUPPLY],
+        "h2_dbc": 20 * math.log10(harmonics[0] / abs(amplitude)),
+        "h3_dbc": 20 * math.log10(harmonics[1] / abs(amplitude)),
         "vds_switch_v": switch,
         "vds_cascode_v": cascode,
         "vcas_ripple_mv": 1e3 * (np.max(vcas) - np.min(vcas)),
