@@ -21,44 +21,106 @@ the thick device takes the drain swing of about three times the drain supply.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet) with the
-lumped Q-15 passives, and was made by the whole sign-off run `signoff run
-signoff/belpac.toml` (the one that CI runs) unless the run column says otherwise. The
-model, the sequencer and the drawn core are not built yet, so no figure comes from the
-model or the extracted core.
+The switch array is drawn (`layout/belpac_switch_array.tcl`) and extracted with
+capacitance only. Every whole-amplifier bench of `signoff/belpac.toml` simulates that
+extracted array with the driver, bias stack, detector and comparator as schematics and
+the lumped Q-15 passives, so signoff prints these rows as "met on the schematic" for the
+four blocks that are not drawn. "Extracted core" below means exactly that. The model and
+the sequencer are not built yet, so no figure comes from the model. Unless the run column
+says otherwise, each figure was made by the whole sign-off run `signoff run
+signoff/belpac.toml` (the run that CI makes).
 
 | Figure | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
-| Output power, code 15 (main function) | 17 dBm or more | 18.93 dBm | tt | schematic | `signoff run`, and `make power` |
-| Output power, code 15, worst corner | 17 dBm or more | 17.44 dBm | ss_hot | schematic | `signoff run`, and `make window` |
-| PAE, driver included | 30 % or more (stretch 38 %) | 37.0 % | tt | schematic | `signoff run` |
-| DC power, all supplies | 220 mW or less | 208.3 mW | tt | schematic | `signoff run` |
-| Thin switch peak Vds | 1.98 V or less | 1.43 V | ss_cold | schematic | `signoff run` |
-| Cascode peak Vds | 5.5 V or less | 4.13 V | ff_cold | schematic | `signoff run` |
-| Control range, code 15 over code 1 | 12 dB or more | 13.03 dB | ff_cold | schematic | `signoff run`, and `make window` |
-| Codes that do not rise | 0 | 0 | every corner | schematic | `signoff run` |
-| Off isolation, code 15 over code 0 | 35 dB or more | 139 dB | ss_hot | schematic | `signoff run` |
-| Sidebands from 50 mVpp on vdd | -30 dBc or less | -28.75 dBc (missed) | ss_cold | schematic | `signoff run`, and `make window` |
-| Self-test misreads, 6 mismatch samples | 0 | 0 | every corner | schematic | `signoff run` |
-| Self-test margin, 6 mismatch samples | 40 mV or more | 75.5 mV | ss_hot | schematic | `signoff run` |
-| Driver stability, least mu 0.1 to 10 GHz | 1 or more | 1.024 | ss_cold | schematic | `signoff run` |
-| Drain current, code 15 without carrier | 1 mA or less | under 0.01 uA | every corner | schematic | `signoff run` |
-| Thin switch peak Vds as the carrier starts | 1.98 V or less | 1.95 V | ff_cold | schematic | `signoff run` |
-| NOR RF input against either rail | 1.98 V or less | 2.53 V (missed) | ff_cold | schematic | `signoff run` |
-| vcas ripple at full power (budget 50 mV) | none | 54 to 90 mVpp | ss_hot to ff_cold | schematic | `signoff run` |
-| CPU time of the power bench | none | 14.9 s for 20 ns | tt | schematic | `/usr/bin/time signoff sim signoff/belpac.toml power --corner tt` |
-| CPU time of the whole sign-off run | none | 53 CPU minutes, 7 minutes on 8 cores | | | `signoff run` |
-| CI wall time | 30 minutes aimed | 6 to 7 minutes on 8 cores (two runs) | | | `bash .ci/run` from a clean clone, empty HOME |
+| Output power, code 15 (main function) | 17 dBm or more | 18.85 dBm | tt | extracted core | `signoff run`, and `make power` |
+| Output power, code 15, worst corner | 17 dBm or more | 17.37 dBm | ss_hot | extracted core | `signoff run` |
+| Output power, code 15, drawn array's own row (core_pout) | 17 dBm or more | 17.37 dBm | ss_hot (18.85 at tt, 19.94 at ff_cold) | extracted core | `signoff run signoff/belpac_switch_array.toml` |
+| Output power, code 15, worst corner | 17.7 dBm budget | 17.72 dBm, 17.65 dBm with the drawn gate resistance (open) | ss_hot | schematic | `make gate_cost` |
+| PAE, driver included | 30 % or more (stretch 38 %) | 36.5 % | tt | extracted core | `signoff run` |
+| Drain efficiency | none | 45.1 to 47.7 % (47.0 % at tt) | ss_hot to ss_cold | extracted core | `signoff sim signoff/belpac.toml power --corner tt,ss_hot,ss_cold,ff_cold,ff_hot` |
+| Second and third harmonic at the load | none (the board needs a filter) | -17.8 and -38.0 dBc at worst (-19.9 and -42.4 at tt) | ff_cold and ss_cold | extracted core | same run |
+| DC power, all supplies | 220 mW or less | 207.5 mW | tt | extracted core | `signoff run` |
+| Thin switch peak Vds, full power | 1.98 V or less | 1.35 V | ff_cold | extracted core | `signoff run` |
+| Cascode peak Vds, full power | 5.5 V or less | 3.50 V | ff_cold | extracted core | `signoff run` |
+| Control range, code 15 over code 1 | 12 dB or more | 12.94 dB | ff_cold | extracted core | `signoff run` |
+| Codes that do not rise | 0 | 0 | every corner | extracted core | `signoff run` |
+| Off isolation, code 15 over code 0 | 35 dB or more | 80.0 dB | ss_cold | extracted core | `signoff run` |
+| Sidebands from 50 mVpp on vdd | -30 dBc or less | -27.76 dBc (missed) | ss_cold | extracted core | `signoff run` |
+| Self-test misreads, 6 mismatch samples | 0 | 0 | every corner | extracted core | `signoff run` |
+| Self-test margin, 6 mismatch samples | 40 mV or more | 55.9 mV | ss_hot | extracted core | `signoff run` |
+| Driver stability, least mu 0.1 to 10 GHz | 1 or more | 1.007 | ss_cold | extracted core | `signoff run` |
+| Drain current, code 15 without carrier | 1 mA or less | under 0.04 uA | every corner | extracted core | `signoff run` |
+| Drain peak as the carrier starts | 6.5 V or less | 4.93 V | ff_cold | extracted core | `signoff run` |
+| Thin switch peak Vds as the carrier starts | 1.98 V or less | 1.73 V | tt | extracted core | `signoff run` |
+| Thin switch peak Vds over every code change | 1.88 V or less (100 mV margin) | 1.73 V | tt | extracted core | `signoff run` |
+| Cascode peak Vds over every code change | 5.5 V or less | 3.81 V | ff_cold | extracted core | `signoff run` |
+| Drain peak over every code change | 6.5 V or less | 5.18 V | ff_cold | extracted core | `signoff run` |
+| NOR RF input against either rail | 1.98 V or less | 2.46 V (missed) | ff_cold | extracted core | `signoff run` |
+| vcas ripple at full power (budget 50 mV) | none | 44 to 84 mVpp | ss_hot to ff_cold | extracted core | `signoff run` |
+| CPU time of the power bench | none | POWER_CPU s for 20 ns | tt | extracted core | `/usr/bin/time signoff sim signoff/belpac.toml power --corner tt` |
+| CPU time of the whole CI run | none | CI_CPU CPU minutes | | | `bash .ci/run` from a clean clone, empty HOME |
+| CI wall time | 30 minutes aimed | CI_WALL minutes on 8 cores | | | `bash .ci/run` from a clean clone, empty HOME |
 
-The rows on drain current without carrier, thin switch stress as the carrier starts and
-the NOR input are the project's own rows in `signoff/belpac.toml`. The off isolation is high because the
-netlists hold no substrate or package coupling, so only the devices couple the carrier
-to the output.
+The rows on the drain current without carrier, the stress as the carrier starts and over
+the code changes, and the NOR input are the project's own rows in `signoff/belpac.toml`.
+The off isolation is high because the netlists hold no substrate or package coupling.
+The open items, with their best figures and the attempts made, are in `signoff/pending`.
+
+## Drawn core
+
+The switch array is 263.3 um wide and 527.3 um tall, most of it the 204 pF vcas MIM
+below the enable cells. The 15 units sit in one row in common-centroid order, and the drain
+bus runs in the top metal along the core's top edge. `make layout` draws it, and
+`make extracted` extracts it with the LVS match and merges each device's parallel
+fingers into one instance, which gives the same figures in a fifth of the time. The
+configuration `signoff/belpac_switch_array.toml` holds DRC, LVS and full power on the
+extracted array.
+
+Extraction is capacitance only, so the script prints the resistances of the drawn metal,
+and the top netlist places the bus resistances at the array's ports.
+
+| Figure | Drawn | Budget |
+|---|---|---|
+| Drain bus, port to the farthest unit | 0.069 ohm | 0.1 ohm |
+| Source return | 0.077 ohm | 0.1 ohm |
+| vcas line, MIM to the cascode gates | 0.044 ohm | 0.05 ohm |
+| Thin switch gate, per unit (16 fingers contacted at both ends) | 9.55 ohm | |
+| Cascode gate, per unit (18 fingers contacted at both ends) | 8.19 ohm | |
+
+The gate resistance stays inside the drawn cell, where the extraction cannot see it.
+`make gate_cost` runs the power bench at ss_hot on the schematic with and without the
+per-unit gate resistances, and gives 17.72 dBm and 17.65 dBm, so the gates cost an
+estimated 0.07 dB. With the 39 ohm and 8 ohm that eight-finger thin switches would have,
+the same run gives 17.61 dBm.
+
+![Drawn switch array](doc/belpac_switch_array.png)
+
+`make layout_picture` makes the picture above from the GDS.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project,
+rebuilds and runs against the row that must catch it.
+
+| Fault | Slip | Configuration and check | Figure under the fault |
+|---|---|---|---|
+| fault_circuit_model | The enable cell's last pull-up given its width per finger (10.5 um for 42 um), in the schematic and the layout alike | `signoff/belpac.toml`, pout_full | 10.0 dBm at ss_hot |
+| fault_circuit | The driver's gate termination typed 10 um long for 1 um (1.8 kohm for 180 ohm) | `signoff/belpac.toml`, driver_stability | mu 0.45 at tt, 0.45 at ss_cold, 0.56 at ff_hot |
+| fault_layout | The enable lines of branches 1 and 2 swapped in the layout script | `signoff/belpac_switch_array.toml`, lvs | en1 and en2 each reach the other branch's gates |
+
+The figures under the two circuit faults come from single runs of the faulted copy
+(`signoff sim` at the corners named); the faults check of each whole run records that
+each fault is caught. The model is not built yet, so how fault_circuit_model moves its
+figures is not shown.
+
+## Crossings
+
+CROSSINGS
 
 ## Getting started
 
-You need the machine's EDA image: ngspice, xschem, the SKY130 PDK (sky130A) under
-`$PDK_ROOT`, and the sign-off command `signoff`. signoff is the project's sign-off. Its
+You need the machine's EDA image: ngspice, xschem, Magic, Netgen, KLayout, the SKY130 PDK
+(sky130A) under `$PDK_ROOT`, and the sign-off command `signoff`. signoff is the project's sign-off. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. Until every row of the
 specification is met, a whole run ends SIGNOFF OPEN, with each open item listed in
 `signoff/pending`.
@@ -67,12 +129,18 @@ Two commands do all the set-up and work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make power` | Installs the Python packages, netlists the leaf cells and runs the power bench at tt (the main job) |
+| `make power` | Installs the Python packages, builds the netlists, the layout and its extraction, runs the power bench at tt (the main job) and lists the rows that it misses there. It fails only when the bench does not run. |
 | `make test` | Installs the Python packages, builds everything from source, runs the unit tests, prints `signoff/pending` and runs `signoff run` whole on each configuration in `signoff/` |
 
 CI runs `.ci/run`, which installs make where it is missing and calls `make test` from a
-clean build. `make window` runs the three design-window benches once, outside CI (power
-at ss_hot, control at ff_cold, ripple at ss_cold).
+clean build. These targets run once, outside CI, and their figures are recorded here:
+
+| Command | What it runs |
+|---|---|
+| `make window` | Power at ss_hot, control at ff_cold and ripple at ss_cold |
+| `make crossings` | Each block's shortest bench at the twelve process crossings (`crossings/README.md`) |
+| `make gate_cost` | The power bench at ss_hot on the schematic, without and with the drawn gate resistance |
+| `make layout_picture` | The picture of the drawn core in `doc/` |
 
 ## Ports
 
@@ -83,7 +151,7 @@ at ss_hot, control at ff_cold, ripple at ss_cold).
 | drain | inout | 0 to 6.5 V | Common cascode drain, to the load network |
 | en[3:0] | in | vdd logic | Branch enables, active high (code 15 is full power) |
 | ibias | in | 20 uA | Bias stack current, from the bias rail |
-| det_ref, vref | in | about 2 V | Detector gate bias and replica gate (threshold is vref minus det_ref) |
+| det_ref, vref | in | about 2 V | Detector gate bias and replica gate (the threshold is vref minus det_ref, 80 mV in the benches) |
 | det_rst, cmp_clk | in | vdd logic | Detector reset and comparator clock |
 | cmp_out | out | vdd logic | Comparator decision, high for a branch that passes |
 | vdd | supply | 1.62 to 1.98 V | Driver, enable cells, detector and comparator |
@@ -98,8 +166,10 @@ the load network, outside the core.
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells: belpac_driver, belpac_enable, belpac_switch, belpac_bias, belpac_detector, belpac_comparator |
-| `spice/` | belpac_switch_array and the top belpac, and the off-core lumped passives (Q of 15) |
+| `spice/` | belpac_switch_array and the top belpac, the off-core lumped passives (Q of 15), and the unit with its gate resistances for the estimate |
+| `layout/` | The Magic script of the drawn switch array, the finger merge of its extraction and the picture script |
 | `benches/` | ngspice testbenches and the measurements that their post scripts run (`benches/measure/`) |
-| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
-| `tests/` | Unit tests of the measurements, with their inputs in `tests/cases/` |
-| `doc/` | Design review table and the design failures met on the way |
+| `signoff/` | The sign-off configurations of the amplifier and of the drawn array, the locked limits and the list of open items |
+| `crossings/`, `estimates/` | Configurations of the runs outside CI |
+| `tests/` | Unit tests of the measurements and the finger merge, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | Design review table, the design failures met on the way, and the picture of the drawn core |
