@@ -142,8 +142,8 @@ cases). W2 and W4 belong to the model and the sequencer, which are not built yet
        first gate edge kicks it higher.
      - high
      - Bias diodes widened from 6 um to 18 um, so vcas is 2.11 V at tt. The worst middle
-       node over every mode is 1.78 V at ff_cold on the schematic and VDS_STEP on the
-       extracted core, for 0.06 dB at ss_hot.
+       node over every mode is 1.78 V at ff_cold on the schematic and 1.73 V at tt on the
+       extracted core, at a cost of 0.06 dB at ss_hot.
      - idle and code-step benches at every corner; own rows start_vds_switch and
        step_vds_switch (1.88 V); `make crossings`
    * - V2

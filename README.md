@@ -68,9 +68,13 @@ The open items, with their best figures and the attempts made, are in `signoff/p
 
 ## Drawn core
 
-The switch array is 263.3 um wide and 527.3 um tall, most of it the 204 pF vcas MIM
-below the enable cells. The 15 units sit in one row in common-centroid order, and the drain
-bus runs in the top metal along the core's top edge. `make layout` draws it, and
+The switch array is 263.3 um wide and 527.3 um tall, most of it the 204 pF vcas MIM. The
+15 units sit in one row in common-centroid order, and the drain bus runs in the thick top
+metal along the core's top edge, so the load network can be reached without crossing other
+metal. The MIM therefore sits below the enable cells rather than beside the cascodes, and
+a fourth-metal sheet carries vcas up to each unit's cascode gates. Drawing costs 0.35 dB
+of full power at ss_hot (17.72 dBm on the schematic, 17.37 dBm on the extracted core),
+most of it the 1.0 pF of wiring on the drain. `make layout` draws it, and
 `make extracted` extracts it with the LVS match and merges each device's parallel
 fingers into one instance, which gives the same figures in a fifth of the time. The
 configuration `signoff/belpac_switch_array.toml` holds DRC, LVS and full power on the
@@ -115,7 +119,32 @@ figures is not shown.
 
 ## Crossings
 
-CROSSINGS
+`make crossings` ran every block's shortest bench once at the twelve crossings that the
+specification's ranges allow, on the schematic of the switch array, without mismatch
+samples (`crossings/README.md` lists the crossings). Every figure below comes from that
+run, from the schematic. Only the NOR input stress misses, as it does at the signed-off
+corners. The thinnest margins are the thin switch at fs_cold_high (1.867 V against the
+1.88 V budget) and the driver's mu at ff_rc_high (1.004).
+
+| Row | Limit | ss_cold_high | ff_hot_low | sf_cold_low | sf_cold_high | sf_hot_low | sf_hot_high | fs_cold_low | fs_cold_high | fs_hot_low | fs_hot_high | ff_rc_high | ss_rc_low |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| driver_stability | min 1 | 1.008 | 1.035 | 1.013 | 1.011 | 1.025 | 1.023 | 1.021 | 1.021 | 1.028 | 1.03 | 1.004 | 1.035 |
+| pout_full | min 17 dBm | 19.79 | 18.08 | 18.79 | 20.02 | 18.05 | 19.26 | 18.61 | 19.89 | 17.93 | 19.21 | 20.15 | 17.74 |
+| vds_switch | max 1.98 V | 1.266 | 1.14 | 1.193 | 1.204 | 1.107 | 1.119 | 1.292 | 1.303 | 1.203 | 1.217 | 1.239 | 1.167 |
+| vds_cascode | max 5.5 V | 4.244 | 3.461 | 3.818 | 4.613 | 3.613 | 4.322 | 3.363 | 4.152 | 3.201 | 3.917 | 4.49 | 3.268 |
+| nor_input_stress | max 1.98 V | 2.619 MISS | 2.054 MISS | 2.18 MISS | 2.656 MISS | 2.098 MISS | 2.542 MISS | 2.131 MISS | 2.618 MISS | 2.045 MISS | 2.506 MISS | 2.64 MISS | 2.022 MISS |
+| idle_drain | max 1 mA | 4.658e-07 | 3.195e-05 | 8.496e-08 | 6.433e-07 | 3.382e-05 | 3.295e-05 | 4.592e-07 | 1.99e-06 | 9.003e-06 | 6.321e-06 | 2.234e-06 | 9.645e-06 |
+| start_drain | max 6.5 V | 5.515 | 4.569 | 4.974 | 5.974 | 4.68 | 5.485 | 4.625 | 5.43 | 4.335 | 5.068 | 5.822 | 4.359 |
+| start_vds_switch | max 1.98 V | 1.834 | 1.635 | 1.74 | 1.756 | 1.609 | 1.623 | 1.799 | 1.867 | 1.752 | 1.783 | 1.78 | 1.727 |
+| start_vds_cascode | max 5.5 V | 4.324 | 3.507 | 3.848 | 4.834 | 3.656 | 4.449 | 3.405 | 4.198 | 3.219 | 3.939 | 4.644 | 3.281 |
+| selftest_reads | max 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| selftest_margin | min 40 mV | 66.36 | 65.33 | 66.12 | 66.97 | 65.13 | 66.1 | 66.09 | 66.61 | 65.19 | 65.92 | 67.14 | 64.97 |
+| control_range | min 12 dB | 15.35 | 17.68 | 15.68 | 15.53 | 17.97 | 18.24 | 15.47 | 14.72 | 17.31 | 17.34 | 14.43 | 17.83 |
+| monotonic | max 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| off_isolation | min 35 dB | 91.39 | 91.95 | 92.65 | 92.07 | 92.28 | 91.85 | 90.78 | 91.01 | 91.14 | 90.7 | 91.39 | 92.08 |
+| step_vds_switch | max 1.88 V | 1.837 | 1.636 | 1.739 | 1.762 | 1.609 | 1.627 | 1.799 | 1.867 | 1.753 | 1.784 | 1.782 | 1.727 |
+| step_vds_cascode | max 5.5 V | 4.473 | 3.578 | 3.9 | 4.787 | 3.708 | 4.432 | 3.609 | 4.437 | 3.365 | 4.131 | 4.755 | 3.314 |
+| step_drain | max 6.5 V | 5.667 | 4.641 | 5.027 | 5.926 | 4.732 | 5.467 | 4.832 | 5.673 | 4.484 | 5.262 | 5.934 | 4.393 |
 
 ## Getting started
 
