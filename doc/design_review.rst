@@ -23,23 +23,23 @@ severity, the fix and the run that covers it.
      - high
      - The array is sized by saturation current: 15 units of 88 um thin and 324 um
        cascode width (1.3 mm and 4.9 mm). The load network was swept at ss_hot and tt
-       together, for power at ss_hot and DC power at tt. The schematic gives 17.44 dBm at
-       ss_hot, so 0.44 dB is left for extraction against the planned 0.7 dB.
-     - power bench at ss_hot, run once outside CI; pout_full at every corner (pending)
+       together, for power at ss_hot and DC power at tt. The schematic gives 17.72 dBm at
+       ss_hot and the extracted core 17.37 dBm, so drawing costs 0.35 dB.
+     - pout_full at every corner and core_pout, on the extracted core
    * - R2
      - At ff_cold the strong array that ss_hot needs also makes a strong LSB, and code 1
        comes within 12 dB of code 15.
      - high
      - Exact binary weights of identical units. The thin width was raised only as far
-       as the LSB allows. The schematic gives 13.03 dB at ff_cold.
+       as the LSB allows. The extracted core gives 12.94 dB at ff_cold.
      - control bench at ff_cold, run once outside CI; control_range at every corner
    * - R3
      - A follower peak detector rises only a few thermal voltages for a small input, so
        no threshold clears both the LSB alone and every branch off by 40 mV.
      - high
      - Near-unity MIM coupling from the drain (0.97), follower drain on vdd. The LSB alone
-       gives 316 mV at the follower gate at ss_hot, and the least margin is 75.5 mV over
-       6 mismatch samples at every corner.
+       at ss_hot clears the 80 mV threshold by 55.9 mV in the worst of 6 mismatch
+       samples on the extracted core.
      - selftest bench; selftest_margin with 6 mismatch samples at every corner
    * - R4
      - A follower gate biased from vbias moves 400 mV over the corners.
@@ -58,9 +58,9 @@ severity, the fix and the run that covers it.
    * - R6
      - Cascode gate charge bounces vcas by 0.2 to 0.46 Vpp on 20 pF.
      - medium
-     - 204 pF of MIM on vcas at the array. The ripple is 54 to 90 mVpp over the corners,
-       above the 50 mV budget, but the thin switch peaks at 1.43 V at most, well inside
-       the 1.85 V that the budget protects. 306 pF cut the ff_cold ripple only to 66 mV,
+     - 204 pF of MIM on vcas in the array. The ripple is 44 to 84 mVpp over the corners,
+       above the 50 mV budget, but the thin switch peaks at 1.35 V at full power, well
+       inside the 1.88 V that the budget protects. 306 pF cut the ff_cold ripple only to 66 mV,
        so the area was not spent.
      - power bench prints vcas_ripple_mv and vds_switch_v
    * - R7
