@@ -71,7 +71,8 @@ def test_worst_unit_found_in_either_order(worst, other):
     data = columns({worst[0]: (worst[1], 1.85), other[0]: (other[1], 1.75)})
     assert codestep.figures(data)["vds_switch_v"] == pytest.approx(1.85, abs=0.002)
     step = "code 0 to 15" if worst[1] == EARLY else "code 7 to 8"
-    unit, moment, close = codestep.worst_unit(data, lambda middle: middle - data["v(xdut.arr_vss)"])
+    switch, _ = power.unit_stress(data, np.ones(len(data["time"]), dtype=bool))
+    unit, moment, close = codestep.worst_unit(data["time"], switch)
     assert (unit, close) == (worst[0], 1)
     assert moment == pytest.approx(worst[1], abs=0.1e-9)
     assert step in codestep.locations(data)[0]

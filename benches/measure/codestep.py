@@ -46,12 +46,10 @@ def step_at(moment):
     return f"code {SEQUENCE[applied - 2]} to {SEQUENCE[applied - 1]}"
 
 
-def worst_unit(columns, stress):
-    """Return the unit and time of the largest stress, and how many units come within TIE_V of it."""
-    time = columns["time"]
+def worst_unit(time, stresses):
+    """Return the unit and time of the largest of the units' stresses, and how many units come within TIE_V of it."""
     peaks = []
-    for name in power.unit_nodes():
-        values = stress(columns[name])
+    for values in stresses:
         index = int(np.argmax(values))
         peaks.append((values[index], time[index]))
     worst = int(np.argmax([peak for peak, _ in peaks]))
@@ -85,16 +83,16 @@ def figures(columns):
 
 def locations(columns):
     """Return where each peak falls, as lines of text."""
-    drain = columns["v(xdut.arr_drain)"]
-    source = columns["v(xdut.arr_vss)"]
+    time = columns["time"]
+    switch, cascode = power.unit_stress(columns, np.ones(len(time), dtype=bool))
     lines = []
-    for label, stress in (("thin switch", lambda middle: middle - source), ("cascode", lambda middle: drain - middle)):
-        unit, moment, close = worst_unit(columns, stress)
+    for label, stresses in (("thin switch", switch), ("cascode", cascode)):
+        unit, moment, close = worst_unit(time, stresses)
         lines.append(
             f"{label} peak in xu{unit} at {moment * 1e9:.3f} ns, after {step_at(moment)}"
             f" ({close} of {power.UNITS} units within {TIE_V * 1e3:g} mV)"
         )
-    moment = columns["time"][int(np.argmax(drain))]
+    moment = time[int(np.argmax(columns["v(xdut.arr_drain)"]))]
     lines.append(f"drain peak at {moment * 1e9:.3f} ns, after {step_at(moment)}")
     return lines
 

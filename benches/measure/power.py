@@ -21,14 +21,18 @@ def unit_nodes():
     return [f"v(xdut.xarr.mid{unit})" for unit in range(1, UNITS + 1)]
 
 
-def peak_stress(columns, window):
-    """Return the largest thin-switch and cascode drain-source voltages over every unit."""
+def unit_stress(columns, window):
+    """Return each unit's thin-switch and cascode drain-source voltages over a window."""
     drain = columns["v(xdut.arr_drain)"][window]
     source = columns["v(xdut.arr_vss)"][window]
     middles = [columns[name][window] for name in unit_nodes()]
-    switch = max(np.max(middle - source) for middle in middles)
-    cascode = max(np.max(drain - middle) for middle in middles)
-    return switch, cascode
+    return [middle - source for middle in middles], [drain - middle for middle in middles]
+
+
+def peak_stress(columns, window):
+    """Return the largest thin-switch and cascode drain-source voltages over every unit."""
+    switch, cascode = unit_stress(columns, window)
+    return max(np.max(each) for each in switch), max(np.max(each) for each in cascode)
 
 
 def figures(columns, supplies, start=SETTLE, periods=PERIODS):
