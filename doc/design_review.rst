@@ -180,7 +180,7 @@ cases). W2 and W4 belong to the model and the sequencer, which are not built yet
      - The thin switch has 16 fingers of 5.5 um, contacted at both ends (9.55 ohm a
        unit, 8.19 ohm on the cascode). The layout script prints the bus resistances,
        and the top netlist places them at the array's ports. `make gate_cost` shows
-       the gate resistance costing 0.07 dB at ss_hot (17.72 to 17.65 dBm). The
+       the gate resistance costing 0.07 dB at ss_hot (17.72 to 17.64 dBm). The
        17.7 dBm budget is not met with it and stays open with three attempts.
      - `make gate_cost`; core_pout and pout_full on the extracted array
    * - W2

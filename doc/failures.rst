@@ -166,7 +166,7 @@ cascode widths, vcas and a low-Vt switch all landed on one line: about 0.035 dB 
 ss_hot for each extra milliwatt of DC power at tt, with PAE at tt stuck near 36.5 %. The
 feed coil alone burns 15 mW at tt in its series resistance, and each unit's middle node
 is charged and discharged every cycle. The chosen point (a 42 um pull-up, 2.1 nH match)
-gives 17.72 dBm at ss_hot on the schematic, 17.65 dBm with the drawn gate resistance
+gives 17.72 dBm at ss_hot on the schematic, 17.64 dBm with the drawn gate resistance
 and 213.7 mW at tt. The budget stays open in `signoff/pending`.
 
 Idle drain current read as negative

@@ -35,7 +35,7 @@ signoff/belpac.toml` (the run that CI makes).
 | Output power, code 15 (main function) | 17 dBm or more | 18.85 dBm | tt | extracted core | `signoff run`, and `make power` |
 | Output power, code 15, worst corner | 17 dBm or more | 17.37 dBm | ss_hot | extracted core | `signoff run` |
 | Output power, code 15, drawn array's own row (core_pout) | 17 dBm or more | 17.37 dBm | ss_hot (18.85 at tt, 19.94 at ff_cold) | extracted core | `signoff run signoff/belpac_switch_array.toml` |
-| Output power, code 15, worst corner | 17.7 dBm budget | 17.72 dBm, 17.65 dBm with the drawn gate resistance (open) | ss_hot | schematic | `make gate_cost` |
+| Output power, code 15, worst corner | 17.7 dBm budget | 17.72 dBm, 17.64 dBm with the drawn gate resistance (open) | ss_hot | schematic | `make gate_cost` |
 | PAE, driver included | 30 % or more (stretch 38 %) | 36.5 % | tt | extracted core | `signoff run` |
 | Drain efficiency | none | 45.1 to 47.7 % (47.0 % at tt) | ss_hot to ss_cold | extracted core | `signoff sim signoff/belpac.toml power --corner tt,ss_hot,ss_cold,ff_cold,ff_hot` |
 | Second and third harmonic at the load | none (the board needs a filter) | -17.8 and -38.0 dBc at worst (-19.9 and -42.4 at tt) | ff_cold and ss_cold | extracted core | same run |
@@ -93,9 +93,9 @@ and the top netlist places the bus resistances at the array's ports.
 
 The gate resistance stays inside the drawn cell, where the extraction cannot see it.
 `make gate_cost` runs the power bench at ss_hot on the schematic with and without the
-per-unit gate resistances, and gives 17.72 dBm and 17.65 dBm, so the gates cost an
-estimated 0.07 dB. With the 39 ohm and 8 ohm that eight-finger thin switches would have,
-the same run gives 17.61 dBm.
+per-unit gate resistances, and gives 17.72 dBm and 17.64 dBm, so the gates cost an
+estimated 0.07 dB. With 39 ohm and 8 ohm in the gated unit in place of the drawn values
+(thin switches of eight fingers contacted at both ends), the same run gives 17.61 dBm.
 
 ![Drawn switch array](doc/belpac_switch_array.png)
 
