@@ -58,8 +58,8 @@ signoff/belpac.toml` (the run that CI makes).
 | NOR RF input against either rail | 1.98 V or less | 2.46 V (missed) | ff_cold | extracted core | `signoff run` |
 | vcas ripple at full power (budget 50 mV) | none | 44 to 84 mVpp | ss_hot to ff_cold | extracted core | `signoff run` |
 | CPU time of the power bench | none | 34.5 s for 20 ns, with signoff's own work on the netlist | tt | extracted core | `/usr/bin/time signoff sim signoff/belpac.toml power --corner tt` |
-| CPU time of the whole CI run | none | 77.6 CPU minutes | | | `bash .ci/run` from a clean clone, empty HOME |
-| CI wall time | 30 minutes aimed | 12.7 minutes on 8 cores | | | `bash .ci/run` from a clean clone, empty HOME |
+| CPU time of the whole CI run | none | 73.3 and 77.6 CPU minutes (two runs) | | | `bash .ci/run` from a clean clone, empty HOME |
+| CI wall time | 30 minutes aimed | 12.1 and 12.7 minutes on 8 cores (two runs) | | | `bash .ci/run` from a clean clone, empty HOME |
 
 The rows on the drain current without carrier, the stress as the carrier starts and over
 the code changes, and the NOR input are the project's own rows in `signoff/belpac.toml`.
