@@ -41,10 +41,10 @@ ccmp_out cmp_out 0 5f
 
 .control
 set num_threads=1
-save v(out)
+save v(out) i(vdd) i(vdr) i(vb)
 tran 1p 100.2n 0 2p
 set wr_singlescale
 set wr_vecnames
-wrdata control.txt v(out)
+wrdata control.txt v(out) i(vdd) i(vdr) i(vb)
 .endc
 .end

@@ -47,3 +47,40 @@ def test_a_falling_step_is_counted_wherever_it_sits(dip):
 def test_short_table_fails():
     with pytest.raises(MeasureError):
         control.figures([0.0] * 15)
+
+
+def stepped_supplies(currents):
+    """Return supply currents that hold each code's drain current for one code step."""
+    columns = stepped_output([0.5] * 16)
+    index = np.clip(((columns["time"] - control.FIRST_CODE_AT) // control.CODE_TIME).astype(int), 0, 15)
+    columns["i(vdr)"] = -np.asarray(currents)[index]
+    columns["i(vdd)"] = np.full_like(columns["time"], -0.01)
+    return columns
+
+
+def test_dc_power_of_known_steps():
+    currents = [0.001 * (code + 1) for code in range(16)]
+    dc_powers = control.code_dc_powers(stepped_supplies(currents), {"vdr": 1.8, "vdd": 1.5})
+    for code in range(16):
+        assert dc_powers[code] == pytest.approx(1.8 * currents[code] * 1e3 + 15.0, rel=1e-3)
+
+
+def test_pae_of_a_known_code():
+    powers = [-40.0] + [20.0] * 15
+    dc_powers = [1.0] + [198.0] * 15
+    result = control.code_pae(powers, dc_powers)
+    assert result["code1_pae_pct"] == pytest.approx(50.0)
+    assert "code0_pae_pct" not in result
+
+
+def test_run_shorter_than_the_codes_fails():
+    columns = stepped_supplies([0.01] * 16)
+    keep = columns["time"] < control.FIRST_CODE_AT + 15 * control.CODE_TIME
+    short = {name: values[keep] for name, values in columns.items()}
+    with pytest.raises(MeasureError):
+        control.code_dc_powers(short, {"vdr": 1.8})
+
+
+def test_dead_supply_fails():
+    with pytest.raises(MeasureError):
+        control.code_pae([0.0] * 16, [10.0] * 15 + [0.0])

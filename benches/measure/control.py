@@ -3,7 +3,9 @@
 import math
 import os
 
-from measure import spectrum, wrdata
+import numpy as np
+
+from measure import power, spectrum, wrdata
 
 CARRIER = 2267.52e6
 LOAD = 50.0
@@ -28,6 +30,36 @@ def code_powers(columns, first=FIRST_CODE_AT, step=CODE_TIME, settle=SETTLE, per
     return powers
 
 
+def code_dc_powers(columns, supplies, first=FIRST_CODE_AT, step=CODE_TIME, settle=SETTLE, periods=PERIODS):
+    """Return the DC power of every supply together for each code, in mW, over each code's window."""
+    time = columns["time"]
+    duration = periods / CARRIER
+    count = periods * spectrum.POINTS_PER_PERIOD
+    result = []
+    for code in range(CODES):
+        start = first + code * step + settle
+        grid = start + duration * np.arange(count) / count
+        if grid[-1] > time[-1]:
+            raise wrdata.MeasureError(f"code {code} window runs past the end of the run")
+        result.append(sum(-volts * np.mean(np.interp(grid, time, columns[f"i({name})"])) * 1e3
+                          for name, volts in supplies.items()))
+    return result
+
+
+def code_pae(powers, dc_powers):
+    """Return each code's PAE in percent, driver and logic included, from code 1 on."""
+    if len(powers) != CODES or len(dc_powers) != CODES:
+        raise wrdata.MeasureError(f"need {CODES} codes of output and DC power")
+    result = {}
+    for code in range(1, CODES):
+        if not dc_powers[code] > 0:
+            raise wrdata.MeasureError(f"code {code}: supplies deliver no power")
+        pout_mw = 10 ** (powers[code] / 10)
+        result[f"code{code}_pae_pct"] = 100.0 * (pout_mw - power.AVAILABLE_INPUT_MW) / dc_powers[code]
+        result[f"code{code}_pdc_mw"] = dc_powers[code]
+    return result
+
+
 def figures(powers):
     """Return the control figures from the power of each code."""
     if len(powers) != CODES or not all(math.isfinite(power) for power in powers):
@@ -47,8 +79,13 @@ def figures(powers):
 def main():
     """Print the figures of one control run."""
     print("control: reading control.txt")
-    columns = wrdata.read(os.path.join(wrdata.run_dir(), "control.txt"), ["time", "v(out)"])
-    for name, value in figures(code_powers(columns)).items():
+    supplies = power.supply_voltages()
+    names = ["time", "v(out)"] + [f"i({name})" for name in supplies]
+    columns = wrdata.read(os.path.join(wrdata.run_dir(), "control.txt"), names)
+    powers = code_powers(columns)
+    for name, value in figures(powers).items():
+        wrdata.emit(name, value)
+    for name, value in code_pae(powers, code_dc_powers(columns, supplies)).items():
         wrdata.emit(name, value)
 
 

@@ -1,0 +1,215 @@
+// belpac sequencer testbench
+
+`timescale 1ns / 1ps
+
+module belpac_seqbench;
+
+    localparam real CLOCK_NS    = 20.0;
+    localparam int  WAIT_CLOCKS = 1;
+    localparam int  TEST_CLOCKS = 40;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       test_en = 1'b0;
+    logic [3:0] code = 4'd0;
+    logic       cmp_out;
+    logic [3:0] en;
+    logic       det_rst;
+    logic       cmp_clk;
+    logic       pass_out;
+    logic       done;
+
+    real drain_amplitude;
+    real lsb_amplitude;
+    real hold_v;
+    real unused_out, unused_vdd, unused_vdrain, unused_vbias;
+    real lsb_out, lsb_vdd, lsb_vdrain, lsb_vbias;
+
+    int failures = 0;
+    int unknown_outputs = 0;
+    bit checking_order = 1'b0;
+
+    always #(CLOCK_NS / 2) clk = ~clk;
+
+    belpac_sequencer #(.WAIT_CLOCKS(WAIT_CLOCKS)) dut (
+        .clk, .rst_n, .test_en, .code, .cmp_out,
+        .en, .det_rst, .cmp_clk, .pass_out, .done
+    );
+
+    // amplifier under its own enables, and the LSB branch alone for the threshold
+    belpac_model amplifier (
+        .en(en),
+        .out_amplitude_v(unused_out),
+        .drain_amplitude_v(drain_amplitude),
+        .vdd_current_a(unused_vdd),
+        .vdrain_current_a(unused_vdrain),
+        .vbias_current_a(unused_vbias)
+    );
+
+    belpac_model lsb_alone (
+        .en(4'b0001),
+        .out_amplitude_v(lsb_out),
+        .drain_amplitude_v(lsb_amplitude),
+        .vdd_current_a(lsb_vdd),
+        .vdrain_current_a(lsb_vdrain),
+        .vbias_current_a(lsb_vbias)
+    );
+
+    // detector: the hold capacitor follows the drain peak unless reset
+    always @* hold_v = det_rst ? 0.0 : drain_amplitude;
+
+    // comparator: half the LSB's swing, decided on the rising clock
+    // Its latch powers up unknown, as a StrongARM with an SR latch does.
+    initial cmp_out = 1'bx;
+    always @(posedge cmp_clk) cmp_out <= hold_v > 0.5 * lsb_amplitude;
+
+    task automatic fail(input string message);
+        failures++;
+        $display("seqbench: FAIL at %0d ns, code %b: %s", $time, code, message);
+    endtask
+
+    // count unknown output bits
+    function automatic int unknown_bits();
+        logic [7:0] outputs;
+        int count;
+        outputs = {en, det_rst, cmp_clk, pass_out, done};
+        count = 0;
+        for (int bit_index = 0; bit_index < 8; bit_index++)
+            if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) count++;
+        return count;
+    endfunction
+
+    // order of the test-mode outputs, judged in the middle of each clock period
+    logic [3:0] en_before = 4'd0;
+    int released_clocks = 0;
+    int pulse_length = 0;
+
+    always @(negedge clk) begin
+        if (checking_order) begin
+            if (en !== en_before && det_rst !== 1'b1)
+                fail($sformatf("en changed from %b to %b with det_rst low", en_before, en));
+            if ((en & ~code) !== 4'd0)
+                fail($sformatf("en %b enables a branch that the code holds off", en));
+            if (en !== 4'd0 && (en & (en - 1'b1)) !== 4'd0)
+                fail($sformatf("en %b enables more than one branch", en));
+            if (cmp_clk === 1'b1) begin
+                if (pulse_length == 0 && released_clocks < WAIT_CLOCKS)
+                    fail($sformatf("cmp_clk after %0d released clocks", released_clocks));
+                if (det_rst !== 1'b0) fail("cmp_clk with det_rst high");
+                pulse_length++;
+                if (pulse_length > 1) fail("cmp_clk high for more than one clock");
+            end else begin
+                pulse_length = 0;
+            end
+            if (det_rst === 1'b1 || en !== en_before) released_clocks = 0;
+            else if (cmp_clk !== 1'b1) released_clocks++;
+        end
+        en_before = en;
+    end
+
+    // normal mode: the code passes straight through
+    task automatic check_normal();
+        #1;
+        if (en !== code) fail($sformatf("normal mode en %b", en));
+        if (det_rst !== 1'b0 || cmp_clk !== 1'b0 || pass_out !== 1'b0 || done !== 1'b0)
+            fail("normal mode with a test output asserted");
+    endtask
+
+    // one self-test of the code, pass vector read as the tester does
+    task automatic run_test(output logic [3:0] vector);
+        int clocks;
+        int falls;
+        logic previous;
+        vector = 4'bxxxx;
+        @(posedge clk) #1 test_en = 1'b1;
+        @(posedge clk) #1;
+        pulse_length = 0;
+        released_clocks = 0;
+        checking_order = 1'b1;
+
+        // wait for the fourth comparator clock to fall
+        clocks = 0;
+        falls = 0;
+        previous = 1'b0;
+        while (falls < 4 && clocks < TEST_CLOCKS) begin
+            @(negedge clk);
+            clocks++;
+            if (previous === 1'b1 && cmp_clk === 1'b0) falls++;
+            previous = cmp_clk;
+        end
+        if (falls != 4) begin
+            fail($sformatf("%0d comparator clocks in %0d clocks", falls, clocks));
+            checking_order = 1'b0;
+            return;
+        end
+
+        // read the four bits, branch 0 first, then done
+        vector[0] = pass_out;
+        for (int branch = 1; branch < 4; branch++) begin
+            @(negedge clk);
+            vector[branch] = pass_out;
+            if (done !== 1'b0) fail("done before the last bit");
+        end
+        @(negedge clk);
+        if (done !== 1'b1) fail("done not raised after the shift");
+        if (en !== 4'd0 || det_rst !== 1'b1) fail("done without every branch off and the detector reset");
+        checking_order = 1'b0;
+
+        // leave test mode
+        @(posedge clk) #1 test_en = 1'b0;
+        @(posedge clk);
+        check_normal();
+    endtask
+
+    logic [3:0] vector;
+
+    initial begin
+        $display("seqbench: reset");
+
+        // outputs during and after reset, with the comparator still unknown
+        code = 4'b1011;
+        repeat (3) @(posedge clk);
+        #1 unknown_outputs += unknown_bits();
+        rst_n = 1'b1;
+        repeat (2) @(posedge clk);
+        #1 unknown_outputs += unknown_bits();
+        test_en = 1'b1;
+        for (int clock = 0; clock < TEST_CLOCKS; clock++) begin
+            @(negedge clk);
+            unknown_outputs += unknown_bits();
+        end
+        test_en = 1'b0;
+
+        // an asynchronous reset in the middle of a test
+        @(posedge clk) #1 test_en = 1'b1;
+        repeat (6) @(posedge clk);
+        #3 rst_n = 1'b0;
+        #1 unknown_outputs += unknown_bits();
+        if (en !== code || det_rst !== 1'b0) fail("reset did not return to normal mode at once");
+        test_en = 1'b0;
+        @(posedge clk) #1 rst_n = 1'b1;
+        $display("seqbench: %0d unknown output bits after reset", unknown_outputs);
+
+        // every code: normal mode, then the self-test
+        for (int value = 0; value < 16; value++) begin
+            @(posedge clk) #1 code = 4'(value);
+            check_normal();
+            run_test(vector);
+            if (vector !== code)
+                fail($sformatf("pass vector %b", vector));
+            else
+                $display("seqbench: code %b, pass vector %b", code, vector);
+        end
+
+        // code 14 in normal mode straight into a test
+        @(posedge clk) #1 code = 4'b1110;
+        repeat (3) @(posedge clk);
+        run_test(vector);
+        if (vector !== 4'b1110) fail($sformatf("pass vector %b after normal mode", vector));
+
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule
