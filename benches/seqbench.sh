@@ -5,9 +5,10 @@ set -euo pipefail
 work="${SIGNOFF_DIR:-build/seqbench}"
 mkdir -p "$work"
 
+# compile the bench first, so that the sequencer and the model take its timescale
 echo "seqbench: compiling the sequencer, the model and the bench"
-iverilog -g2012 -Wall -o "$work/seqbench.vvp" -s belpac_seqbench \
-    rtl/belpac_sequencer.sv rtl/belpac_model.sv benches/belpac_seqbench.sv
+iverilog -g2012 -Wall -Wno-timescale -o "$work/seqbench.vvp" -s belpac_seqbench \
+    benches/belpac_seqbench.sv rtl/belpac_sequencer.sv rtl/belpac_model.sv
 
 # print the failures, then both figures, which the bench writes only at its end
 echo "seqbench: running"

@@ -27,6 +27,10 @@ module belpac_sequencer #(
 
     localparam int COUNT_BITS = WAIT_CLOCKS > 1 ? $clog2(WAIT_CLOCKS) : 1;
 
+    if (WAIT_CLOCKS < 1) begin : wait_check
+        $error("WAIT_CLOCKS must be 1 or more");
+    end
+
     state_t                state;
     logic [1:0]            branch;
     logic [COUNT_BITS-1:0] count;
@@ -35,6 +39,8 @@ module belpac_sequencer #(
     logic                  rst_test;
     logic                  clk_test;
     logic                  out_test;
+    logic                  normal;
+    logic                  finished;
 
     // one state a clock period: CLEAR, SET, WAIT_CLOCKS of SETTLE and SAMPLE for each branch
     // test_en is taken as synchronous to clk, and dropping it returns to normal mode at the next edge.
@@ -48,6 +54,8 @@ module belpac_sequencer #(
             rst_test <= 1'b0;
             clk_test <= 1'b0;
             out_test <= 1'b0;
+            normal   <= 1'b1;
+            finished <= 1'b0;
         end else if (!test_en) begin
             state    <= IDLE;
             branch   <= '0;
@@ -56,6 +64,8 @@ module belpac_sequencer #(
             rst_test <= 1'b0;
             clk_test <= 1'b0;
             out_test <= 1'b0;
+            normal   <= 1'b1;
+            finished <= 1'b0;
         end else begin
             case (state)
                 // enter test mode with every branch off and the detector in reset
@@ -63,6 +73,7 @@ module belpac_sequencer #(
                     state    <= CLEAR;
                     en_test  <= '0;
                     rst_test <= 1'b1;
+                    normal   <= 1'b0;
                 end
 
                 // turn on branch k if the code holds it, reset kept one more clock
@@ -108,6 +119,7 @@ module belpac_sequencer #(
                     if (branch == 2'd3) begin
                         state    <= DONE;
                         out_test <= 1'b0;
+                        finished <= 1'b1;
                     end else begin
                         out_test <= pass[branch + 1'b1];
                         branch   <= branch + 1'b1;
@@ -122,10 +134,11 @@ module belpac_sequencer #(
     end
 
     // normal mode passes the code straight through
-    assign en       = state == IDLE ? code : en_test;
+    // The select is a register of its own, so en cannot glitch while the state changes.
+    assign en       = normal ? code : en_test;
     assign det_rst  = rst_test;
     assign cmp_clk  = clk_test;
     assign pass_out = out_test;
-    assign done     = state == DONE;
+    assign done     = finished;
 
 endmodule
