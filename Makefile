@@ -11,10 +11,12 @@ NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 ARRAY_NETLIST := $(NETLIST_DIR)/belpac_switch_array.spice
 ARRAY_GDS := $(LAYOUT_DIR)/belpac_switch_array.gds
 ARRAY_MERGED := $(LAYOUT_DIR)/belpac_switch_array.merged.spice
+COSIM_DIR := build/cosim
+SEQUENCER_COSIM := $(COSIM_DIR)/belpac_sequencer_cosim.vvp
 
-.PHONY: all netlists layout extracted clean
+.PHONY: all netlists layout extracted cosim clean
 
-all: netlists layout extracted
+all: netlists layout extracted cosim
 
 netlists: $(NETLISTS) $(ARRAY_NETLIST)
 
@@ -44,6 +46,14 @@ $(ARRAY_MERGED): $(ARRAY_GDS) $(ARRAY_NETLIST) layout/merge_parallel.py
 	signoff extract signoff/belpac_switch_array.toml belpac_switch_array
 	python3 layout/merge_parallel.py build/extracted/belpac_switch_array.spice $@
 
+# compile the sequencer with its tester for ngspice's Icarus bridge
+# The wrapper comes first, so that the sequencer takes its timescale.
+cosim: $(SEQUENCER_COSIM)
+
+$(SEQUENCER_COSIM): benches/belpac_sequencer_cosim.sv rtl/belpac_sequencer.sv
+	@mkdir -p $(COSIM_DIR)
+	iverilog -g2012 -Wall -Wno-timescale -s belpac_sequencer_cosim -o $@ $^
+
 clean:
 	rm -rf build
 
@@ -53,9 +63,10 @@ clean:
 # install the Python packages and check the machine's tools
 deps:
 	python3 -m pip install -q --disable-pip-version-check numpy pytest
-	@for tool in xschem ngspice magic netgen klayout signoff; do \
+	@for tool in xschem ngspice magic netgen klayout iverilog vvp yosys openroad signoff; do \
 	    command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -d $(PDK_ROOT)/sky130A || { echo "no sky130A under $(PDK_ROOT)"; exit 1; }
+	@test -f $${FLOW_HOME:-/opt/orfs/flow}/Makefile || { echo "no OpenROAD-flow-scripts in FLOW_HOME"; exit 1; }
 
 # run the power bench at tt and list the rows it misses
 # signoff sim exits 1 for a missed row as well as for a failed run, so the run is judged by its figures.
@@ -82,7 +93,7 @@ pending:
 test: deps unit pending signoff
 
 # runs outside CI, each recorded in the README
-.PHONY: window crossings gate_cost layout_picture
+.PHONY: window crossings gate_cost layout_picture flow model_corners datasheet minimum_clock
 
 # run one bench at the corner that bounds it
 # A missed row makes signoff sim exit non-zero, so each run goes on to the next.
@@ -104,3 +115,43 @@ gate_cost: deps netlists
 # draw the picture of the switch array for the documents
 layout_picture: layout
 	$${PYTHON_EXE:-python3} layout/belpac_switch_array_png.py
+
+# take the sequencer through the stock OpenROAD flow and time it at both corners
+flow: deps
+	bash flow/run_flow.sh
+
+# run the model bench at the four other corners and keep each run's figures in build/model
+# A corner where the model misses is a finding, so every corner runs.
+model_corners: deps all
+	@mkdir -p build/model
+	@for corner in ss_hot ss_cold ff_cold ff_hot; do \
+	    echo "model bench at $$corner"; \
+	    signoff sim signoff/belpac.toml model --corner $$corner > build/model/$$corner.log 2>&1 || true; \
+	    cp build/signoff/belpac.sim.model/spec/model/$$corner/command.log build/model/$$corner.figures.log \
+	        || echo "model bench at $$corner: no figures"; \
+	    grep '^error_db' build/model/$$corner.figures.log || echo "model bench at $$corner: no error_db"; \
+	done
+
+# run the benches that the datasheet plots, on the extracted core and on the schematic
+# Each run is copied out of signoff's folder, which the next run of the same bench empties.
+DATASHEET_RUNS := power:tt control:tt ripple:ss_cold stability:tt
+datasheet: deps all
+	@python3 -m pip install -q --disable-pip-version-check matplotlib
+	@rm -rf build/datasheet
+	@set -e; for source in extracted schematic; do \
+	    flag=$$( [ $$source = schematic ] && echo --schematic || true ); \
+	    for run in $(DATASHEET_RUNS) $$( [ $$source = extracted ] && echo model:tt sequence:tt || true ); do \
+	        bench=$${run%%:*}; corner=$${run##*:}; \
+	        echo "datasheet: $$bench at $$corner on the $$source"; \
+	        signoff sim signoff/belpac.toml $$bench --corner $$corner --samples 0 $$flag > /dev/null || true; \
+	        mkdir -p build/datasheet/$$source/$$bench; \
+	        cp -r build/signoff/belpac.sim.$$bench/spec/$$bench/$$corner build/datasheet/$$source/$$bench/; \
+	    done; \
+	done
+	python3 doc/datasheet_figures.py build/datasheet build/signoff/belpac/spec build/model
+
+# run the self-test at the least test clock, 5 MHz, at both hot corners
+# The held-off step after branch 3 is the case that the hold capacitors' creep threatens.
+minimum_clock: deps all
+	-signoff sim signoff/belpac.toml selftest --corner ss_hot,ff_hot --samples 0 --at tclk=200n -j 2 \
+	    --out build/signoff/belpac.sim.minimum_clock

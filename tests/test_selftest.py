@@ -66,6 +66,13 @@ def test_least_margin_wherever_it_sits(differences, worst):
     assert selftest.figures(run(differences))["margin_mv"] == pytest.approx(worst, abs=0.01)
 
 
+@pytest.mark.parametrize("differences, held_off", [((0.05, 0.3, 0.25, 0.2, -0.09), 90),
+                                                  ((0.3, 0.25, 0.2, 0.06, -0.045), 45)])
+def test_held_off_margin_is_the_last_step_alone(differences, held_off):
+    result = selftest.figures(run(differences))
+    assert result["held_off_margin_mv"] == pytest.approx(held_off, abs=0.01)
+
+
 def test_wrong_side_gives_negative_margin():
     result = selftest.figures(run((0.12, 0.3, 0.25, 0.2, 0.03), outputs=(1, 1, 1, 1, 1)))
     assert result["margin_mv"] == pytest.approx(-30, abs=0.01)

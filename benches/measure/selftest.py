@@ -64,6 +64,7 @@ def figures(columns):
     return {
         "misreads": misreads,
         "margin_mv": 1e3 * float(np.min(sign * (detector - replica))),
+        "held_off_margin_mv": 1e3 * float(np.min((sign * (detector - replica))[expected == 0])),
         "threshold_mv": 1e3 * float(np.mean(threshold)),
         "cm_v": float(np.min((detector + replica) / 2)),
     }
