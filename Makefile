@@ -132,7 +132,8 @@ model_corners: deps all
 	    grep '^error_db' build/model/$$corner.figures.log || echo "model bench at $$corner: no error_db"; \
 	done
 
-# run the benches that the datasheet plots, on the extracted core and on the schematic
+# run the benches that the datasheet plots, on the extracted core and on the schematic, then draw
+# the plots and write the tables, which also read the last whole sign-off run and make model_corners
 # Each run is copied out of signoff's folder, which the next run of the same bench empties.
 DATASHEET_RUNS := power:tt control:tt ripple:ss_cold stability:tt
 datasheet: deps all

@@ -9,7 +9,7 @@ module belpac_seqbench;
     localparam int  TEST_CLOCKS = 40;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n = 1'bx;
     logic       test_en = 1'b0;
     logic [3:0] code = 4'd0;
     logic       cmp_out;
@@ -167,7 +167,10 @@ module belpac_seqbench;
         $display("seqbench: reset");
 
         // outputs during and after reset, with the comparator still unknown
+        // Reset is asserted before the first clock edge, so only its asynchronous path acts.
         code = 4'b1011;
+        #1 rst_n = 1'b0;
+        #1 unknown_outputs += unknown_bits();
         repeat (3) @(posedge clk);
         #1 unknown_outputs += unknown_bits();
         rst_n = 1'b1;

@@ -54,7 +54,8 @@ severity, the fix and the run that covers it.
      - high
      - Each step clears en with det_rst asserted and holds det_rst one clock after the
        new en.
-     - selftest bench runs the five cases back to back from code 14; seqbench not yet run
+     - selftest bench runs the five cases back to back from code 14; seqbench checks
+       that det_rst covers every en change, from code 14 in normal mode too
    * - R6
      - Cascode gate charge bounces vcas by 0.2 to 0.46 Vpp on 20 pF.
      - medium
@@ -86,7 +87,8 @@ severity, the fix and the run that covers it.
      - The sequencer never acts in a transistor run at the corners.
      - medium
      - A sequence bench with the sequencer in d_cosim at every corner.
-     - not yet run (sequencer not built)
+     - sequence bench of `signoff run signoff/belpac.toml` at every corner;
+       selftest_sequence
    * - C1
      - With code 15 and no carrier, each NOR input rests at its trip point and enabled
        switches can stay on, shorting the drain supply through the feed coil.
@@ -102,8 +104,10 @@ severity, the fix and the run that covers it.
      - medium
      - Both followers carry the same hold, reset and filter, with no resistive load, so
        their creep after reset is alike and cancels. The self-test bench runs the real
-       clock counts at 50 MHz. The sequencer must state a minimum clock.
-     - selftest bench; the held-off case at the minimum clock is not yet run (listed)
+       clock counts at 50 MHz. The sequencer's least test clock is stated as 5 MHz, the
+       slowest run, where the held-off branch keeps 64.6 mV of margin.
+     - selftest bench; the held-off case at the least test clock, 5 MHz, 64.6 mV at
+       ss_hot (`make minimum_clock`)
    * - C3
      - Rows required on the extracted core can pass on the schematic array.
      - medium
@@ -125,7 +129,7 @@ Review of the first whole circuit
 A second round followed the first whole circuit. Its netlists and waveforms were read,
 the benches were run at extra process and supply points (V cases), and the plan for the
 drawn core, the model, the logic and the faults was read against the specification (W
-cases). W2 and W4 belong to the model and the sequencer, which are not built yet.
+cases).
 
 .. list-table::
    :header-rows: 1
@@ -187,8 +191,10 @@ cases). W2 and W4 belong to the model and the sequencer, which are not built yet
      - The model cannot agree at code 0, where the transistors give a numerical floor.
      - high
      - Codes 1 to 15 are compared in dB, and code 0 agrees when both lie 35 dB below
-       code 15.
-     - not yet run (model not built)
+       code 15. The model gives no power at code 0 and the transistors -61.6 dBm at
+       tt, both more than 35 dB under code 15, and codes 1 to 15 agree within 0.10 dB.
+     - model bench of `signoff run signoff/belpac.toml`; model_agreement, with tests of
+       the comparison in `tests/test_model.py`
    * - W3
      - The planned circuit fault moves no figure of the model and is caught only by
        chance.
@@ -197,13 +203,17 @@ cases). W2 and W4 belong to the model and the sequencer, which are not built yet
        the schematic and the layout alike, which weakens every unit's drive and drops
        full power at ss_hot to 10 dBm. fault_circuit types the driver's gate
        termination ten times too long, which takes mu under 0.5.
-     - the faults check of `signoff run signoff/belpac.toml`; the model bench is not
-       yet run under the fault
+     - the faults check of `signoff run signoff/belpac.toml`; the model bench at tt on
+       a patched copy, where the unit's on-resistance rises from 24.3 to 42.9 ohm and
+       the model's code 15 falls from 18.75 to 17.26 dBm
    * - W4
      - The planned logic fault changes no bit of the pass vector.
      - medium
-     - The sequencer bench will assert the order of det_rst, en and cmp_clk.
-     - not yet run (sequencer not built)
+     - The sequencer bench asserts the order of det_rst, en and cmp_clk in every test
+       period: en never changes while det_rst is low, and cmp_clk rises only after the
+       wait count with det_rst low. fault_logic releases det_rst at the edge that sets
+       en, and the bench counts 35 failures under it.
+     - seqbench of `signoff run signoff/belpac.toml`; the faults check (fault_logic)
    * - W5
      - The drawn array would not match its netlist or its benches.
      - medium

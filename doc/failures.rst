@@ -213,3 +213,46 @@ at ss_hot its comparator input cleared the 100 mV threshold by only 28.5 mV in t
 mismatch sample, while every branch off stayed 75 mV below it. The threshold was moved to
 80 mV (vref 2.08 V), midway between the two cases, which gives 55.9 mV at ss_hot over the
 six samples.
+
+Enable glitch from the state decode
+-----------------------------------
+
+The first sequencer selected en between code and the test enables by decoding its
+state register (IDLE or not). With a binary state encoding, the changes from CLEAR to SET
+and from SETTLE to SAMPLE can pass through the IDLE code for a moment and drive en to
+the whole code, the second of them as cmp_clk rises with det_rst low. Synthesis recoded
+the states one-hot and hid the hazard in the routed netlist. The select is now a
+register of its own, and done is registered too.
+
+Detailed routing slow at the die edge
+-------------------------------------
+
+With the flow's default 1 um core margin, detailed routing of the sequencer needed 27
+passes (142 s) to clear a met3 spacing error between a pin and the VDD ring. A 3 um
+margin clears it in 4 passes (17 s).
+
+Model off at the slow corners
+-----------------------------
+
+The model agrees with the transistors within 0.10 dB at tt, but reads 0.74 dB high at
+code 11 at ss_cold, 0.57 dB at ss_hot and 0.44 dB low at ff_cold. Its two constants (the
+ideal-switch amplitude per volt and the switching efficiency) were set at tt. Refitting
+them over all five corners brought the worst corner only to about 0.58 dB, so they were
+kept. The specification compares the model at tt only, and the datasheet tables every
+corner.
+
+Unit under a sine drawing too little gate current
+-------------------------------------------------
+
+The model bench characterises one unit with a sine at its enable cell's RF input. That
+unit draws 1.12 mA of gate drive at tt, against 1.35 mA for each unit of the array under
+the driver's own waveform, so the model's vdd current came out low. The gate-drive
+current is now taken from the driver's runs at code 0 and code 15 with its real load.
+
+Reset unseen in the sequence bench
+----------------------------------
+
+The tester inside the d_cosim wrapper first set rst_n low by its initial value. The
+sequencer's asynchronous reset waits for a falling edge, which an initial value at time
+zero does not give, so en stayed unknown until the first clock. The wrapper now drives
+rst_n low with a zero delay, after every process has started, and releases it at 5 ns.

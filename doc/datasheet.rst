@@ -1,0 +1,478 @@
+belpac datasheet
+================
+
+belpac is an S-band class-E power amplifier macro on SKY130 for the downlink of a
+low-orbit data-collection transponder. It takes a 0 dBm constant-envelope carrier at
+2267.52 MHz from 50 ohm and delivers at least 17 dBm into 50 ohm at every corner. A 4-bit
+code turns four binary-weighted branches (1, 2, 4 and 8 identical units) on or off, and a
+test detector with a clocked comparator, run by the test-mode sequencer, lets a production
+tester check each branch alone.
+
+Each unit is a cascode class-E switch: a g5v0d10v5 common-gate device stacked on an
+nfet_01v8 common-source switch, whose gate is driven by a NOR gate and two tapered
+inverters. The thin device switches fast at 1.8 V and sets the unit's current, and the
+thick device takes the drain swing of about three times the drain supply. The coils and
+the class-E load network are off the core, as lumped elements with a Q of 15.
+
+.. code-block:: text
+
+    rf_in ─[input match]─ DRIVER ─┬─ ENABLE x15 ─ SWITCH x15 ─┬─ drain ─[load network]─ 50 ohm
+      (lumped, Q 15)   (tuned CS)  │  (NOR + taper)  (cascode)  │          (lumped, Q 15)
+                                   │                  ▲ vcas     ├─ DETECTOR ─ COMPARATOR ─ cmp_out
+    code[3:0] ─ SEQUENCER ─ en[3:0]┘              BIAS STACK     │   (SF peak)  (StrongARM)
+    (pins)      (logic)  ─ det_rst, cmp_clk ───────────────────────┘
+
+Every figure below names its source: the real-number model, the schematic (every block
+as transistors, the switch array from its SPICE netlist) or the extracted core (the
+drawn switch array extracted with capacitance only, the other blocks as schematics,
+which is what the sign-off run simulates). Unless a figure names another run, it comes
+from the whole sign-off run `signoff run signoff/belpac.toml`, which CI makes.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 18 58
+
+   * - Port
+     - Direction
+     - Range
+     - Function
+   * - rf_in
+     - in
+     - 0 dBm, 50 ohm
+     - Carrier, through the lumped input match to the driver gate
+   * - drv_tank
+     - inout
+     - up to 4.6 V
+     - Driver drain, to its lumped 9.1 nH tank coil on vdd
+   * - drain
+     - inout
+     - 0 to 6.5 V
+     - Common cascode drain, to the load network
+   * - en[3:0]
+     - in
+     - vdd logic
+     - Branch enables, active high (code 15 is full power), from the sequencer
+   * - ibias
+     - in
+     - 20 uA
+     - Bias stack current, from the bias rail
+   * - det_ref, vref
+     - in
+     - about 2 V
+     - Detector gate bias and replica gate. The threshold is vref minus det_ref (80 mV
+       with 2.0 V and 2.08 V).
+   * - det_rst, cmp_clk
+     - in
+     - vdd logic
+     - Detector reset and comparator clock, from the sequencer
+   * - cmp_out
+     - out
+     - vdd logic
+     - Comparator decision, high for a branch that passes, to the sequencer
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - Driver, enable cells, detector and comparator
+   * - vbias
+     - supply
+     - 3.0 to 3.6 V
+     - Bias rail
+   * - vss
+     - ground
+     -
+     -
+
+The drain supply vdrain (1.71 to 1.89 V) reaches the core only through the DC-feed coil
+of the load network. The sequencer (`rtl/belpac_sequencer.sv`) is placed in the chip's
+logic on sky130_fd_sc_hd and has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - Test clock, 5 MHz to 50 MHz
+   * - rst_n
+     - in
+     - Asynchronous reset, active low. Its release must meet recovery to clk.
+   * - test_en
+     - in
+     - Test mode, synchronous to clk
+   * - code[3:0]
+     - in
+     - Power code. In normal mode it passes straight to en.
+   * - cmp_out
+     - in
+     - From the amplifier's comparator
+   * - en[3:0], det_rst, cmp_clk
+     - out
+     - To the amplifier
+   * - pass_out
+     - out
+     - Serial pass vector, branch 0 first
+   * - done
+     - out
+     - High when the pass vector has been shifted out, until test_en falls
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Least
+     - Greatest
+   * - Drain supply vdrain
+     - 1.71 V
+     - 1.89 V
+   * - Driver and logic supply vdd
+     - 1.62 V
+     - 1.98 V
+   * - Bias rail vbias
+     - 3.0 V
+     - 3.6 V
+   * - Temperature
+     - -20 C
+     - 85 C
+   * - Carrier
+     - 2267.52 MHz, 0 dBm from 50 ohm
+     -
+
+The signed-off corners are tt (27 C, 1.8/1.8/3.3 V for vdd, vdrain and vbias), ss_hot and
+ss_cold (85 C and -20 C, 1.62/1.71/3.0 V, resistors and capacitors high), and ff_cold and
+ff_hot (-20 C and 85 C, 1.98/1.89/3.6 V, resistors and capacitors low). The twelve
+process crossings of these ranges (skewed process at both temperature and supply ends)
+were run once on the schematic and are recorded in the README.
+
+At tt and code 15 the supplies carry 24.7 mA from vdd, 90.6 mA from vdrain and 20 uA from
+vbias (extracted core, power bench). The drain current falls with the code, since each
+branch that is off draws nothing from the drain supply.
+
+Electrical characteristics
+--------------------------
+
+The table holds the least, typical and greatest figure over the five corners, on the
+extracted core. The self-test margin is the worst of six mismatch samples at each corner.
+
+.. include:: datasheet_characteristics.rst
+
+The limits are: output power 17 dBm or more at every corner, PAE 30 % or more at tt (38 %
+stretch), DC power 220 mW or less at tt, control range 12 dB or more and off isolation
+35 dB or more at every corner with every code rising, sidebands -30 dBc or less, thin
+switch 1.98 V and cascode 5.5 V or less, self-test margin 40 mV or more, and mu 1 or
+more. The sidebands and the NOR input stress miss, as listed under Open rows.
+
+Output power and PAE against code
+---------------------------------
+
+.. image:: belpac_codes.png
+
+Power rises about 6 dB for each doubling at the low codes, where the few units that are
+on act as current sources, and flattens towards code 15, where the array's
+on-resistance against the 20 ohm at the drain sets the loss. The model follows the
+transistors within 0.10 dB at tt.
+
+Waveforms at full power
+-----------------------
+
+.. image:: belpac_waveforms.png
+
+The drain rises to about three times the drain supply while the switch is open. The
+thin switch sees only the cascode's source swing, well inside its 1.98 V rating. The
+drain still stands near 1.5 V when the switch closes, so each cycle discharges the drain
+capacitance through the switch. This is the main loss beside the switch resistance, and
+it is why the drain efficiency stays near 47 %.
+
+Supply ripple
+-------------
+
+.. image:: belpac_ripple.png
+
+A 50 mVpp tone at 22.6752 MHz on vdd moves the enable chain's delay and turns into phase
+modulation of the carrier. At ss_cold the worse sideband reaches -27.76 dBc on the
+extracted core, against the -30 dBc limit, and the schematic gives -28.87 dBc. If your
+vdd carries ripple near this frequency, filter it to about 30 mVpp at the macro, or supply
+the macro from its own regulator.
+
+Harmonics
+---------
+
+The load network has no series resonator, so the second harmonic at the load is only
+about 18 dB below the carrier (-17.8 dBc at ff_cold, -19.9 dBc at tt) and the third
+about 38 dB below (-38.0 dBc at ss_cold). Your board must add a harmonic filter between
+the load network and the antenna. To reach -40 dBc at both, for example, the filter must
+reject the second harmonic (4535 MHz) by 23 dB and the third (6803 MHz) by 3 dB, with its
+loss at the carrier taken from the output power above.
+
+Input match
+-----------
+
+.. image:: belpac_input_match.png
+
+The plot shows the small-signal |S11| of the driver's input through the lumped input
+match (5 pF and 8 nH), with the driver loaded by the enable cells and the switch array,
+from the stability bench at tt. At the carrier it is -10.3 dB on the extracted core
+(-10.2 dB on the schematic), with its least value near 2.11 GHz. Under the 0 dBm carrier the driver gate swings into its
+nonlinear range, so the match at drive differs from this figure.
+
+Device stress
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Thin switch peak Vds
+     - Cascode peak Vds
+     - Drain peak
+     - Bench
+   * - Code 15 under carrier
+     - 1.35 V (ff_cold)
+     - 3.50 V (ff_cold)
+     -
+     - power
+   * - Carrier starting, code 15
+     - 1.73 V (tt)
+     - 3.58 V (ff_cold)
+     - 4.93 V (ff_cold)
+     - idle
+   * - Code changes under carrier (0, 15, 1, 15, 0, 15, 8, 7, 8)
+     - 1.73 V (tt)
+     - 3.81 V (ff_cold)
+     - 5.18 V (ff_cold)
+     - codestep
+   * - Limit
+     - 1.98 V (1.88 V with margin)
+     - 5.5 V
+     - 6.5 V
+     -
+
+Each figure is the worst over every unit and every corner, on the extracted core. An
+off unit's thin switch carries the most, because its middle node rests at vcas less the
+cascode's threshold and the drain couples onto it. At the fs_cold_high crossing the
+schematic gives 1.867 V, 13 mV inside the 1.88 V budget. The NOR's thin RF input sees
+2.46 V against either rail at ff_cold, above its 1.98 V rating (Open rows).
+
+Self-test
+---------
+
+With test_en low, en equals code and det_rst is low, so the amplifier runs at the
+code that you set. With test_en high, the sequencer tests each branch k from 0 to 3 in
+four clocks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - en
+     - det_rst
+     - cmp_clk
+   * - 1
+     - 0
+     - high
+     - low
+   * - 2
+     - bit k of the code, branch k alone
+     - high
+     - low
+   * - 3 (the wait count)
+     - branch k alone
+     - low
+     - low
+   * - 4
+     - branch k alone
+     - low
+     - high, the decision is stored as it falls
+
+The detector is held in reset at every change of en and for one clock after, so the ring-down
+of the previous branch cannot charge the hold capacitor. After branch 3 the pass vector
+is shifted out on pass_out over four clocks, branch 0 first, and done rises. A branch
+that is on in the code must read 1 and a branch held off by its code bit must read 0, so
+the pass vector equals the code when every branch works. The whole test takes 20 clocks
+after test_en is sampled, 400 ns at 50 MHz.
+
+The test clock has a least frequency as well as a greatest. After reset is released,
+the hold capacitors of the detector and its replica creep as their followers charge them
+in subthreshold, and a slow clock gives a held-off branch that much longer to rise
+towards the threshold. Both hold capacitors creep alike, so the comparator input moves
+far less than either of them. At 5 MHz the held-off branch after branch 3 still stays
+64.6 mV below the threshold at ss_hot and 66.0 mV at ff_hot, against 65.0 mV and 66.3 mV
+at 50 MHz (nominal devices, `make minimum_clock`). 5 MHz is the slowest clock that has
+been simulated, so it is the least test clock that this datasheet states. The slope of
+the creep late in the wait puts the real limit at a clock period of some microseconds,
+which has not been simulated.
+
+.. image:: belpac_selftest.png
+
+The plot comes from the sequence bench, which runs the whole amplifier with the
+sequencer's RTL in ngspice's d_cosim, code 1011 in test mode at 50 MHz. The lower trace is
+the comparator's input, the detector less its replica, whose rest level sits the 80 mV
+threshold above the detector's. A branch that is on lifts it above zero before cmp_clk
+rises, and the held-off branch 2 leaves it below. @@SEQRESULT@@
+
+Model
+-----
+
+`rtl/belpac_model.sv` is a real-number SystemVerilog model for your chip's simulations.
+It gives, for each code, the carrier amplitude at the 50 ohm load and at the drain, and
+the current of each supply. The units' on-resistance and saturation current set the
+switch, and the drain impedance and the transfer to the load set the amplitude. The
+default parameters are those of tt. For another corner, run the model bench there and
+set the parameters that it prints:
+
+.. code-block:: text
+
+    signoff sim signoff/belpac.toml model --corner ss_hot
+
+The parameters are the unit's on-resistance and saturation current at the carrier, the
+drain node's impedance and resistance and the transfer from drain to load at the carrier,
+the drain supply, the driver's current, each unit's gate-drive current and the bias
+current. Each is a real parameter of the module, and the bench prints them with the same
+names in lower case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Meaning
+   * - en[3:0]
+     - in, logic
+     - Branch enables. A bit that is X or Z counts as off.
+   * - out_amplitude_v
+     - out, real
+     - Carrier peak at the 50 ohm load
+   * - drain_amplitude_v
+     - out, real
+     - Carrier peak at the drain, the detector's input
+   * - vdd_current_a, vdrain_current_a, vbias_current_a
+     - out, real
+     - Current of each supply
+
+The outputs follow en at once. The transistors take a few nanoseconds to settle after a
+code change (the benches measure each code from 2.2 ns after its change), so add that
+delay in your own simulation where it matters. At tt the model's supply
+currents at code 15 are 23.9 mA from vdd and 88.9 mA from vdrain, against 24.7 mA and
+90.6 mA on the extracted core, so its DC power reads about 2 % low.
+
+The table gives the model against the transistors of the model bench's own transient on
+the extracted core, in dBm as model / transistors. The model's code 0 is no power at
+all, shown as -200 dBm. The specification compares the two at tt only, where the largest
+error is 0.10 dB. At ss_cold the model is 0.74 dB high at code 11.
+
+.. include:: datasheet_model.rst
+
+Layout
+------
+
+.. image:: belpac_switch_array.png
+   :width: 240
+
+The drawn core is the switch array with its enable cells and the 204 pF vcas MIM,
+263.3 um wide and 527.3 um tall. The table gives the port labels from the lower left
+corner of the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - x (um)
+     - y (um)
+   * - rf (from the driver)
+     - met3
+     - 27.1
+     - 460.5
+   * - en0, en1, en2, en3
+     - met3
+     - 27.1
+     - 462.0, 462.8, 463.6, 464.4
+   * - vdd
+     - met3
+     - 27.1
+     - 470.9
+   * - vss
+     - met5
+     - 131.6
+     - 483.6
+   * - drain
+     - met5
+     - 131.6
+     - 527.7 (the bus along the top edge)
+   * - vcas
+     - met5
+     - 131.6
+     - 445.0
+
+The drain bus runs on the top metal along the core's top edge, so you can reach the load
+network without crossing other metal. Extraction is capacitance only, and the top
+netlist places the drawn bus resistances at the array's ports: 0.069 ohm of drain bus,
+0.077 ohm of source return and 0.044 ohm of vcas line.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - View
+     - Files
+     - Command
+   * - Leaf schematics
+     - `xschem/*.sch`
+     - `make netlists`
+   * - Switch array and top
+     - `spice/belpac_switch_array.spice`, `spice/belpac.spice`, `spice/belpac_passives.spice`
+     - `make netlists`
+   * - Drawn core
+     - `layout/belpac_switch_array.tcl`
+     - `make layout` (GDS in `build/layout/`)
+   * - Extracted netlist
+     - `layout/merge_parallel.py`
+     - `make extracted`
+   * - Model
+     - `rtl/belpac_model.sv`, model bench in `benches/model/`
+     - `signoff sim signoff/belpac.toml model --corner tt`, `make model_corners`
+   * - Sequencer
+     - `rtl/belpac_sequencer.sv`, `flow/`
+     - `make flow`, `signoff sim signoff/belpac.toml seqbench`
+   * - Benches
+     - `benches/*.sp`, `benches/measure/`
+     - `make test`, `signoff sim signoff/belpac.toml BENCH --corner CORNER`
+   * - Datasheet plots and table
+     - `doc/datasheet_figures.py`
+     - `make datasheet`, after a whole sign-off run
+
+Open rows
+---------
+
+These rows of the specification are not met. Each stays open in `signoff/pending` with
+its best figure and three recorded attempts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Best figure
+   * - Sidebands from 50 mVpp on vdd
+     - -30 dBc
+     - -27.76 dBc at ss_cold, extracted core
+   * - NOR RF input against either rail
+     - 1.98 V
+     - 2.46 V at ff_cold, extracted core
+   * - Full power at ss_hot on the schematic (0.7 dB kept for the drawn core)
+     - 17.7 dBm budget
+     - 17.64 dBm with the drawn gate resistance
+
+The last is a budget of the design, not a row of the specification. Full power at every
+corner on the extracted core meets its 17 dBm limit, with 17.37 dBm at ss_hot.

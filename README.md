@@ -3,8 +3,10 @@
 belpac is an S-band class-E power amplifier macro on SKY130 for the downlink of a
 low-orbit data-collection transponder. It takes a 0 dBm constant-envelope carrier at
 2267.52 MHz from 50 ohm and delivers at least 17 dBm into 50 ohm. A 4-bit code turns
-four binary-weighted branches on or off, and a detector with a clocked comparator lets a
-production tester check each branch alone.
+four binary-weighted branches on or off, and a detector with a clocked comparator, run by
+a test-mode sequencer in SystemVerilog, lets a production tester check each branch alone.
+A real-number SystemVerilog model gives the output amplitude and the supply currents per
+code for the chip's simulations. The user guide is the [datasheet](doc/datasheet.rst).
 
 The output stage is a cascode class-E switch: a g5v0d10v5 common-gate device stacked on
 an nfet_01v8 common-source switch, with a NOR gate per unit that gates the RF drive into
@@ -15,8 +17,8 @@ the thick device takes the drain swing of about three times the drain supply.
  rf_in ─[input match]─ DRIVER ─┬─ ENABLE x15 ─ SWITCH x15 ─┬─ drain ─[load network]─ 50 ohm
    (lumped, Q 15)   (tuned CS)  │  (NOR + taper)  (cascode)  │          (lumped, Q 15)
                                 │                  ▲ vcas     ├─ DETECTOR ─ COMPARATOR ─ cmp_out
- en[3:0] ───────────────────────┘              BIAS STACK     │   (SF peak)  (StrongARM)
- det_rst, cmp_clk ──────────────────────────────────────────────┘
+ code[3:0] ─ SEQUENCER ─ en[3:0]┘              BIAS STACK     │   (SF peak)  (StrongARM)
+ (pins)      (logic)  ─ det_rst, cmp_clk ───────────────────────┘
 ```
 
 ## Results
@@ -25,9 +27,11 @@ The switch array is drawn (`layout/belpac_switch_array.tcl`) and extracted with
 capacitance only. Every whole-amplifier bench of `signoff/belpac.toml` simulates that
 extracted array with the driver, bias stack, detector and comparator as schematics and
 the lumped Q-15 passives, so signoff prints these rows as "met on the schematic" for the
-four blocks that are not drawn. "Extracted core" below means exactly that. The model and
-the sequencer are not built yet, so no figure comes from the model. Unless the run column
-says otherwise, each figure was made by the whole sign-off run `signoff run
+four blocks that are not drawn. "Extracted core" below means exactly that. The model's
+figures come from the model bench, which compares the model with its own transistor run
+on the extracted core, and the sequencer's from Icarus, from its routed netlist and from
+the sequence bench, where its RTL runs in ngspice's d_cosim with the whole amplifier.
+Unless the run column says otherwise, each figure was made by the whole sign-off run `signoff run
 signoff/belpac.toml` (the run that CI makes).
 
 | Figure | Limit | Result | Where | Source | Run |
@@ -56,6 +60,15 @@ signoff/belpac.toml` (the run that CI makes).
 | Cascode peak Vds over every code change | 5.5 V or less | 3.81 V | ff_cold | extracted core | `signoff run` |
 | Drain peak over every code change | 6.5 V or less | 5.18 V | ff_cold | extracted core | `signoff run` |
 | NOR RF input against either rail | 1.98 V or less | 2.46 V (missed) | ff_cold | extracted core | `signoff run` |
+| Model against transistors, largest error over codes 1 to 15 | 0.7 dB or less | 0.10 dB (code 15) | tt | model and extracted core | `signoff run` (model bench) |
+| Model against transistors, other corners | none (only tt is compared by the specification) | 0.44 to 0.74 dB | ff_cold to ss_cold | model and extracted core | `make minimum_clock` | The self-test at the least test clock, 5 MHz, at ss_hot and ff_hot |
+| `make model_corners` |
+| Failed checks of the sequencer bench | 0 | 0 | | RTL in Icarus, with the model | `signoff run` (seqbench) |
+| Unknown outputs after reset | 0 | 0 | | RTL in Icarus | `signoff run` (seqbench) |
+| Router violations of the sequencer | 0 | 0 | | routed netlist | `signoff run` (flow) |
+| Setup and hold slack at 50 MHz, 5 % derate | 0 ns or more | 1.60 and 0.77 ns slow, 3.18 and 0.21 ns fast | ss_100C_1v60, ff_n40C_1v95 | routed netlist | `signoff run` (flow) |
+| Wrong bits of the pass vector, code 1011, sequencer acting | 0 | @@SEQ@@ | every corner | extracted core with the RTL | `signoff run` (sequence bench) |
+| Held-off branch after branch 3 at the least test clock, 5 MHz | 40 mV or more | 64.6 mV (66.0 mV at ff_hot) | ss_hot | extracted core, nominal devices | `make minimum_clock` |
 | vcas ripple at full power (budget 50 mV) | none | 44 to 84 mVpp | ss_hot to ff_cold | extracted core | `signoff run` |
 | CPU time of the power bench | none | 34.5 s for 20 ns, with signoff's own work on the netlist | tt | extracted core | `/usr/bin/time signoff sim signoff/belpac.toml power --corner tt` |
 | CPU time of the whole CI run | none | 73.3 and 77.6 CPU minutes (two runs) | | | `bash .ci/run` from a clean clone, empty HOME |
@@ -111,11 +124,77 @@ rebuilds and runs against the row that must catch it.
 | fault_circuit_model | The enable cell's last pull-up given its width per finger (10.5 um for 42 um), in the schematic and the layout alike | `signoff/belpac.toml`, pout_full | 10.0 dBm at ss_hot |
 | fault_circuit | The driver's gate termination typed 10 um long for 1 um (1.8 kohm for 180 ohm) | `signoff/belpac.toml`, driver_stability | mu 0.45 at tt, 0.45 at ss_cold, 0.56 at ff_hot |
 | fault_layout | The enable lines of branches 1 and 2 swapped in the layout script | `signoff/belpac_switch_array.toml`, lvs | en1 and en2 each reach the other branch's gates |
+| fault_logic | The sequencer releases det_rst at the edge that sets the branch's enable, one clock early | `signoff/belpac.toml`, sequencer_bench | 35 failed order checks (en changed with det_rst low) |
 
-The figures under the two circuit faults come from single runs of the faulted copy
-(`signoff sim` at the corners named); the faults check of each whole run records that
-each fault is caught. The model is not built yet, so how fault_circuit_model moves its
-figures is not shown.
+The figures under the circuit faults come from single runs of the faulted copy
+(`signoff sim` at the corners named), and the one under fault_logic from the sequencer
+bench run by hand on a patched copy of the RTL. The faults check of each whole run
+records that each fault is caught.
+
+fault_circuit_model also moves the model. The model bench, run once at tt on a copy of
+the project with the patch applied (`signoff sim signoff/belpac.toml model --corner tt`
+in that copy), characterises a weaker unit, because the slow gate edge shortens the
+switch's on-time:
+
+| Figure | Clean | Under fault_circuit_model |
+|---|---|---|
+| Unit on-resistance at the carrier | 24.32 ohm | 42.90 ohm |
+| Unit saturation current at the carrier | 22.55 mA | 10.26 mA |
+| Gate drive current per unit | 1.35 mA | 1.01 mA |
+| Model, code 15 | 2.738 V (18.75 dBm) | 2.306 V (17.26 dBm) |
+| Transistors, code 15 | 18.85 dBm | 16.54 dBm |
+| Largest model error | 0.10 dB | 2.01 dB |
+
+## Model
+
+`rtl/belpac_model.sv` gives the carrier amplitude at the load and at the drain and the
+current of each supply for each code. The drain amplitude is the smaller, joined
+smoothly, of two limits: a current limit (the units that are on, each at its saturation
+current, into the impedance of the drain node) and a class-E limit (the ideal class-E
+amplitude for the drain supply, reduced by the array's on-resistance against the drain's
+load resistance). The model bench (`benches/model/`) characterises at each corner one
+unit driven at the carrier, the driver with its real load and the load network, runs the
+model in Icarus for every code and runs its own 16-code transient of the whole amplifier
+on the extracted core. Two constants of the equations (the ideal-switch amplitude per
+volt, 1.27, and the switching efficiency, 0.7) were set from the full-code run at tt, and
+the corners enter only through the characterised parameters.
+
+| Corner | Largest error | Worst code | Unit on-resistance | Unit saturation current | Code 15, model / transistors |
+|---|---|---|---|---|---|
+| tt | 0.10 dB | 15 | 24.32 ohm | 22.55 mA | 18.75 / 18.85 dBm |
+| ss_hot | 0.57 dB | 5 | 33.69 ohm | 15.41 mA | 17.81 / 17.39 dBm |
+| ss_cold | 0.74 dB | 11 | 25.88 ohm | 18.49 mA | 18.18 / 17.47 dBm |
+| ff_cold | 0.44 dB | 15 | 17.17 ohm | 32.66 mA | 19.50 / 19.94 dBm |
+| ff_hot | 0.64 dB | 1 | 27.55 ohm | 20.51 mA | 19.00 / 19.12 dBm |
+
+The tt row is the model bench of `signoff run`, and the others come from
+`make model_corners` (`signoff sim signoff/belpac.toml model --corner CORNER`). The
+specification compares the model at tt only. At ss_cold the model reads 0.74 dB high at
+code 11, over the 0.7 dB that tt must meet. The model reads 0.4 to 0.7 dB high at the
+slow corners and up to 0.44 dB low at ff_cold from code 3 up, so the two constants set
+at tt do not follow the corners. Refitting them over all five corners brought the worst
+corner only to about 0.58 dB, so they were left at their tt values. The datasheet tables every code at
+every corner.
+
+## Sequencer
+
+`rtl/belpac_sequencer.sv` passes code to en in normal mode. In test mode it tests each
+branch in four clocks (clear with det_rst asserted, set, release, sample) and shifts out
+the pass vector, as the datasheet describes. `flow/run_flow.sh` takes it through the
+stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, about 70 s) and times the routed
+design at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate. The fast library is the kit's
+1.95 V one, because the kit has no sky130_fd_sc_hd library at 1.98 V. The flow uses
+ORFS's one nominal extraction at both corners.
+
+The test clock runs from 5 MHz to 50 MHz. The greatest is the 50 MHz at which every
+bench runs and the flow is timed. The least comes from the detector: after det_rst is
+released, both hold capacitors creep as their followers charge them in subthreshold,
+and a slow clock gives a held-off branch longer to rise towards the threshold. The two
+creep alike, so at 5 MHz the held-off branch after branch 3 still stays 64.6 mV below
+the threshold at ss_hot and 66.0 mV at ff_hot (`make minimum_clock`, nominal devices),
+against 65.0 mV and 66.3 mV at 50 MHz. 5 MHz is the slowest clock simulated, and each
+run there takes about 15 minutes, so the slope of the creep, which puts the real limit at
+a period of some microseconds, has not been checked by a run.
 
 ## Crossings
 
@@ -148,8 +227,10 @@ corners. The thinnest margins are the thin switch at fs_cold_high (1.867 V again
 
 ## Getting started
 
-You need the machine's EDA image: ngspice, xschem, Magic, Netgen, KLayout, the SKY130 PDK
-(sky130A) under `$PDK_ROOT`, and the sign-off command `signoff`. signoff is the project's sign-off. Its
+You need the machine's EDA image: ngspice (with XSPICE's d_cosim), xschem, Magic,
+Netgen, KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK (sky130A with
+sky130_fd_sc_hd) under `$PDK_ROOT`, and the sign-off command `signoff`. signoff is the project's sign-off. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. Until every row of the
 specification is met, a whole run ends SIGNOFF OPEN, with each open item listed in
 `signoff/pending`.
@@ -170,6 +251,9 @@ clean build. These targets run once, outside CI, and their figures are recorded 
 | `make crossings` | Each block's shortest bench at the twelve process crossings (`crossings/README.md`) |
 | `make gate_cost` | The power bench at ss_hot on the schematic, without and with the drawn gate resistance |
 | `make layout_picture` | The picture of the drawn core in `doc/` |
+| `make flow` | The sequencer through the stock OpenROAD flow, with its slack at both corners |
+| `make model_corners` | The model bench at ss_hot, ss_cold, ff_cold and ff_hot, figures in `build/model/` |
+| `make datasheet` | The benches that the datasheet plots, on the extracted core and the schematic, then its plots and tables (after a whole sign-off run and `make model_corners`) |
 
 ## Ports
 
@@ -195,10 +279,12 @@ the load network, outside the core.
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells: belpac_driver, belpac_enable, belpac_switch, belpac_bias, belpac_detector, belpac_comparator |
+| `rtl/` | The test-mode sequencer and the real-number model, in SystemVerilog |
+| `flow/` | The sequencer's OpenROAD flow script, configuration and constraints |
 | `spice/` | belpac_switch_array and the top belpac, the off-core lumped passives (Q of 15), and the unit with its gate resistances for the estimate |
 | `layout/` | The Magic script of the drawn switch array, the finger merge of its extraction and the picture script |
-| `benches/` | ngspice testbenches and the measurements that their post scripts run (`benches/measure/`) |
+| `benches/` | ngspice testbenches and the measurements that their post scripts run (`benches/measure/`), the model bench (`benches/model/`), and the Icarus benches of the sequencer and the model |
 | `signoff/` | The sign-off configurations of the amplifier and of the drawn array, the locked limits and the list of open items |
 | `crossings/`, `estimates/` | Configurations of the runs outside CI |
 | `tests/` | Unit tests of the measurements and the finger merge, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | Design review table, the design failures met on the way, and the picture of the drawn core |
+| `doc/` | The datasheet with its plots and the script that makes them, the design review table, the design failures met on the way, and the picture of the drawn core |
