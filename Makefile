@@ -151,8 +151,8 @@ datasheet: deps all
 	done
 	python3 doc/datasheet_figures.py build/datasheet build/signoff/belpac/spec build/model
 
-# run the self-test at the least test clock, 5 MHz, at both hot corners
+# run the self-test at the least test clock, 5 MHz, and at 50 MHz, at both hot corners
 # The held-off step after branch 3 is the case that the hold capacitors' creep threatens.
 minimum_clock: deps all
-	-signoff sim signoff/belpac.toml selftest --corner ss_hot,ff_hot --samples 0 --at tclk=200n -j 2 \
+	-signoff sim signoff/belpac.toml selftest --corner ss_hot,ff_hot --samples 0 --at tclk=20n,200n -j 4 \
 	    --out build/signoff/belpac.sim.minimum_clock

@@ -187,9 +187,10 @@ Waveforms at full power
 
 The drain rises to about three times the drain supply while the switch is open. The
 thin switch sees only the cascode's source swing, well inside its 1.98 V rating. The
-drain still stands near 1.5 V when the switch closes, so each cycle discharges the drain
+drain is still above 1 V when the switch closes (the steep fall at the end of each
+cycle), so the stage does not switch at zero voltage and each cycle discharges the drain
 capacitance through the switch. This is the main loss beside the switch resistance, and
-it is why the drain efficiency stays near 47 %.
+it is why the drain efficiency stays between 45 and 48 %.
 
 Supply ripple
 -------------
@@ -198,9 +199,9 @@ Supply ripple
 
 A 50 mVpp tone at 22.6752 MHz on vdd moves the enable chain's delay and turns into phase
 modulation of the carrier. At ss_cold the worse sideband reaches -27.76 dBc on the
-extracted core, against the -30 dBc limit, and the schematic gives -28.87 dBc. If your
-vdd carries ripple near this frequency, filter it to about 30 mVpp at the macro, or supply
-the macro from its own regulator.
+extracted core, against the -30 dBc limit, and the schematic gives -28.87 dBc. For small
+ripple the sidebands scale with its amplitude, so if your vdd carries ripple near this
+frequency, keep it under about 38 mVpp at the macro.
 
 Harmonics
 ---------
@@ -209,8 +210,9 @@ The load network has no series resonator, so the second harmonic at the load is 
 about 18 dB below the carrier (-17.8 dBc at ff_cold, -19.9 dBc at tt) and the third
 about 38 dB below (-38.0 dBc at ss_cold). Your board must add a harmonic filter between
 the load network and the antenna. To reach -40 dBc at both, for example, the filter must
-reject the second harmonic (4535 MHz) by 23 dB and the third (6803 MHz) by 3 dB, with its
-loss at the carrier taken from the output power above.
+reject the second harmonic (4535 MHz) by at least 22 dB and the third (6803 MHz) by 2 dB
+more than it loses at the carrier, and its loss at the carrier comes off the output power
+above.
 
 Input match
 -----------
@@ -220,8 +222,9 @@ Input match
 The plot shows the small-signal |S11| of the driver's input through the lumped input
 match (5 pF and 8 nH), with the driver loaded by the enable cells and the switch array,
 from the stability bench at tt. At the carrier it is -10.3 dB on the extracted core
-(-10.2 dB on the schematic), with its least value near 2.11 GHz. Under the 0 dBm carrier the driver gate swings into its
-nonlinear range, so the match at drive differs from this figure.
+(-10.2 dB on the schematic), with its least value near 2.11 GHz. Under the 0 dBm carrier
+the driver gate swings into its nonlinear range, so the match at drive differs from this
+figure.
 
 Device stress
 -------------
@@ -314,9 +317,11 @@ which has not been simulated.
 
 The plot comes from the sequence bench, which runs the whole amplifier with the
 sequencer's RTL in ngspice's d_cosim, code 1011 in test mode at 50 MHz. The lower trace is
-the comparator's input, the detector less its replica, whose rest level sits the 80 mV
-threshold above the detector's. A branch that is on lifts it above zero before cmp_clk
-rises, and the held-off branch 2 leaves it below. @@SEQRESULT@@
+the comparator's input, the detector less its replica. At rest it sits about the
+threshold below zero, because the replica's gate is the 80 mV threshold above the
+detector's. A branch that is on lifts it above zero before cmp_clk rises, and the
+held-off branch 2 leaves it below. At every corner the shifted vector reads 1011, with
+no wrong bit.
 
 Model
 -----

@@ -22,7 +22,7 @@ WHOLE_RUN = sys.argv[2] if len(sys.argv) > 2 else "build/signoff/belpac/spec"
 MODEL_RUNS = sys.argv[3] if len(sys.argv) > 3 else "build/model"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 
-# figure, bench, printed name, unit, decimals
+# figure, bench, printed name, unit, decimals, and a scale from the printed unit where it differs
 CHARACTERISTICS = [
     ("Output power, code 15", "power", "pout_dbm", "dBm", 2),
     ("Output power, code 1", "control", "code1_dbm", "dBm", 2),
@@ -42,7 +42,7 @@ CHARACTERISTICS = [
     ("Drain peak, code changes", "codestep", "drain_v", "V", 2),
     ("NOR RF input against either rail", "power", "vg_nor_v", "V", 2),
     ("vcas ripple, code 15", "power", "vcas_ripple_mv", "mVpp", 0),
-    ("Drain current, code 15 without carrier", "idle", "idle_drain_ma", "mA", 6),
+    ("Drain current, code 15 without carrier", "idle", "idle_drain_ma", "nA", 1, 1e6),
     ("Self-test margin, 6 mismatch samples", "selftest", "margin_mv", "mV", 1),
     ("Driver stability, least mu", "stability", "mu_min", "", 3),
     ("Wrong bits of the pass vector, sequencer acting", "sequence", "vector_errors", "", 0),
@@ -94,7 +94,7 @@ def write_characteristics():
         "     - Greatest",
         "     - Unit",
     ]
-    for label, bench, name, unit, decimals in CHARACTERISTICS:
+    for label, bench, name, unit, decimals, *scale in CHARACTERISTICS:
         values = {}
         for corner in CORNERS:
             folders = [os.path.join(WHOLE_RUN, bench, corner)]
@@ -102,7 +102,7 @@ def write_characteristics():
             found = [read_printed(folder).get(name) for folder in folders if os.path.isdir(folder)]
             if not found or None in found:
                 sys.exit(f"{bench} at {corner}: no {name} in {WHOLE_RUN}")
-            values[corner] = min(found) if name == "margin_mv" else max(found)
+            values[corner] = (min(found) if name == "margin_mv" else max(found)) * (scale[0] if scale else 1)
         least = min(values, key=values.get)
         greatest = max(values, key=values.get)
         lines += [

@@ -61,18 +61,18 @@ signoff/belpac.toml` (the run that CI makes).
 | Drain peak over every code change | 6.5 V or less | 5.18 V | ff_cold | extracted core | `signoff run` |
 | NOR RF input against either rail | 1.98 V or less | 2.46 V (missed) | ff_cold | extracted core | `signoff run` |
 | Model against transistors, largest error over codes 1 to 15 | 0.7 dB or less | 0.10 dB (code 15) | tt | model and extracted core | `signoff run` (model bench) |
-| Model against transistors, other corners | none (only tt is compared by the specification) | 0.44 to 0.74 dB | ff_cold to ss_cold | model and extracted core | `make minimum_clock` | The self-test at the least test clock, 5 MHz, at ss_hot and ff_hot |
+| Model against transistors, other corners | none (only tt is compared by the specification) | 0.44 to 0.74 dB | ff_cold to ss_cold | model and extracted core | `make minimum_clock` | The self-test at the least test clock, 5 MHz, and at 50 MHz, at ss_hot and ff_hot, without mismatch |
 | `make model_corners` |
 | Failed checks of the sequencer bench | 0 | 0 | | RTL in Icarus, with the model | `signoff run` (seqbench) |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus | `signoff run` (seqbench) |
 | Router violations of the sequencer | 0 | 0 | | routed netlist | `signoff run` (flow) |
 | Setup and hold slack at 50 MHz, 5 % derate | 0 ns or more | 1.60 and 0.77 ns slow, 3.18 and 0.21 ns fast | ss_100C_1v60, ff_n40C_1v95 | routed netlist | `signoff run` (flow) |
-| Wrong bits of the pass vector, code 1011, sequencer acting | 0 | @@SEQ@@ | every corner | extracted core with the RTL | `signoff run` (sequence bench) |
+| Wrong bits of the pass vector, code 1011, sequencer acting | 0 | 0 (the vector reads 1011 at each corner) | every corner | extracted core with the RTL | `signoff run` (sequence bench) |
 | Held-off branch after branch 3 at the least test clock, 5 MHz | 40 mV or more | 64.6 mV (66.0 mV at ff_hot) | ss_hot | extracted core, nominal devices | `make minimum_clock` |
 | vcas ripple at full power (budget 50 mV) | none | 44 to 84 mVpp | ss_hot to ff_cold | extracted core | `signoff run` |
 | CPU time of the power bench | none | 34.5 s for 20 ns, with signoff's own work on the netlist | tt | extracted core | `/usr/bin/time signoff sim signoff/belpac.toml power --corner tt` |
-| CPU time of the whole CI run | none | 73.3 and 77.6 CPU minutes (two runs) | | | `bash .ci/run` from a clean clone, empty HOME |
-| CI wall time | 30 minutes aimed | 12.1 and 12.7 minutes on 8 cores (two runs) | | | `bash .ci/run` from a clean clone, empty HOME |
+| CPU time of the whole CI run | none | 94.0 CPU minutes | | | `bash .ci/run` from a clean clone, empty HOME |
+| CI wall time | 30 minutes aimed | 15.3 minutes on 8 cores | | | `bash .ci/run` from a clean clone, empty HOME |
 
 The rows on the drain current without carrier, the stress as the carrier starts and over
 the code changes, and the NOR input are the project's own rows in `signoff/belpac.toml`.
