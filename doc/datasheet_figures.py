@@ -8,18 +8,16 @@ import os
 import re
 import sys
 
-import matplotlib
+import glob
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 from measure import control, power, ripple, spectrum, wrdata  # noqa: E402
 
-RUNS = sys.argv[1] if len(sys.argv) > 1 else "build/datasheet"
-WHOLE_RUN = sys.argv[2] if len(sys.argv) > 2 else "build/signoff/belpac/spec"
-MODEL_RUNS = sys.argv[3] if len(sys.argv) > 3 else "build/model"
+RUNS = "build/datasheet"
+WHOLE_RUN = "build/signoff/belpac/spec"
+MODEL_RUNS = "build/model"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 
 # figure, bench, printed name, unit, decimals, and a scale from the printed unit where it differs
@@ -79,6 +77,22 @@ def printed(source, bench, corner):
     return read_printed(folder)
 
 
+def corner_values(whole_run, bench, name):
+    """Return one figure at each corner, the worst of its mismatch samples where it has them.
+
+    A margin's worst is its least value, any other figure's its greatest.
+    """
+    values = {}
+    for corner in CORNERS:
+        folders = [os.path.join(whole_run, bench, corner)]
+        folders += sorted(glob.glob(os.path.join(whole_run, bench, f"{corner}_sample_*")))
+        found = [read_printed(folder).get(name) for folder in folders if os.path.isdir(folder)]
+        if not found or None in found:
+            sys.exit(f"{bench} at {corner}: no {name} in {whole_run}")
+        values[corner] = min(found) if name.endswith("margin_mv") else max(found)
+    return values
+
+
 # least, typical and greatest over the corners, from the whole run
 def write_characteristics():
     lines = [
@@ -95,14 +109,8 @@ def write_characteristics():
         "     - Unit",
     ]
     for label, bench, name, unit, decimals, *scale in CHARACTERISTICS:
-        values = {}
-        for corner in CORNERS:
-            folders = [os.path.join(WHOLE_RUN, bench, corner)]
-            folders += [os.path.join(WHOLE_RUN, bench, f"{corner}_sample_{sample}") for sample in range(1, 7)]
-            found = [read_printed(folder).get(name) for folder in folders if os.path.isdir(folder)]
-            if not found or None in found:
-                sys.exit(f"{bench} at {corner}: no {name} in {WHOLE_RUN}")
-            values[corner] = (min(found) if name == "margin_mv" else max(found)) * (scale[0] if scale else 1)
+        values = {corner: value * (scale[0] if scale else 1)
+                  for corner, value in corner_values(WHOLE_RUN, bench, name).items()}
         least = min(values, key=values.get)
         greatest = max(values, key=values.get)
         lines += [
@@ -118,8 +126,19 @@ def write_characteristics():
     print(f"wrote {path}")
 
 
+def pyplot():
+    """Return matplotlib's pyplot, drawing without a display."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+
+    return matplotlib.pyplot
+
+
 def save(figure, name):
     """Write one small PNG into doc/."""
+    plt = pyplot()
     path = os.path.join(os.path.dirname(__file__), name)
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -129,7 +148,7 @@ def save(figure, name):
 
 # output power and PAE against code
 def plot_codes():
-    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
+    figure, (left, right) = pyplot().subplots(1, 2, figsize=SIZE)
     codes = np.arange(1, 16)
     for source, (colour, label) in SOURCES.items():
         values = printed(source, "control", "tt")
@@ -150,7 +169,7 @@ def plot_codes():
 
 # drain and thin-switch voltages at full power
 def plot_waveforms():
-    figure, axes = plt.subplots(figsize=SIZE)
+    figure, axes = pyplot().subplots(figsize=SIZE)
     period = 1.0 / power.CARRIER
     for source, (colour, label) in SOURCES.items():
         columns = wrdata.read(run_file(source, "power", "tt", "power.txt"))
@@ -170,7 +189,7 @@ def plot_waveforms():
 
 # carrier and ripple sidebands
 def plot_ripple():
-    figure, axes = plt.subplots(figsize=SIZE)
+    figure, axes = pyplot().subplots(figsize=SIZE)
     orders = np.arange(-3, 4)
     for shift, (source, (colour, label)) in zip((-0.12, 0.12), SOURCES.items()):
         columns = wrdata.read(run_file(source, "ripple", "ss_cold", "ripple.txt"))
@@ -189,7 +208,7 @@ def plot_ripple():
 
 # small-signal input match
 def plot_match():
-    figure, axes = plt.subplots(figsize=SIZE)
+    figure, axes = pyplot().subplots(figsize=SIZE)
     for source, (colour, label) in SOURCES.items():
         columns = wrdata.read(run_file(source, "stability", "tt", "stability.txt"))
         frequency = columns["frequency"] / 1e9
@@ -207,7 +226,7 @@ def plot_selftest():
     columns = wrdata.read(run_file("extracted", "sequence", "tt", "sequence.txt"))
     time = columns["time"] * 1e9
     vdd = float(np.median(columns["v(vdd)"]))
-    figure, (logic, analog) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True,
+    figure, (logic, analog) = pyplot().subplots(2, 1, figsize=(6.4, 4.2), sharex=True,
                                            gridspec_kw={"height_ratios": [3, 2]})
     traces = ["v(en0)", "v(en1)", "v(en2)", "v(en3)", "v(det_rst)", "v(cmp_clk)", "v(pass_out)", "v(done)"]
     for row, name in enumerate(traces):
@@ -266,6 +285,8 @@ def parse_log(path):
 
 
 if __name__ == "__main__":
+    given = sys.argv[1:4]
+    RUNS, WHOLE_RUN, MODEL_RUNS = given + [RUNS, WHOLE_RUN, MODEL_RUNS][len(given):]
     print(f"datasheet plots from {RUNS}")
     plot_codes()
     plot_waveforms()
