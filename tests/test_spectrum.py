@@ -57,3 +57,16 @@ def test_worse_sideband_is_picked_in_either_order(upper, lower):
              + lower * np.cos(2 * math.pi * (CARRIER - offset) * time))
     dbc = spectrum.worst_sideband_dbc(time, value, CARRIER, offset, 20 * PERIOD, 100 * PERIOD)
     assert dbc == pytest.approx(20 * math.log10(0.03), abs=0.05)
+
+
+def test_mean_of_a_tone_on_an_offset():
+    time = np.linspace(0, 4e-9, 20001)
+    value = 0.3 + np.sin(2 * math.pi * 2267.52e6 * time)
+    assert spectrum.mean(time, value, 2267.52e6, 0.5e-9, 4) == pytest.approx(0.3, abs=1e-4)
+    assert spectrum.mean(time, 2 * value, 2267.52e6, 0.5e-9, 4) == pytest.approx(0.6, abs=1e-4)
+
+
+def test_mean_outside_the_run_fails():
+    time = np.linspace(0, 4e-9, 2001)
+    with pytest.raises(MeasureError):
+        spectrum.mean(time, np.ones_like(time), 2267.52e6, 2.5e-9, 4)

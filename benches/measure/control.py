@@ -3,8 +3,6 @@
 import math
 import os
 
-import numpy as np
-
 from measure import power, spectrum, wrdata
 
 CARRIER = 2267.52e6
@@ -32,16 +30,10 @@ def code_powers(columns, first=FIRST_CODE_AT, step=CODE_TIME, settle=SETTLE, per
 
 def code_dc_powers(columns, supplies, first=FIRST_CODE_AT, step=CODE_TIME, settle=SETTLE, periods=PERIODS):
     """Return the DC power of every supply together for each code, in mW, over each code's window."""
-    time = columns["time"]
-    duration = periods / CARRIER
-    count = periods * spectrum.POINTS_PER_PERIOD
     result = []
     for code in range(CODES):
         start = first + code * step + settle
-        grid = start + duration * np.arange(count) / count
-        if grid[-1] > time[-1]:
-            raise wrdata.MeasureError(f"code {code} window runs past the end of the run")
-        result.append(sum(-volts * np.mean(np.interp(grid, time, columns[f"i({name})"])) * 1e3
+        result.append(sum(-volts * spectrum.mean(columns["time"], columns[f"i({name})"], CARRIER, start, periods) * 1e3
                           for name, volts in supplies.items()))
     return result
 

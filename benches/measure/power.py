@@ -56,9 +56,7 @@ def figures(columns, supplies, start=SETTLE, periods=PERIODS):
         raise wrdata.MeasureError("no power at a harmonic")
 
     # DC power of every supply over the same whole periods
-    count = periods * spectrum.POINTS_PER_PERIOD
-    grid = start + duration * np.arange(count) / count
-    supply_mw = {name: -volts * np.mean(np.interp(grid, time, columns[f"i({name})"])) * 1e3
+    supply_mw = {name: -volts * spectrum.mean(time, columns[f"i({name})"], CARRIER, start, periods) * 1e3
                  for name, volts in supplies.items()}
     pdc_mw = sum(supply_mw.values())
     if pdc_mw <= 0 or supply_mw.get(DRAIN_SUPPLY, 0) <= 0:

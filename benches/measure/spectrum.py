@@ -31,6 +31,17 @@ def tone(time, value, frequency, start, duration):
     return 2.0 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
 
 
+def mean(time, value, frequency, start, periods):
+    """Return the mean of a waveform over whole periods of one frequency from start."""
+    duration = periods / frequency
+    if start < time[0] - 1e-15 or start + duration > time[-1] + 1e-15:
+        raise MeasureError(f"window {start:g} to {start + duration:g} s is outside the run "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+    count = int(round(periods)) * POINTS_PER_PERIOD
+    grid = start + duration * np.arange(count) / count
+    return float(np.mean(np.interp(grid, time, value)))
+
+
 def power_dbm(amplitude, resistance):
     """Return the power of a peak amplitude into a resistance, in dBm."""
     power = abs(amplitude) ** 2 / (2.0 * resistance)

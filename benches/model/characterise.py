@@ -17,13 +17,7 @@ ON_SHARE = 0.5
 
 def window_mean(columns, name, start, periods=WINDOW_PERIODS):
     """Return the mean of one column over whole carrier periods from start."""
-    time = columns["time"]
-    duration = periods * PERIOD
-    if start < time[0] - 1e-15 or start + duration > time[-1] + 1e-15:
-        raise MeasureError(f"window {start:g} to {start + duration:g} s is outside the run")
-    count = periods * spectrum.POINTS_PER_PERIOD
-    grid = start + duration * np.arange(count) / count
-    return float(np.mean(np.interp(grid, time, columns[name])))
+    return spectrum.mean(columns["time"], columns[name], CARRIER, start, periods)
 
 
 def drive(columns, start):
