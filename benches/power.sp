@@ -11,6 +11,7 @@ belpac power bench: full power, code 15
 * supplies and references
 vdd vdd 0 {vdd}
 vdr vdrain 0 {vdrain}
+vchain vdrain vchain 0
 vb vbias 0 {vbias}
 ibias vbias ibias 20u
 vdet_ref det_ref 0 2.0
@@ -37,7 +38,7 @@ rrst rst_drv det_rst 200
 rclk clk_drv cmp_clk 200
 
 * amplifier, tank and load
-xdut rf_in drv_tank drain en0 en1 en2 en3 ibias det_ref vref det_rst cmp_clk cmp_out vdd vbias 0 belpac
+xdut rf_in drv_tank drain en0 en1 en2 en3 ibias det_ref vref det_rst cmp_clk cmp_out vdd vchain vbias 0 belpac
 xtank drv_tank vdd 0 belpac_driver_tank
 xload drain vdrain out 0 belpac_load_network
 rload out 0 50
@@ -45,7 +46,7 @@ ccmp_out cmp_out 0 5f
 
 .control
 set num_threads=1
-save v(out) v(xdut.arr_drain) v(xdut.arr_vss) v(xdut.arr_vcas) v(xdut.rf_drive) i(vdd) i(vdr) i(vb)
+save v(out) v(xdut.arr_drain) v(xdut.arr_vss) v(xdut.arr_vcas) v(xdut.rf_drive) i(vdd) i(vdr) i(vb) i(vchain)
 + v(xdut.xarr.mid1) v(xdut.xarr.mid2) v(xdut.xarr.mid3)
 + v(xdut.xarr.mid4) v(xdut.xarr.mid5) v(xdut.xarr.mid6)
 + v(xdut.xarr.mid7) v(xdut.xarr.mid8) v(xdut.xarr.mid9)
@@ -54,7 +55,7 @@ save v(out) v(xdut.arr_drain) v(xdut.arr_vss) v(xdut.arr_vcas) v(xdut.rf_drive) 
 tran 1p 20n 0 2p
 set wr_singlescale
 set wr_vecnames
-wrdata power.txt v(out) v(xdut.arr_drain) v(xdut.arr_vss) v(xdut.arr_vcas) v(xdut.rf_drive) i(vdd) i(vdr) i(vb)
+wrdata power.txt v(out) v(xdut.arr_drain) v(xdut.arr_vss) v(xdut.arr_vcas) v(xdut.rf_drive) i(vdd) i(vdr) i(vb) i(vchain)
 + v(xdut.xarr.mid1) v(xdut.xarr.mid2) v(xdut.xarr.mid3)
 + v(xdut.xarr.mid4) v(xdut.xarr.mid5) v(xdut.xarr.mid6)
 + v(xdut.xarr.mid7) v(xdut.xarr.mid8) v(xdut.xarr.mid9)

@@ -62,7 +62,7 @@ rrst rst_drv det_rst 200
 rclk clk_drv cmp_clk 200
 
 * amplifier, tank and load
-xdut rf_in drv_tank drain en0 en1 en2 en3 ibias det_ref vref det_rst cmp_clk cmp_out vdd vbias 0 belpac
+xdut rf_in drv_tank drain en0 en1 en2 en3 ibias det_ref vref det_rst cmp_clk cmp_out vdd vdrain vbias 0 belpac
 xtank drv_tank vdd 0 belpac_driver_tank
 xload drain vdrain out 0 belpac_load_network
 rload out 0 50

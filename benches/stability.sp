@@ -26,7 +26,7 @@ cblock port2 rf_drive 1
 * every branch enabled
 ven en_drv 0 {vdd}
 ren en_drv en 200
-xarr rf_drive en en en en vcas drain vdd 0 belpac_switch_array
+xarr rf_drive en en en en vcas drain vdd vdrain 0 belpac_switch_array
 
 * cascode gate from the bias stack, drain through the load network
 xbias vbias ibias vcas 0 belpac_bias

@@ -26,8 +26,13 @@ set enable_columns {
 # set row order and branch lines
 set row_order {8 4 9 2 10 5 11 1 12 6 13 3 14 7 15}
 set branch_lines {en0 en1 en2 en3}
-set unit_pitch 14.0
+set unit_pitch 16.4
 set column_gap 0.4
+
+# split the n-well between the NOR on vdd and the taper on vdrain
+# Wells on different supplies keep 1.27 um apart, which sets the unit pitch too.
+set well_gap 1.3
+set taper_first 3
 
 # set channel track heights
 set channel 6.0
@@ -204,6 +209,7 @@ foreach pfet $pfets nfet $nfets {
         set offset [expr {max($offset, $first - $rx1)}]
         set extent [expr {max($extent, $rx2 - $first)}]
     }
+    if {[llength $columns] == $taper_first} {set x [expr {$x + $well_gap}]}
     set column [expr {$x + $offset}]
     place p[llength $columns] $pfet $column $channel bottom
     place n[llength $columns] $nfet $column 0 top
@@ -252,15 +258,27 @@ rect m2 [strip p4 1] [expr {$y_join - 0.15}] [strip p4 3] [expr {$y_join + 0.15}
 stack {via1 via2} [lindex $columns 2] $y_rf 0.3 0.3
 
 # tie sources and rings to supplies
+# The NOR's rings stay under the split between the vdd and vdrain bands, and the first taper ring rises to the vdrain band on first metal.
 set vdd_top 0
 set vss_bottom 0
 set well_low $channel
+set nor_top 0
+foreach k {0 1 2 3 4} {
+    lassign [ring p$k] rx1 ry1 rx2 ry2
+    set vdd_top [expr {max($vdd_top, $ry2)}]
+    set well_low [expr {min($well_low, $ry1)}]
+    if {$k < $taper_first} {set nor_top [expr {max($nor_top, $ry2)}]}
+}
+set y_split [expr {$nor_top + 0.45}]
 foreach k {0 1 2 3 4} sources {{0} {0 2} {} {0 2} {0 2 4}} {
     lassign [ring p$k] rx1 ry1 rx2 ry2
     strap p$k $sources [expr {$ry2 - 0.085}]
-    stack {via1 via2} [expr {$rx1 + 0.2}] [expr {$ry2 - 0.085}]
-    set vdd_top [expr {max($vdd_top, $ry2)}]
-    set well_low [expr {min($well_low, $ry1)}]
+    set y_tie [expr {$ry2 - 0.085}]
+    if {$k >= $taper_first && $y_tie < $y_split + 0.6} {
+        set y_tie [expr {$y_split + 0.8}]
+        rect m1 [expr {$rx1 + 0.05}] [expr {$ry2 - 0.17}] [expr {$rx1 + 0.35}] [expr {$y_tie + 0.2}]
+    }
+    stack {via1 via2} [expr {$rx1 + 0.2}] $y_tie
 }
 foreach k {0 1 2 3 4} sources {{0} {0} {0} {0} {0 2}} {
     lassign [ring n$k] rx1 ry1 rx2 ry2
@@ -268,7 +286,11 @@ foreach k {0 1 2 3 4} sources {{0} {0} {0} {0} {0 2}} {
     stack {via1 via2} [expr {$rx1 + 0.18}] [expr {$ry1 + 0.085}] 0.36 0.6
     set vss_bottom [expr {min($vss_bottom, $ry1)}]
 }
-rect nwell 0 [expr {$well_low - 0.2}] $unit_pitch [expr {$vdd_top + 0.2}]
+lassign [ring p[expr {$taper_first - 1}]] - - nor_right
+lassign [ring p$taper_first] taper_left
+lassign [ring p4] - - taper_right
+rect nwell [expr {[lindex [ring p0] 0] - 0.2}] [expr {$well_low - 0.2}] [expr {$nor_right + 0.2}] [expr {$vdd_top + 0.2}]
+rect nwell [expr {$taper_left - 0.2}] [expr {$well_low - 0.2}] [expr {$taper_right + 0.2}] [expr {$vdd_top + 0.2}]
 set unit_bottom [expr {$vss_bottom - 0.5}]
 
 # place the thin switch and feed its gate
@@ -379,7 +401,8 @@ set ground_top [expr {$bus_low - 2.6}]
 # run lines and bands across the unit
 rect m3 0 [expr {$y_rf - 0.4}] $unit_pitch [expr {$y_rf + 0.4}]
 foreach {name y} $y_line {rect m3 0 [expr {$y - 0.25}] $unit_pitch [expr {$y + 0.25}]}
-rect m3 0 [expr {$channel - 0.1}] $unit_pitch [expr {$vdd_top + 0.3}]
+rect m3 0 [expr {$channel - 0.1}] $unit_pitch [expr {$y_split - 0.2}]
+rect m3 0 [expr {$y_split + 0.2}] $unit_pitch [expr {$vdd_top + 0.3}]
 set band_x1 [expr {$sx1 + 0.085 - 0.18}]
 set band_x2 [expr {$x_vcas - 0.7}]
 rect m3 $band_x1 [expr {$sy1 - 0.3}] $band_x2 [expr {$sy2 + 0.3}]
@@ -467,7 +490,8 @@ proc port {name layer x y} {
 }
 port rf metal3 0.5 $y_rf
 foreach {name y} $y_line {port $name metal3 0.5 $y}
-port vdd metal3 0.5 [expr {($channel + $vdd_top) / 2}]
+port vdd metal3 0.5 [expr {($channel + $y_split) / 2}]
+port vdrain metal3 0.5 [expr {($y_split + $vdd_top) / 2}]
 port vss metal5 [expr {$length / 2}] [expr {$ground_top - 0.25}]
 port drain metal5 [expr {$length / 2}] [expr {$bus_high - 0.25}]
 port vcas metal5 [expr {$length / 2}] [expr {$plate_top - 0.25}]

@@ -26,6 +26,7 @@ def columns(amplitude=2.0, peak_unit=3, peak=1.6, drain_peak=5.0, drive_mean=1.0
         "i(vdd)": np.full_like(time, -0.010),
         "i(vdr)": np.full_like(time, -0.100),
         "i(vb)": np.full_like(time, -20e-6),
+        "i(vchain)": np.full_like(time, 0.020),
     }
     for unit in range(1, power.UNITS + 1):
         top = peak if unit == peak_unit else 1.2
@@ -43,6 +44,35 @@ def test_known_figures():
     assert result["pae_pct"] == pytest.approx(100 * (40 - 1) / 198.066, rel=2e-3)
     assert result["vds_switch_v"] == pytest.approx(1.6, abs=0.01)
     assert result["vcas_ripple_mv"] == pytest.approx(40, abs=1)
+    assert result["vcas_v"] == pytest.approx(2.5, abs=1e-3)
+
+
+def test_drain_efficiency_leaves_out_the_enable_chains():
+    result = power.figures(columns(), SUPPLIES)
+    # 180 mW from the drain supply, of which the chains take 36 mW
+    assert result["chain_mw"] == pytest.approx(36, rel=1e-3)
+    assert result["drain_eff_pct"] == pytest.approx(100 * 40 / 144, rel=2e-3)
+
+
+def test_chains_drawing_more_than_the_drain_supply_fail():
+    data = columns()
+    data["i(vchain)"] = np.full_like(data["time"], 0.150)
+    with pytest.raises(MeasureError):
+        power.figures(data, SUPPLIES)
+
+
+def test_chain_meter_reversed_fails():
+    data = columns()
+    data["i(vchain)"] = -data["i(vchain)"]
+    with pytest.raises(MeasureError):
+        power.figures(data, SUPPLIES)
+
+
+def test_missing_chain_meter_fails():
+    data = columns()
+    del data["i(vchain)"]
+    with pytest.raises(KeyError):
+        power.figures(data, SUPPLIES)
 
 
 @pytest.mark.parametrize("unit", [1, 15])
@@ -76,12 +106,6 @@ def test_harmonics_are_not_swapped():
     result = power.figures(columns(second=0.01, third=0.1), SUPPLIES)
     assert result["h2_dbc"] == pytest.approx(-40.0, abs=0.05)
     assert result["h3_dbc"] == pytest.approx(-20.0, abs=0.05)
-
-
-def test_drain_efficiency_counts_the_drain_supply_alone():
-    result = power.figures(columns(), SUPPLIES)
-    # 40 mW out of the 180 mW that the drain supply gives
-    assert result["drain_eff_pct"] == pytest.approx(100 * 40 / 180, rel=2e-3)
 
 
 def test_pure_tone_leaves_harmonics_far_down():

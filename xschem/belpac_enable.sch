@@ -8,6 +8,7 @@ C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=rf}
 C {devices/ipin.sym} -400 -370 0 0 {name=p2 lab=en}
 C {devices/opin.sym} -400 -340 0 0 {name=p3 lab=gate}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=vdrain}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l1 sig_type=std_logic lab=en_b}
@@ -47,10 +48,10 @@ C {devices/lab_pin.sym} 520 50 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {NOR pull-down, enable side: holds the NOR low when disabled} 540 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -150 0 0 {name=M7 W=10 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -120 0 0 {name=l25 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 720 -180 0 0 {name=l26 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 -180 0 0 {name=l26 sig_type=std_logic lab=vdrain}
 C {devices/lab_pin.sym} 680 -150 0 0 {name=l27 sig_type=std_logic lab=nor}
-C {devices/lab_pin.sym} 720 -150 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {first taper stage, fan-out about 3 from the NOR} 740 -210 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 720 -150 0 0 {name=l28 sig_type=std_logic lab=vdrain}
+T {first taper stage, fan-out about 3 from the NOR, on the drain supply so that vdd ripple does not move its edges} 740 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 50 0 0 {name=M8 W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 20 0 0 {name=l29 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 720 80 0 0 {name=l30 sig_type=std_logic lab=vss}
@@ -59,9 +60,9 @@ C {devices/lab_pin.sym} 720 50 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {first taper stage} 740 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -150 0 0 {name=M9 W=42 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -120 0 0 {name=l33 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 920 -180 0 0 {name=l34 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 -180 0 0 {name=l34 sig_type=std_logic lab=vdrain}
 C {devices/lab_pin.sym} 880 -150 0 0 {name=l35 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 920 -150 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 -150 0 0 {name=l36 sig_type=std_logic lab=vdrain}
 T {last stage, pull-up about twice the pull-down: the longer on-time gives 0.1 dB at ss_hot} 940 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 50 0 0 {name=M10 W=22 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 20 0 0 {name=l37 sig_type=std_logic lab=gate}

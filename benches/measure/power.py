@@ -14,6 +14,7 @@ SETTLE = 6e-9
 PERIODS = 30
 UNITS = 15
 DRAIN_SUPPLY = "vdr"
+CHAIN_METER = "vchain"
 
 
 def unit_nodes():
@@ -39,7 +40,10 @@ def figures(columns, supplies, start=SETTLE, periods=PERIODS):
     """Return the power bench figures from the saved columns.
 
     supplies maps a source name to its voltage, and the columns hold i(NAME)
-    for each, flowing into the positive terminal as ngspice reports it.
+    for each, flowing into the positive terminal as ngspice reports it. The enable
+    chains draw from the drain supply through the meter vchain, a zero-volt source
+    whose current runs from the supply into the core, so the class-E drain's own
+    power is the drain supply's less the chains'.
     """
     time = columns["time"]
     duration = periods / CARRIER
@@ -59,7 +63,9 @@ def figures(columns, supplies, start=SETTLE, periods=PERIODS):
     supply_mw = {name: -volts * spectrum.mean(time, columns[f"i({name})"], CARRIER, start, periods) * 1e3
                  for name, volts in supplies.items()}
     pdc_mw = sum(supply_mw.values())
-    if pdc_mw <= 0 or supply_mw.get(DRAIN_SUPPLY, 0) <= 0:
+    chain_mw = supplies[DRAIN_SUPPLY] * spectrum.mean(time, columns[f"i({CHAIN_METER})"], CARRIER, start, periods) * 1e3
+    class_e_mw = supply_mw.get(DRAIN_SUPPLY, 0) - chain_mw
+    if pdc_mw <= 0 or class_e_mw <= 0 or chain_mw <= 0:
         raise wrdata.MeasureError("supplies deliver no power")
 
     switch, cascode = peak_stress(columns, window)
@@ -73,11 +79,13 @@ def figures(columns, supplies, start=SETTLE, periods=PERIODS):
         "pout_dbm": pout_dbm,
         "pae_pct": 100.0 * (pout_mw - AVAILABLE_INPUT_MW) / pdc_mw,
         "pdc_mw": pdc_mw,
-        "drain_eff_pct": 100.0 * pout_mw / supply_mw[DRAIN_SUPPLY],
+        "drain_eff_pct": 100.0 * pout_mw / class_e_mw,
+        "chain_mw": chain_mw,
         "h2_dbc": 20 * math.log10(harmonics[0] / abs(amplitude)),
         "h3_dbc": 20 * math.log10(harmonics[1] / abs(amplitude)),
         "vds_switch_v": switch,
         "vds_cascode_v": cascode,
+        "vcas_v": float(np.mean(vcas)),
         "vcas_ripple_mv": 1e3 * (np.max(vcas) - np.min(vcas)),
         "vg_nor_v": nor_gate,
     }
@@ -101,7 +109,7 @@ def main():
     supplies = supply_voltages()
     names = ["time", "v(out)", "v(xdut.arr_drain)", "v(xdut.arr_vss)", "v(xdut.arr_vcas)"]
     names += ["v(xdut.rf_drive)"]
-    names += [f"i({name})" for name in supplies]
+    names += [f"i({name})" for name in supplies] + [f"i({CHAIN_METER})"]
     names += unit_nodes()
     columns = wrdata.read(os.path.join(wrdata.run_dir(), "power.txt"), names)
     for name, value in figures(columns, supplies).items():

@@ -67,7 +67,7 @@ vrst rst_drv 0 0
 vclk clk_drv 0 0
 rrst rst_drv det_rst 200
 rclk clk_drv cmp_clk 200
-xdut rf_in drv_tank drain en0 en1 en2 en3 ibias det_ref vref det_rst cmp_clk cmp_out vdd vbias 0 belpac
+xdut rf_in drv_tank drain en0 en1 en2 en3 ibias det_ref vref det_rst cmp_clk cmp_out vdd vdrain vbias 0 belpac
 xtank drv_tank vdd 0 belpac_driver_tank
 ccmp_out cmp_out 0 5f
 """
@@ -89,8 +89,9 @@ def driver(header, netlist, enabled, data):
         "* top with its drain on the drain supply, so no unit sees a load network",
         TOP_AROUND.format(enable="{vdd}" if enabled else "0"),
         "vdr drain 0 {vdrain}",
+        "vchain vdrain 0 {vdrain}",
         "",
-        control_block(["v(xdut.rf_drive)", "i(vdd)", "i(vb)"], f"tran 1p {stop:.4g} 0 2p", data),
+        control_block(["v(xdut.rf_drive)", "i(vdd)", "i(vchain)", "i(vb)"], f"tran 1p {stop:.4g} 0 2p", data),
     ])
 
 
@@ -118,9 +119,11 @@ def unit(header, netlist, rf_bias, rf_swing, data):
         "* units, each with its own supplies",
         "vdd_low vdd_low 0 {vdd}",
         "vdd_high vdd_high 0 {vdd}",
-        "xenable_low rf en gate_low vdd_low 0 belpac_enable",
+        "vchain_low chain_low 0 {vdrain}",
+        "vchain_high chain_high 0 {vdrain}",
+        "xenable_low rf en gate_low vdd_low chain_low 0 belpac_enable",
         "xswitch_low gate_low vcas drain_low 0 mid_low belpac_switch",
-        "xenable_high rf en gate_high vdd_high 0 belpac_enable",
+        "xenable_high rf en gate_high vdd_high chain_high 0 belpac_enable",
         "xswitch_high gate_high vcas drain_high 0 mid_high belpac_switch",
         f"vdrain_low drain_low 0 {LOW_DRAIN_V}",
         "vdrain_high drain_high 0 {vdrain}",
