@@ -330,12 +330,18 @@ for {set row 0} {$row < $cascode_rows} {incr row} {
 }
 set cascode_top [lindex [ring [lindex $cascodes end]] 3]
 
-# feed every gate row from one vcas riser
+# feed every gate row from vcas risers on third and fourth metal
+# Each row lands on a pad of several cuts per via, which keeps the vias well under the gate poly's own resistance.
 set x_vcas [expr {[lindex [ring cascode0] 2] + 1.0}]
+set vcas_pad_w 1.2
+set vcas_pad_h 0.6
+set vcas_rows {}
 foreach name $cascodes {
     foreach side {bottom top} {
-        set y_vcas_top [gate_to $name $side $x_vcas]
-        stack {via1 via2} $x_vcas $y_vcas_top 0.4 0.4
+        set y_vcas_top [gate_to $name $side [expr {$x_vcas + $vcas_pad_w / 2 - 0.13}]]
+        contact {via1 via2 via3} [expr {$x_vcas - $vcas_pad_w / 2}] [expr {$y_vcas_top - $vcas_pad_h / 2}] \
+            [expr {$x_vcas + $vcas_pad_w / 2}] [expr {$y_vcas_top + $vcas_pad_h / 2}]
+        lappend vcas_rows $y_vcas_top
     }
 }
 rect m3 [expr {$x_vcas - 0.3}] [expr {$sy1 + 1.0}] [expr {$x_vcas + 0.3}] [expr {$y_vcas_top + 0.2}]
@@ -418,6 +424,8 @@ set island_enable [list 1.0 [expr {$unit_bottom + 4.0}] 5.0 [expr {$unit_bottom 
 set island_thin [list [expr {$band_x1 + 0.3}] [expr {$sy1 - 0.1}] [expr {$band_x2 - 0.3}] [expr {$sy2 + 0.1}]]
 set vcas_top [expr {[lindex $landings 0] - 1.65}]
 rect m4 0 $unit_bottom $unit_pitch $vcas_top
+rect m4 [expr {$x_vcas - $vcas_pad_w / 2 - 0.03}] [expr {$vcas_top - 0.5}] \
+    [expr {$x_vcas + $vcas_pad_w / 2 + 0.03}] [expr {$y_vcas_top + $vcas_pad_h / 2 + 0.06}]
 foreach island [list $island_enable $island_thin] {
     lassign $island x1 y1 x2 y2
     box values [um [expr {$x1 - 0.5}]] [um [expr {$y1 - 0.5}]] [um [expr {$x2 + 0.5}]] [um [expr {$y2 + 0.5}]]
@@ -501,12 +509,27 @@ foreach unit $row_order slot [lsearch -all $row_order *] {
     port mid${unit} metal2 [expr {$slot * $unit_pitch + ($mid_x1 + $mid_x2) / 2}] $y_mid
 }
 
-# read sheet resistance from the kit
-proc sheet {layer} {
+# read the kit's high-end sheet and contact resistances
+# The tech file lists typical, high and low variants, and the largest is the high end.
+proc kit_high {pattern} {
     set tech [open $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech]
-    regexp "resist \\($layer\\)/\\w+\\s+(\\d+)" [read $tech] -> value
+    set values [lmap {- value} [regexp -all -inline -line $pattern [read $tech]] {set value}]
     close $tech
-    return [expr {$value / 1000.0}]
+    if {[llength $values] < 2} {error "no corner values for $pattern in the tech file"}
+    return [expr {[tcl::mathfunc::max {*}$values] / 1000.0}]
+}
+proc sheet {layer} {
+    return [kit_high "^\\s*resist \\($layer\\)/\\w+\\s+(\\d+)"]
+}
+proc cut_ohm {via} {
+    return [kit_high "^\\s*contact $via\\s+(\\d+)"]
+}
+
+# count the cuts that fill a via box, by the kit's border, size and spacing
+proc cuts {w h border size space} {
+    set across [expr {int(($w - 2 * $border + $space) / ($size + $space) + 1e-6)}]
+    set down [expr {int(($h - 2 * $border + $space) / ($size + $space) + 1e-6)}]
+    return [expr {max(1, $across) * max(1, $down)}]
 }
 set half [expr {($units - 1) / 2 * $unit_pitch}]
 
@@ -523,8 +546,18 @@ lassign $island_enable ex1 ey1 ex2 ey2
 lassign $island_thin tx1 ty1 tx2 ty2
 set enable_width [expr {$units * ($unit_pitch - ($ex2 - $ex1 + 1.0))}]
 set thin_width [expr {$units * ($unit_pitch - ($tx2 - $tx1 + 1.0))}]
-set vcas_ohm [expr {[sheet allm5] * $half / min($plate_top - $mim_bottom, $half) \
+set vcas_sheet_ohm [expr {[sheet allm5] * $half / min($plate_top - $mim_bottom, $half) \
     + [sheet allm4] * (($ty1 - 0.5 - $unit_bottom) / $enable_width + ($sy2 - 1.0 - $ty1 + 0.5) / $thin_width)}]
+
+# add each unit's riser and gate-row vias, the units in parallel
+# The fourth-metal riser runs from the sheet to the mean gate row, and the rows sit in parallel at its end.
+set pad_w [expr {$vcas_pad_w}]
+set pad_h [expr {max($vcas_pad_h, 0.4)}]
+set row_ohm [expr {[cut_ohm m2c] / [cuts $pad_w $pad_h 0.055 0.15 0.17] \
+    + [cut_ohm m3c] / [cuts $pad_w $pad_h 0.04 0.2 0.2] + [cut_ohm via3] / [cuts $pad_w $pad_h 0.06 0.2 0.2]}]
+set riser_length [expr {[tcl::mathop::+ {*}$vcas_rows] / [llength $vcas_rows] - $vcas_top}]
+set riser_ohm [expr {[sheet allm4] * $riser_length / $pad_w + $row_ohm / [llength $vcas_rows]}]
+set vcas_ohm [expr {$vcas_sheet_ohm + $riser_ohm / $units}]
 
 # estimate gate resistance per unit
 # A finger fed at both ends gives a twelfth of its poly, and each gate bar adds a sixth of its first metal.
@@ -535,7 +568,7 @@ set cascode_gate_ohm [expr {$poly * $cascode_w / $cascode_nf / $cascode_l / 12 /
     + $bar * $cascode_span / 2 / $cascode_rows}]
 
 foreach {name value} [list drain_bus_ohm $drain_ohm source_return_ohm $source_ohm \
-        vcas_line_ohm $vcas_ohm thin_gate_ohm $thin_gate_ohm cascode_gate_ohm $cascode_gate_ohm \
+        vcas_sheet_ohm $vcas_sheet_ohm vcas_unit_riser_ohm $riser_ohm vcas_line_ohm $vcas_ohm thin_gate_ohm $thin_gate_ohm cascode_gate_ohm $cascode_gate_ohm \
         width_um [expr {max($mim_right, $length) - min($mim_left, 0)}] height_um [expr {$bus_high - $mim_bottom}]] {
     puts [format "%s = %.4g" $name $value]
 }
