@@ -12,6 +12,7 @@ set mim_w 30
 set mim_l 30
 set mim_columns 8
 set mim_rows 14
+set chain_mim_columns 2
 
 # list enable cell columns, pfet width and fingers then nfet
 # Columns hold M1 and M2, M3 and M6, M4 and M5, M7 and M8, M9 and M10, each pair on one gate.
@@ -490,6 +491,41 @@ rect m5 $mim_left $mim_bottom $mim_right $plate_top
 rect m4 0 [expr {$fy2 + $mim_dy + 0.4}] $length $unit_bottom
 contact via4 0.5 [expr {$fy2 + $mim_dy + 0.6}] [expr {$length - 0.5}] [expr {$plate_top - 0.3}]
 
+# add the chain supply's MIM left of the vcas MIM
+# Its top plates leave on fourth metal to the left, because the generator's bottom-plate contact lines its right and top edges.
+puts "drawing the vdrain MIM"
+set chain_mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $mim_w l $mim_l \
+    nx $chain_mim_columns ny $mim_rows]
+load $chain_mim
+lassign [selected mimcc -5000 -5000 5000 5000] cx1 cy1 cx2 cy2
+lassign [selected m3 -5000 -5000 5000 5000] dx1 dy1 dx2 dy2
+load belpac_switch_array
+set chain_dx [expr {$mim_left - 3.0 - $dx2}]
+getcell $chain_mim child 0 0 parent [um $chain_dx] [um $mim_dy]
+set chain_left [expr {$dx1 + $chain_dx}]
+set x_strap [expr {$chain_left - 4.0}]
+rect m3 $chain_left [expr {$dy2 + $mim_dy - 0.5}] $mim_left [expr {$unit_bottom + 0.3}]
+
+# join its columns on fifth metal, as for the vcas MIM
+set chain_pitch_x [expr {($cx2 - $cx1 - $plate_w) / max(1, $chain_mim_columns - 1)}]
+for {set i 0} {$i < $chain_mim_columns} {incr i} {
+    set px [expr {$cx1 + $chain_dx + $i * $chain_pitch_x}]
+    rect m4 $px [expr {$cy1 + $mim_dy}] [expr {$px + $plate_w}] [expr {$cy2 + $mim_dy}]
+    for {set j 1} {$j < $mim_rows} {incr j} {
+        set py [expr {$cy1 + $mim_dy + $j * $pitch_y}]
+        rect via4 [expr {$px + 0.5}] [expr {$py - $pitch_y + $plate_l + 0.05}] \
+            [expr {$px + $plate_w - 0.5}] [expr {$py - 0.05}]
+    }
+}
+rect m5 $chain_left $mim_bottom [expr {$dx2 + $chain_dx}] [expr {$cy2 + $mim_dy}]
+rect m4 $x_strap [expr {$cy1 + $mim_dy}] [expr {$cx1 + $chain_dx + 0.5}] [expr {$cy2 + $mim_dy}]
+
+# climb to the vdrain band at the row's left end
+rect m4 $x_strap [expr {$cy1 + $mim_dy}] [expr {$x_strap + 3.0}] [expr {$vdd_top + 0.3}]
+rect m4 $x_strap [expr {$y_split + 0.2}] -0.4 [expr {$vdd_top + 0.3}]
+rect m3 $x_strap [expr {$y_split + 0.2}] 0 [expr {$vdd_top + 0.3}]
+contact via3 [expr {$x_strap + 0.3}] [expr {$y_split + 0.5}] -0.7 [expr {$vdd_top}]
+
 # label ports on patches of metal
 proc port {name layer x y} {
     rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -569,7 +605,7 @@ set cascode_gate_ohm [expr {$poly * $cascode_w / $cascode_nf / $cascode_l / 12 /
 
 foreach {name value} [list drain_bus_ohm $drain_ohm source_return_ohm $source_ohm \
         vcas_sheet_ohm $vcas_sheet_ohm vcas_unit_riser_ohm $riser_ohm vcas_line_ohm $vcas_ohm thin_gate_ohm $thin_gate_ohm cascode_gate_ohm $cascode_gate_ohm \
-        width_um [expr {max($mim_right, $length) - min($mim_left, 0)}] height_um [expr {$bus_high - $mim_bottom}]] {
+        width_um [expr {max($mim_right, $length) - min($x_strap, 0)}] height_um [expr {$bus_high - $mim_bottom}]] {
     puts [format "%s = %.4g" $name $value]
 }
 

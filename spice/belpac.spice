@@ -6,14 +6,14 @@
 xdrv rf_in drv_tank rf_drive vdd vss belpac_driver
 xarr rf_drive en0 en1 en2 en3 arr_vcas arr_drain vdd vdrain arr_vss belpac_switch_array
 
-* drawn metal of the switch array, from the layout script
+* drawn metal of the switch array, from the layout script at the kit's high sheet values
 * Extraction is capacitance only, so the bus resistances are placed here at the array's ports.
-rdrain_bus drain arr_drain 0.069
-rsource_return arr_vss vss 0.077
-rvcas_line vcas arr_vcas 0.044
+* The vcas path runs from the MIM to the gates inside the drawn cell, so its cost is estimated apart.
+rdrain_bus drain arr_drain 0.0996
+rsource_return arr_vss vss 0.112
 
 * cascode gate bias
-xbias vbias ibias vcas vss belpac_bias
+xbias vbias ibias arr_vcas vss belpac_bias
 
 * self-test detector and comparator
 xdet drain det_ref vref det_rst det_out ref_out vdd vss belpac_detector

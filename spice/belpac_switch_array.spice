@@ -29,4 +29,8 @@ xu15 rf en3 vcas drain vdd vdrain vss mid15 belpac_unit
 * vcas decoupling along the cascode gates
 * 112 squares of 30 um hold the gate bounce from the cascodes' charge each cycle
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=112
+
+* chain supply decoupling at the core
+* 28 squares of 30 um, about 50 pF: seven times the 6.8 pC that the chains draw each period at tt
+xcvdrain vdrain vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28
 .ends belpac_switch_array
