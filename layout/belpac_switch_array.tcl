@@ -27,11 +27,11 @@ set enable_columns {
 # set row order and branch lines
 set row_order {8 4 9 2 10 5 11 1 12 6 13 3 14 7 15}
 set branch_lines {en0 en1 en2 en3}
-set unit_pitch 16.4
+set unit_pitch 15.5
 set column_gap 0.4
 
 # split the n-well between the NOR on vdd and the taper on vdrain
-# Wells on different supplies keep 1.27 um apart, which sets the unit pitch too.
+# Wells on different supplies keep 1.27 um apart. Every other unit is mirrored, so neighbours share a well and the row needs one gap a unit.
 set well_gap 1.3
 set taper_first 3
 
@@ -290,8 +290,8 @@ foreach k {0 1 2 3 4} sources {{0} {0} {0} {0} {0 2}} {
 lassign [ring p[expr {$taper_first - 1}]] - - nor_right
 lassign [ring p$taper_first] taper_left
 lassign [ring p4] - - taper_right
-rect nwell [expr {[lindex [ring p0] 0] - 0.2}] [expr {$well_low - 0.2}] [expr {$nor_right + 0.2}] [expr {$vdd_top + 0.2}]
-rect nwell [expr {$taper_left - 0.2}] [expr {$well_low - 0.2}] [expr {$taper_right + 0.2}] [expr {$vdd_top + 0.2}]
+rect nwell 0 [expr {$well_low - 0.2}] [expr {$nor_right + 0.2}] [expr {$vdd_top + 0.2}]
+rect nwell [expr {$taper_left - 0.2}] [expr {$well_low - 0.2}] $unit_pitch [expr {$vdd_top + 0.2}]
 set unit_bottom [expr {$vss_bottom - 0.5}]
 
 # place the thin switch and feed its gate
@@ -444,11 +444,18 @@ cellname create belpac_switch_array
 load belpac_switch_array
 set units [llength $row_order]
 set length [expr {$units * $unit_pitch}]
+proc unit_x {slot x} {
+    set x0 [expr {$slot * $::unit_pitch}]
+    return [expr {$slot % 2 ? $x0 + $::unit_pitch - $x : $x0 + $x}]
+}
 foreach unit $row_order slot [lsearch -all $row_order *] {
-    set x0 [expr {$slot * $unit_pitch}]
-    getcell belpac_switch_array_unit child 0 0 parent [um $x0] 0um
+    if {$slot % 2} {
+        getcell belpac_switch_array_unit h child 0 0 parent [um [unit_x $slot 0]] 0um
+    } else {
+        getcell belpac_switch_array_unit child 0 0 parent [um [unit_x $slot 0]] 0um
+    }
     set line [lindex $branch_lines [expr {int(log($unit) / log(2))}]]
-    stack {via1 via2} [expr {$x0 + [lindex $columns 0]}] [dict get $y_line $line] 0.3 0.3
+    stack {via1 via2} [unit_x $slot [lindex $columns 0]] [dict get $y_line $line] 0.3 0.3
 }
 
 # add the vcas MIM below the enable cells
@@ -542,7 +549,7 @@ port vcas metal5 [expr {$length / 2}] [expr {$plate_top - 0.25}]
 
 # label each unit's middle node
 foreach unit $row_order slot [lsearch -all $row_order *] {
-    port mid${unit} metal2 [expr {$slot * $unit_pitch + ($mid_x1 + $mid_x2) / 2}] $y_mid
+    port mid${unit} metal2 [unit_x $slot [expr {($mid_x1 + $mid_x2) / 2}]] $y_mid
 }
 
 # read the kit's high-end sheet and contact resistances

@@ -9,8 +9,8 @@ xarr rf_drive en0 en1 en2 en3 arr_vcas arr_drain vdd vdrain arr_vss belpac_switc
 * drawn metal of the switch array, from the layout script at the kit's high sheet values
 * Extraction is capacitance only, so the bus resistances are placed here at the array's ports.
 * The vcas path runs from the MIM to the gates inside the drawn cell, so its cost is estimated apart.
-rdrain_bus drain arr_drain 0.0996
-rsource_return arr_vss vss 0.112
+rdrain_bus drain arr_drain 0.0941
+rsource_return arr_vss vss 0.106
 
 * cascode gate bias
 xbias vbias ibias arr_vcas vss belpac_bias

@@ -7,6 +7,9 @@ E {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=rf}
 C {devices/ipin.sym} -400 -370 0 0 {name=p2 lab=en}
 C {devices/opin.sym} -400 -340 0 0 {name=p3 lab=gate}
+C {devices/opin.sym} -400 -220 0 0 {name=p7 lab=nor}
+C {devices/opin.sym} -400 -190 0 0 {name=p8 lab=mid}
+T {nor and mid are brought out only so that the benches can probe them on the extracted array} -380 -230 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=vdrain}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vss}
