@@ -93,7 +93,7 @@ pending:
 test: deps unit pending signoff
 
 # runs outside CI, each recorded in the README
-.PHONY: window crossings gate_cost layout_picture flow model_corners datasheet minimum_clock
+.PHONY: window crossings gate_cost vcas_cost layout_picture flow model_corners datasheet minimum_clock
 
 # run one bench at the corner that bounds it
 # A missed row makes signoff sim exit non-zero, so each run goes on to the next.
@@ -111,6 +111,17 @@ crossings: deps all
 gate_cost: deps netlists
 	-signoff sim signoff/belpac.toml power --corner ss_hot --schematic
 	-signoff sim estimates/belpac_gate_cost.toml power --corner ss_hot
+
+# estimate the cost of the drawn vcas path at ss_hot and ff_cold, on the schematic
+# Each pair of runs goes to its own folder, so the two views can be compared afterwards.
+VCAS_BENCHES := power idle codestep
+vcas_cost: deps netlists
+	@for bench in $(VCAS_BENCHES); do \
+	    signoff sim signoff/belpac.toml $$bench --corner ss_hot,ff_cold --schematic --samples 0 -j 2 \
+	        --out build/vcas_cost/without/$$bench | grep -v '^row' || true; \
+	    signoff sim estimates/belpac_vcas_cost.toml $$bench --corner ss_hot,ff_cold -j 2 \
+	        --out build/vcas_cost/with/$$bench | grep -v '^row' || true; \
+	done
 
 # draw the picture of the switch array for the documents
 layout_picture: layout

@@ -577,10 +577,12 @@ proc cuts {w h border size space} {
 set half [expr {($units - 1) / 2 * $unit_pitch}]
 
 # take the drain bus from the row's centre port to the farthest unit
-set drain_ohm [expr {[sheet allm5] * $half / ($bus_high - $bus_low)}]
+set drain_squares [expr {$half / ($bus_high - $bus_low)}]
+set drain_ohm [expr {[sheet allm5] * $drain_squares}]
 
 # take the source return likewise on the fifth metal
-set source_ohm [expr {[sheet allm5] * $half / ($ground_top - $unit_bottom)}]
+set source_squares [expr {$half / ($ground_top - $unit_bottom)}]
+set source_ohm [expr {[sheet allm5] * $source_squares}]
 
 # take the vcas plate likewise, then its fourth metal up to the risers
 # The plate counts no taller than the run it feeds, since current spreads about that far.
@@ -610,7 +612,8 @@ set thin_gate_ohm [expr {$poly * $thin_w / $thin_nf / $thin_l / 12 / $thin_nf + 
 set cascode_gate_ohm [expr {$poly * $cascode_w / $cascode_nf / $cascode_l / 12 / $cascode_nf \
     + $bar * $cascode_span / 2 / $cascode_rows}]
 
-foreach {name value} [list drain_bus_ohm $drain_ohm source_return_ohm $source_ohm \
+foreach {name value} [list drain_bus_squares $drain_squares source_return_squares $source_squares \
+        drain_bus_ohm $drain_ohm source_return_ohm $source_ohm \
         vcas_sheet_ohm $vcas_sheet_ohm vcas_unit_riser_ohm $riser_ohm vcas_line_ohm $vcas_ohm thin_gate_ohm $thin_gate_ohm cascode_gate_ohm $cascode_gate_ohm \
         width_um [expr {max($mim_right, $length) - min($x_strap, 0)}] height_um [expr {$bus_high - $mim_bottom}]] {
     puts [format "%s = %.4g" $name $value]

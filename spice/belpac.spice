@@ -6,11 +6,11 @@
 xdrv rf_in drv_tank rf_drive vdd vss belpac_driver
 xarr rf_drive en0 en1 en2 en3 arr_vcas arr_drain vdd vdrain arr_vss belpac_switch_array
 
-* drawn metal of the switch array, from the layout script at the kit's high sheet values
+* drawn metal of the switch array: squares from the layout script, sheet from the corner
 * Extraction is capacitance only, so the bus resistances are placed here at the array's ports.
 * The vcas path runs from the MIM to the gates inside the drawn cell, so its cost is estimated apart.
-rdrain_bus drain arr_drain 0.0941
-rsource_return arr_vss vss 0.106
+rdrain_bus drain arr_drain {2.614 * rm5}
+rsource_return arr_vss vss {2.94 * rm5}
 
 * cascode gate bias
 xbias vbias ibias arr_vcas vss belpac_bias
