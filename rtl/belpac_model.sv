@@ -47,36 +47,57 @@ module belpac_model #(
     // Sharpness of the join between the current and the resistance limits.
     localparam real JOIN = 3.0;
 
-    real units, current_limit, loss, resistance_limit, current_share, drain_power;
-
     // Only bits that are 1 count, so an X or Z enable leaves its branch off.
-    always @* begin
-        units = 0.0;
+    function automatic real unit_count(input logic [3:0] enables);
+        real count = 0.0;
         for (int bit_index = 0; bit_index < 4; bit_index++)
-            if (en[bit_index] === 1'b1) units += 2.0 ** bit_index;
+            if (enables[bit_index] === 1'b1) count += 2.0 ** bit_index;
+        return count;
+    endfunction
 
-        drain_amplitude_v = 0.0;
-        vdrain_current_a = 0.0;
-        if (units > 0.0) begin
-            // find both limits of the drain fundamental
-            current_limit = units * ISAT_UNIT_A * PULSE_FUNDAMENTAL * DRAIN_IMPEDANCE_OHM;
-            loss = 1.0 + SWITCH_LOSS * RON_UNIT_OHM / (units * DRAIN_RESISTANCE_OHM);
-            resistance_limit = CLASS_E_PER_VOLT * VDRAIN_V / loss;
+    // Class-E loss factor of the switch, for at least one unit on
+    function automatic real switch_loss(input real units);
+        return 1.0 + SWITCH_LOSS * RON_UNIT_OHM / (units * DRAIN_RESISTANCE_OHM);
+    endfunction
 
-            // join them smoothly, and weigh the DC current of each limit alike
-            drain_amplitude_v = (current_limit ** -JOIN + resistance_limit ** -JOIN) ** (-1.0 / JOIN);
-            current_share = (drain_amplitude_v / current_limit) ** JOIN;
+    // Current limit of the drain fundamental, for at least one unit on
+    function automatic real current_limit(input real units);
+        return units * ISAT_UNIT_A * PULSE_FUNDAMENTAL * DRAIN_IMPEDANCE_OHM;
+    endfunction
 
-            // take the drain supply's current: each unit conducts ISAT for half of each period,
-            // or the drain power at the class-E efficiency
-            drain_power = drain_amplitude_v ** 2 / (2.0 * DRAIN_RESISTANCE_OHM);
-            vdrain_current_a = current_share * units * ISAT_UNIT_A / 2.0
-                + (1.0 - current_share) * drain_power * loss / (VDRAIN_V * SWITCHING_EFFICIENCY);
-        end
-        out_amplitude_v = drain_amplitude_v * OUTPUT_PER_DRAIN;
+    function automatic real drain_amplitude(input real units);
+        real resistance_limit;
+        if (units == 0.0) return 0.0;
 
-        vdd_current_a = DRIVER_CURRENT_A + units * GATE_CURRENT_A;
-        vbias_current_a = BIAS_CURRENT_A;
-    end
+        // join the current and resistance limits smoothly
+        resistance_limit = CLASS_E_PER_VOLT * VDRAIN_V / switch_loss(units);
+        return (current_limit(units) ** -JOIN + resistance_limit ** -JOIN) ** (-1.0 / JOIN);
+    endfunction
+
+    // Each unit conducts ISAT for half of each period under the current limit, and the
+    // drain power is taken at the class-E efficiency under the resistance limit. The DC
+    // current of each limit is weighed as the limits are joined.
+    function automatic real drain_current(input real units);
+        real amplitude, current_share, drain_power;
+        if (units == 0.0) return 0.0;
+
+        amplitude = drain_amplitude(units);
+        current_share = (amplitude / current_limit(units)) ** JOIN;
+        drain_power = amplitude ** 2 / (2.0 * DRAIN_RESISTANCE_OHM);
+        return current_share * units * ISAT_UNIT_A / 2.0
+            + (1.0 - current_share) * drain_power * switch_loss(units) / (VDRAIN_V * SWITCHING_EFFICIENCY);
+    endfunction
+
+    // Continuous assignments are evaluated at time zero in every simulator, so an en that
+    // never changes still gives valid outputs. An always @* block is not (Icarus waits for
+    // its first event there).
+    real units;
+
+    assign units = unit_count(en);
+    assign drain_amplitude_v = drain_amplitude(units);
+    assign out_amplitude_v = drain_amplitude_v * OUTPUT_PER_DRAIN;
+    assign vdrain_current_a = drain_current(units);
+    assign vdd_current_a = DRIVER_CURRENT_A + units * GATE_CURRENT_A;
+    assign vbias_current_a = BIAS_CURRENT_A;
 
 endmodule

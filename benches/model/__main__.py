@@ -12,6 +12,7 @@ from model import characterise, compare, decks
 
 MODEL = os.path.join(decks.ROOT, "rtl", "belpac_model.sv")
 BENCH = os.path.join(decks.ROOT, "benches", "belpac_model_bench.sv")
+INSTANCES = ["model", "fixed"]
 CELLS = ["belpac_switch_array", "belpac_enable", "belpac_switch", "belpac_driver", "belpac_bias",
          "belpac_detector", "belpac_comparator"]
 SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
@@ -104,8 +105,9 @@ def run_model(folder, parameters):
     include = os.path.join(folder, "model_parameters.svh")
     with open(include, "w") as handle:
         handle.write("// model parameters of this corner\n")
-        for name, value in parameters.items():
-            handle.write(f"defparam model.{name} = {value:.9e};\n")
+        for instance in INSTANCES:
+            for name, value in parameters.items():
+                handle.write(f"defparam {instance}.{name} = {value:.9e};\n")
     program = os.path.join(folder, "model_bench.vvp")
     print("model bench: running the model in Icarus", flush=True)
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", f'-DMODEL_PARAMETERS="{include}"',
@@ -162,7 +164,7 @@ def main():
         wrdata.emit(f"model_code{code}_dbm", model_dbm[code])
         wrdata.emit(f"tran_code{code}_dbm", tran_dbm[code])
     for name, value in parameters.items():
-        wrdata.emit(name.lower(), value)
+        wrdata.emit(name, value)
     for name, value in extra.items():
         wrdata.emit(name, value)
 
