@@ -60,10 +60,11 @@ clean:
 # main job and tests
 .PHONY: deps power test unit signoff pending
 
-# install the Python packages and check the machine's tools
+# install the Python packages and Verilator, and check the machine's tools
 deps:
 	python3 -m pip install -q --disable-pip-version-check numpy pytest
-	@for tool in xschem ngspice magic netgen klayout iverilog vvp yosys openroad signoff; do \
+	@command -v verilator >/dev/null || { apt-get update -q && apt-get install -y -q verilator; }
+	@for tool in xschem ngspice magic netgen klayout iverilog vvp verilator yosys openroad signoff; do \
 	    command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -d $(PDK_ROOT)/sky130A || { echo "no sky130A under $(PDK_ROOT)"; exit 1; }
 	@test -f $${FLOW_HOME:-/opt/orfs/flow}/Makefile || { echo "no OpenROAD-flow-scripts in FLOW_HOME"; exit 1; }

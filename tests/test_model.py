@@ -1,7 +1,9 @@
 """Tests of the model bench's comparison and characterisation."""
 
+import importlib
 import math
 import os
+import shutil
 import subprocess
 
 import numpy as np
@@ -102,18 +104,86 @@ def test_bad_model_output_fails(name):
         compare.read_model(case(name))
 
 
-def test_model_in_icarus_rises_from_zero():
-    folder = os.path.join(ROOT, "build", "model", "test")
+MODEL = os.path.join(ROOT, "rtl", "belpac_model.sv")
+BENCH = os.path.join(ROOT, "benches", "belpac_model_bench.sv")
+
+
+def tool(name):
+    """Return the path of a tool, failing the test when it is not installed."""
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed (make deps installs it)")
+    return path
+
+
+def run_icarus_bench(folder, model=MODEL):
+    """Run the model bench in Icarus with the default parameters and return the finished run."""
     os.makedirs(folder, exist_ok=True)
     program = os.path.join(folder, "model_bench.vvp")
-    subprocess.run(["iverilog", "-g2012", "-s", "belpac_model_bench", "-o", program,
-                    os.path.join(ROOT, "rtl", "belpac_model.sv"),
-                    os.path.join(ROOT, "benches", "belpac_model_bench.sv")], check=True)
-    ran = subprocess.run(["vvp", "-n", program], capture_output=True, text=True, check=True)
+    print(f"test: compiling {os.path.relpath(model, ROOT)} with the model bench in Icarus", flush=True)
+    subprocess.run([tool("iverilog"), "-g2012", "-s", "belpac_model_bench", "-o", program, model, BENCH], check=True)
+    return subprocess.run([tool("vvp"), "-n", program], capture_output=True, text=True)
+
+
+def test_model_in_icarus_rises_from_zero():
+    ran = run_icarus_bench(os.path.join(ROOT, "build", "model", "test"))
+    assert ran.returncode == 0, ran.stdout + ran.stderr
     amplitudes = [each["out_amplitude_v"] for _, each in sorted(compare.read_model(ran.stdout).items())]
     assert amplitudes[0] == 0.0
     assert all(later > earlier for earlier, later in zip(amplitudes, amplitudes[1:]))
     assert compare.amplitude_dbm(amplitudes[15]) == pytest.approx(18.85, abs=0.7)
+
+
+def test_code_held_from_time_zero_gives_full_code():
+    ran = run_icarus_bench(os.path.join(ROOT, "build", "model", "test"))
+    assert "FAIL" not in ran.stdout
+    assert "model bench: done" in ran.stdout
+
+
+def test_bench_fails_a_model_that_waits_for_an_event(tmp_path):
+    # the same equations in an always @* block, which Icarus leaves unevaluated at time zero
+    waiting = tmp_path / "belpac_model.sv"
+    text = open(MODEL).read()
+    text = text.replace("    real units;\n", "    real units;\n\n    always @* begin\n")
+    text = text.replace("    assign vbias_current_a = BIAS_CURRENT_A;\n",
+                        "    assign vbias_current_a = BIAS_CURRENT_A;\n    end\n")
+    text = text.replace("    assign ", "        ")
+    assert "always @* begin" in text and "    assign " not in text
+    waiting.write_text(text)
+    ran = run_icarus_bench(str(tmp_path), str(waiting))
+    assert ran.returncode != 0
+    assert "model bench: FAIL fixed code 15 at time zero" in ran.stdout
+    assert "model bench: done" not in ran.stdout
+
+
+def test_corner_parameters_reach_both_instances(tmp_path):
+    # double the unit's saturation current, so that full code moves from the default
+    bench = importlib.import_module("model.__main__")
+    parameters = {"ISAT_UNIT_A": 2 * 22.55e-3, "VDRAIN_V": 1.71, "BIAS_CURRENT_A": 25e-6}
+    model = bench.run_model(str(tmp_path), parameters)
+    assert model[1]["vbias_current_a"] == pytest.approx(25e-6)
+    assert model[15]["out_amplitude_v"] != pytest.approx(2.738191634, rel=1e-3)
+    include = (tmp_path / "model_parameters.svh").read_text()
+    assert "defparam fixed.ISAT_UNIT_A = 4.510000000e-02;" in include
+    assert "defparam model.ISAT_UNIT_A = 4.510000000e-02;" in include
+
+
+def test_model_in_verilator_gives_the_icarus_codes():
+    folder = os.path.join(ROOT, "build", "model", "verilator")
+    print("test: building the model bench in Verilator", flush=True)
+    subprocess.run([tool("verilator"), "--binary", "--timing", "-Wno-fatal", "-Mdir", folder,
+                    "--top-module", "belpac_model_bench", MODEL, BENCH], check=True, capture_output=True)
+    ran = subprocess.run([os.path.join(folder, "Vbelpac_model_bench")], capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+    assert "FAIL" not in ran.stdout
+    icarus = compare.read_model(run_icarus_bench(os.path.join(ROOT, "build", "model", "test")).stdout)
+    assert compare.read_model(ran.stdout) == icarus
+
+
+def test_model_lint_clean_in_verilator():
+    linted = subprocess.run([tool("verilator"), "--lint-only", "-Wall", MODEL], capture_output=True, text=True)
+    assert linted.returncode == 0, linted.stderr
+    assert "%Warning" not in linted.stderr
 
 
 # characterisation
