@@ -36,9 +36,17 @@ module belpac_seqbench;
         .en, .det_rst, .cmp_clk, .pass_out, .done
     );
 
+    // Branches that a fault holds off or on, between the sequencer and the amplifier.
+    // Both stay 0 except in the runs of the tester's procedure.
+    logic [3:0] dead = 4'd0;
+    logic [3:0] stuck = 4'd0;
+    logic [3:0] amplifier_en;
+
+    assign amplifier_en = (en & ~dead) | stuck;
+
     // amplifier under its own enables, and the LSB branch alone for the threshold
     belpac_model amplifier (
-        .en(en),
+        .en(amplifier_en),
         .out_amplitude_v(unused_out),
         .drain_amplitude_v(drain_amplitude),
         .vdd_current_a(unused_vdd),
@@ -115,50 +123,79 @@ module belpac_seqbench;
             fail("normal mode with a test output asserted");
     endtask
 
-    // one self-test of the code, pass vector read as the tester does
+    // one self-test of the code, pass vector read as the tester reads it
+    // Clock 1 begins at the first rising edge that samples test_en high. Bit k is read on the
+    // falling edge in clock 17 + k, and done rises with clock 21, as the datasheet's self-test
+    // section states.
+    localparam int FIRST_BIT_CLOCK = 17;
+    localparam int DONE_CLOCK = 21;
+
     task automatic run_test(output logic [3:0] vector);
-        int clocks;
-        int falls;
-        logic previous;
+        logic early;
         vector = 4'bxxxx;
-        @(posedge clk) #1 test_en = 1'b1;
-        @(posedge clk) #1;
+
+        // raise test_en on a falling edge, so that the next rising edge begins clock 1
+        @(negedge clk) test_en = 1'b1;
+        @(posedge clk);
         pulse_length = 0;
         released_clocks = 0;
         checking_order = 1'b1;
 
-        // wait for the fourth comparator clock to fall
-        clocks = 0;
-        falls = 0;
-        previous = 1'b0;
-        while (falls < 4 && clocks < TEST_CLOCKS) begin
+        // read each clock in its middle, and the bits in clocks 17 to 20
+        for (int clock = 1; clock < DONE_CLOCK; clock++) begin
+            #1 early = pass_out;
             @(negedge clk);
-            clocks++;
-            if (previous === 1'b1 && cmp_clk === 1'b0) falls++;
-            previous = cmp_clk;
-        end
-        if (falls != 4) begin
-            fail($sformatf("%0d comparator clocks in %0d clocks", falls, clocks));
-            checking_order = 1'b0;
-            return;
+            if (clock >= FIRST_BIT_CLOCK) begin
+                vector[clock - FIRST_BIT_CLOCK] = pass_out;
+                if (pass_out !== early) fail($sformatf("pass_out changed within clock %0d", clock));
+            end else if (pass_out !== 1'b0) begin
+                fail($sformatf("pass_out high in clock %0d, before the pass vector", clock));
+            end
+            if (done !== 1'b0) fail($sformatf("done in clock %0d, before the last bit", clock));
+            @(posedge clk);
         end
 
-        // read the four bits, branch 0 first, then done
-        vector[0] = pass_out;
-        for (int branch = 1; branch < 4; branch++) begin
-            @(negedge clk);
-            vector[branch] = pass_out;
-            if (done !== 1'b0) fail("done before the last bit");
-        end
+        // clock 21: done, with pass_out back at 0
         @(negedge clk);
-        if (done !== 1'b1) fail("done not raised after the shift");
+        if (done !== 1'b1) fail($sformatf("done not raised in clock %0d", DONE_CLOCK));
+        if (pass_out !== 1'b0) fail($sformatf("pass_out still high in clock %0d", DONE_CLOCK));
         if (en !== 4'd0 || det_rst !== 1'b1) fail("done without every branch off and the detector reset");
         checking_order = 1'b0;
 
         // leave test mode
-        @(posedge clk) #1 test_en = 1'b0;
+        @(negedge clk) test_en = 1'b0;
         @(posedge clk);
         check_normal();
+    endtask
+
+    // the tester's procedure: code 1111 finds a dead branch, code 0000 a branch stuck on
+    task automatic run_procedure(output logic [3:0] all_on, output logic [3:0] all_off);
+        @(negedge clk) code = 4'b1111;
+        run_test(all_on);
+        @(negedge clk) code = 4'b0000;
+        run_test(all_off);
+    endtask
+
+    // one amplifier through the procedure, with the vectors that it must read
+    // A branch stuck on is on in every branch's slot, so it sets every bit of the second run.
+    task automatic check_procedure(input string amplifier, input logic [3:0] expect_on,
+                                   input logic [3:0] expect_off);
+        logic [3:0] all_on, all_off;
+        bit found, faulty;
+        run_procedure(all_on, all_off);
+        found = all_on !== 4'b1111 || all_off !== 4'b0000;
+        faulty = dead !== 4'd0 || stuck !== 4'd0;
+        if (all_on !== expect_on || all_off !== expect_off)
+            fail($sformatf("%s: the runs read %b and %b, not %b and %b", amplifier, all_on, all_off,
+                           expect_on, expect_off));
+        if (found && !faulty)
+            fail($sformatf("%s: the procedure rejects it", amplifier));
+        else if (!found && faulty)
+            fail($sformatf("%s: the procedure passes it", amplifier));
+        else if (found)
+            $display("seqbench: %s, runs read %b and %b, rejected", amplifier, all_on, all_off);
+        else
+            $display("seqbench: %s, runs read %b and %b, passed", amplifier, all_on, all_off);
     endtask
 
     logic [3:0] vector;
@@ -209,6 +246,17 @@ module belpac_seqbench;
         repeat (3) @(posedge clk);
         run_test(vector);
         if (vector !== 4'b1110) fail($sformatf("pass vector %b after normal mode", vector));
+
+        // the tester's procedure on a working amplifier, then each branch dead and each stuck on
+        check_procedure("working amplifier", 4'b1111, 4'b0000);
+        for (int branch = 0; branch < 4; branch++) begin
+            dead = 4'b0001 << branch;
+            check_procedure($sformatf("branch %0d dead", branch), 4'b1111 & ~dead, 4'b0000);
+            dead = 4'd0;
+            stuck = 4'b0001 << branch;
+            check_procedure($sformatf("branch %0d stuck on", branch), 4'b1111, 4'b1111);
+            stuck = 4'd0;
+        end
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
