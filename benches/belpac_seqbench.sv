@@ -130,6 +130,18 @@ module belpac_seqbench;
     localparam int FIRST_BIT_CLOCK = 17;
     localparam int DONE_CLOCK = 21;
 
+    // en, det_rst and cmp_clk in one clock of the test, branch k in clocks 4k + 1 to 4k + 4
+    task automatic check_clock(input int clock);
+        int branch, step;
+        logic [3:0] expect_en;
+        branch = (clock - 1) / 4;
+        step = (clock - 1) % 4 + 1;
+        expect_en = clock < FIRST_BIT_CLOCK && step > 1 ? code & (4'b0001 << branch) : 4'd0;
+        if (en !== expect_en || det_rst !== (clock < FIRST_BIT_CLOCK && step > 2 ? 1'b0 : 1'b1)
+                || cmp_clk !== (clock < FIRST_BIT_CLOCK && step == 4))
+            fail($sformatf("clock %0d: en %b, det_rst %b, cmp_clk %b", clock, en, det_rst, cmp_clk));
+    endtask
+
     task automatic run_test(output logic [3:0] vector);
         logic early;
         vector = 4'bxxxx;
@@ -145,6 +157,7 @@ module belpac_seqbench;
         for (int clock = 1; clock < DONE_CLOCK; clock++) begin
             #1 early = pass_out;
             @(negedge clk);
+            check_clock(clock);
             if (clock >= FIRST_BIT_CLOCK) begin
                 vector[clock - FIRST_BIT_CLOCK] = pass_out;
                 if (pass_out !== early) fail($sformatf("pass_out changed within clock %0d", clock));
@@ -169,10 +182,12 @@ module belpac_seqbench;
     endtask
 
     // the tester's procedure: code 1111 finds a dead branch, code 0000 a branch stuck on
+    // Each code is set as soon as the previous run has ended, so that test_en stays low for
+    // one rising edge only, the least that the procedure allows.
     task automatic run_procedure(output logic [3:0] all_on, output logic [3:0] all_off);
-        @(negedge clk) code = 4'b1111;
+        code = 4'b1111;
         run_test(all_on);
-        @(negedge clk) code = 4'b0000;
+        code = 4'b0000;
         run_test(all_off);
     endtask
 

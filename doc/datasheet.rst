@@ -268,8 +268,14 @@ Self-test
 ---------
 
 With test_en low, en equals code and det_rst is low, so the amplifier runs at the
-code that you set. With test_en high, the sequencer tests each branch k from 0 to 3 in
-four clocks:
+code that you set. With test_en high, the sequencer enables each branch alone, from
+branch 0 to branch 3, lets the detector measure the drain's carrier amplitude and clocks
+the comparator, which compares it with the threshold (vref minus det_ref). A branch that
+is on in the code must read 1 and a branch held off by its code bit must read 0, so the
+pass vector equals the code when every branch works.
+
+Clock 1 is the clock period that begins with the first rising edge of clk at which
+test_en is high. Branch k is tested in clocks 4k + 1 to 4k + 4:
 
 .. list-table::
    :header-rows: 1
@@ -278,29 +284,96 @@ four clocks:
      - en
      - det_rst
      - cmp_clk
-   * - 1
+   * - 4k + 1
      - 0
      - high
      - low
-   * - 2
+   * - 4k + 2
      - bit k of the code, branch k alone
      - high
      - low
-   * - 3 (the wait count)
+   * - 4k + 3 (the wait count)
      - branch k alone
      - low
      - low
-   * - 4
+   * - 4k + 4
      - branch k alone
      - low
      - high, the decision is stored as it falls
 
-The detector is held in reset at every change of en and for one clock after, so the ring-down
-of the previous branch cannot charge the hold capacitor. After branch 3 the pass vector
-is shifted out on pass_out over four clocks, branch 0 first, and done rises. A branch
-that is on in the code must read 1 and a branch held off by its code bit must read 0, so
-the pass vector equals the code when every branch works. The whole test takes 20 clocks
-after test_en is sampled, 400 ns at 50 MHz.
+The detector is held in reset at every change of en and for one clock after, so the
+ring-down of the previous branch cannot charge the hold capacitor.
+
+Reading the pass vector
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The sequencer changes pass_out and done just after rising edges of clk. Read each bit on
+the falling edge in the middle of its clock:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - pass_out
+     - done
+   * - 1 to 16
+     - 0
+     - low
+   * - 17
+     - branch 0
+     - low
+   * - 18
+     - branch 1
+     - low
+   * - 19
+     - branch 2
+     - low
+   * - 20
+     - branch 3
+     - low
+   * - 21 until test_en falls
+     - 0
+     - high
+
+Note that pass_out returns to 0 on the rising edge where done rises, so a tester that
+waits for done before it reads pass_out sees only zeros. Count the clocks from the edge
+that samples test_en instead, and use done only to confirm that the test has ended. The
+whole test takes 20 clocks, 400 ns at 50 MHz. While done is high, every branch stays off
+and the detector stays in reset. At the first rising edge that samples test_en low, the
+sequencer returns to normal mode.
+
+Test procedure
+~~~~~~~~~~~~~~
+
+A branch can fail in two ways, and each test run finds only one of them. With code 1111
+every branch is tested while it should be on, so a dead branch (one that does not
+switch) reads 0. With code 0000 every branch is tested while it should be off, so a
+branch that is stuck on reads 1. A stuck-on branch is on during every branch's test, so
+it sets every bit of the second run, and that run tells you that a branch is stuck on
+but not which one.
+
+1. At power-up, hold rst_n low with test_en low while the supplies and clk start. The
+   sequencer's flip-flops power up unknown, and the asynchronous reset puts them into
+   normal mode at once, with every test output low, before any clock edge. Release rst_n
+   so that it meets the recovery time to clk.
+2. Apply the supplies, the detector references and the carrier as in normal operation,
+   and run clk.
+3. Set code to 1111 while test_en is low. Raise test_en on a falling edge of clk, read
+   pass_out on the falling edges in clocks 17 to 20, and lower test_en on a falling edge.
+   Hold code steady for the whole run.
+4. Keep test_en low for at least one rising edge of clk, set code to 0000, and repeat
+   step 3.
+5. The amplifier passes when the first run reads 1 in all four clocks and the second
+   reads 0 in all four. A 0 in the first run marks that clock's branch as dead.
+
+The sequencer bench (`signoff sim signoff/belpac.toml seqbench`) runs this procedure in
+Icarus around the real-number model, reading pass_out at these clocks and edges, once on
+a working amplifier and once with each branch dead and each branch stuck on. It passes
+the working amplifier and rejects all eight faulty ones. Its reset test starts from an
+unknown rst_n, asserts reset before the first clock edge and finds no unknown output.
+
+Least test clock
+~~~~~~~~~~~~~~~~
 
 The test clock has a least frequency as well as a greatest. After reset is released,
 the hold capacitors of the detector and its replica creep as their followers charge them
