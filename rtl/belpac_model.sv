@@ -15,9 +15,10 @@ module belpac_model #(
     // drain supply of the corner
     parameter real VDRAIN_V = 1.8,
 
-    // supply currents, driver_off and driver_on runs
+    // supply currents, driver_off and driver_on runs: each unit's NOR on vdd, its taper on vdrain
     parameter real DRIVER_CURRENT_A = 3.64e-3,
-    parameter real GATE_CURRENT_A = 1.35e-3,
+    parameter real GATE_CURRENT_A = 0.30e-3,
+    parameter real CHAIN_CURRENT_A = 1.10e-3,
     parameter real BIAS_CURRENT_A = 20.0e-6
 ) (
     input  logic [3:0] en,                // branch enables, weights 1 2 4 8 units
@@ -96,7 +97,7 @@ module belpac_model #(
     assign units = unit_count(en);
     assign drain_amplitude_v = drain_amplitude(units);
     assign out_amplitude_v = drain_amplitude_v * OUTPUT_PER_DRAIN;
-    assign vdrain_current_a = drain_current(units);
+    assign vdrain_current_a = drain_current(units) + units * CHAIN_CURRENT_A;
     assign vdd_current_a = DRIVER_CURRENT_A + units * GATE_CURRENT_A;
     assign vbias_current_a = BIAS_CURRENT_A;
 

@@ -225,14 +225,25 @@ def test_unit_weaker_at_its_supply_than_at_low_drain_fails():
 def test_driver_bias_swing_and_currents():
     # 1.0 V bias and 1.1 V swing; 4 mA with every branch off, 19 mA with all 15 on
     wave = lambda time: 1.0 + 1.1 * np.sin(2 * math.pi * decks.CARRIER * time)
+    # the tapers take 0.3 mA each from the drain supply when on, a leak of 1 uA when off
     off = carrier_run({"v(xdut.rf_drive)": wave, "i(vdd)": lambda time: -0.004 + 0 * time,
-                       "i(vb)": lambda time: -20e-6 + 0 * time})
+                       "i(vchain)": lambda time: 1e-6 + 0 * time, "i(vb)": lambda time: -20e-6 + 0 * time})
     on = carrier_run({"v(xdut.rf_drive)": wave, "i(vdd)": lambda time: -0.019 + 0 * time,
-                      "i(vb)": lambda time: -20e-6 + 0 * time})
+                      "i(vchain)": lambda time: 0.0045 + 1e-6 + 0 * time, "i(vb)": lambda time: -20e-6 + 0 * time})
     bias, swing, current = characterise.drive(on, 2 * decks.PERIOD)
     assert (bias, swing, current) == pytest.approx((1.0, 1.1, 0.019), rel=1e-3)
-    driver, gate, stack = characterise.supply_currents(off, on, 2 * decks.PERIOD)
-    assert (driver, gate, stack) == pytest.approx((0.004, 0.001, 20e-6), rel=1e-3)
+    driver, gate, chain, stack = characterise.supply_currents(off, on, 2 * decks.PERIOD)
+    assert (driver, gate, chain, stack) == pytest.approx((0.004, 0.001, 0.0003, 20e-6), rel=1e-3)
+
+
+def test_taper_meter_reversed_fails():
+    wave = lambda time: 1.0 + 1.1 * np.sin(2 * math.pi * decks.CARRIER * time)
+    off = carrier_run({"v(xdut.rf_drive)": wave, "i(vdd)": lambda time: -0.004 + 0 * time,
+                       "i(vchain)": lambda time: 0 * time, "i(vb)": lambda time: -20e-6 + 0 * time})
+    on = carrier_run({"v(xdut.rf_drive)": wave, "i(vdd)": lambda time: -0.019 + 0 * time,
+                      "i(vchain)": lambda time: -0.0045 + 0 * time, "i(vb)": lambda time: -20e-6 + 0 * time})
+    with pytest.raises(MeasureError):
+        characterise.supply_currents(off, on, 2 * decks.PERIOD)
 
 
 def test_driver_window_past_the_run_fails():

@@ -66,11 +66,11 @@ def run_spice(folder, name, text, columns):
 def characterise_blocks(folder, header, netlist, vdd, vdrain):
     """Return the model's parameters and the figures behind them."""
     all_off = run_spice(folder, "driver_off", decks.driver(header, netlist, False, "driver_off.txt"),
-                        ["time", "v(xdut.rf_drive)", "i(vdd)", "i(vb)"])
+                        ["time", "v(xdut.rf_drive)", "i(vdd)", "i(vchain)", "i(vb)"])
     all_on = run_spice(folder, "driver_on", decks.driver(header, netlist, True, "driver_on.txt"),
-                       ["time", "v(xdut.rf_drive)", "i(vdd)", "i(vb)"])
+                       ["time", "v(xdut.rf_drive)", "i(vdd)", "i(vchain)", "i(vb)"])
     rf_bias, rf_swing, _ = characterise.drive(all_on, decks.DRIVER_SETTLE)
-    driver_current, gate_current, bias_current = characterise.supply_currents(all_off, all_on, decks.DRIVER_SETTLE)
+    driver_current, gate_current, chain_current, bias_current = characterise.supply_currents(all_off, all_on, decks.DRIVER_SETTLE)
 
     # drive the unit as every enabled unit is driven at full code
     unit = run_spice(folder, "unit", decks.unit(header, netlist, rf_bias, rf_swing, "unit.txt"),
@@ -90,6 +90,7 @@ def characterise_blocks(folder, header, netlist, vdd, vdrain):
         "VDRAIN_V": vdrain,
         "DRIVER_CURRENT_A": driver_current,
         "GATE_CURRENT_A": gate_current,
+        "CHAIN_CURRENT_A": chain_current,
         "BIAS_CURRENT_A": bias_current,
     }
     extra = {

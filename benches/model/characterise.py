@@ -32,17 +32,20 @@ def drive(columns, start):
 
 
 def supply_currents(all_off, all_on, start):
-    """Return the driver's current, each unit's gate-drive current and the bias current.
+    """Return the driver's current, each unit's NOR and taper currents and the bias current.
 
-    all_off and all_on are driver runs with every branch off and on.
+    all_off and all_on are driver runs with every branch off and on. The NORs draw from
+    vdd and the tapers from the drain supply through the meter vchain, whose current
+    runs from the supply into the core.
     """
     *_, driver_current = drive(all_off, start)
     *_, total = drive(all_on, start)
     gate_current = (total - driver_current) / UNITS
+    chain_current = (window_mean(all_on, "i(vchain)", start) - window_mean(all_off, "i(vchain)", start)) / UNITS
     bias_current = -window_mean(all_on, "i(vb)", start)
-    if not gate_current > 0 or not bias_current > 0:
-        raise MeasureError("enabled units draw no gate current, or the bias stack no current")
-    return driver_current, gate_current, bias_current
+    if not gate_current > 0 or not chain_current > 0 or not bias_current > 0:
+        raise MeasureError("enabled units draw no NOR or taper current, or the bias stack no current")
+    return driver_current, gate_current, chain_current, bias_current
 
 
 def switch_unit(columns, start, high_drain_v):
