@@ -94,7 +94,7 @@ pending:
 test: deps unit pending signoff
 
 # runs outside CI, each recorded in the README
-.PHONY: window crossings gate_cost vcas_cost layout_picture flow model_corners datasheet minimum_clock
+.PHONY: window crossings gate_cost vcas_cost nor_trip layout_picture flow model_corners datasheet minimum_clock
 
 # run one bench at the corner that bounds it
 # A missed row makes signoff sim exit non-zero, so each run goes on to the next.
@@ -123,6 +123,10 @@ vcas_cost: deps netlists
 	    signoff sim estimates/belpac_vcas_cost.toml $$bench --corner ss_hot,ff_cold -j 2 \
 	        --out build/vcas_cost/with/$$bench | grep -v '^row' || true; \
 	done
+
+# find the NOR's trip point in an enabled unit at every signed-off corner
+nor_trip: deps netlists
+	signoff sim estimates/belpac_nor_trip.toml nortrip --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2
 
 # draw the picture of the switch array for the documents
 layout_picture: layout

@@ -96,6 +96,16 @@ def test_cascode_stress_is_drain_less_middle():
     assert 3.0 < result["vds_cascode_v"] < 5.0
 
 
+def test_rf_drive_peaks():
+    result = power.figures(columns(drive_mean=1.0, drive_swing=0.8), SUPPLIES)
+    assert result["rf_top_v"] == pytest.approx(1.8, abs=0.01)
+    assert result["rf_low_v"] == pytest.approx(0.2, abs=0.01)
+    assert result["vg_nor_v"] == pytest.approx(1.8, abs=0.01)
+    result = power.figures(columns(drive_mean=0.8, drive_swing=0.9), SUPPLIES)
+    # the low peak at -0.1 V puts 1.9 V across the pull-up's gate
+    assert result["vg_nor_v"] == pytest.approx(1.9, abs=0.01)
+
+
 def test_harmonics_in_dbc():
     result = power.figures(columns(second=0.1, third=0.01), SUPPLIES)
     assert result["h2_dbc"] == pytest.approx(-20.0, abs=0.05)

@@ -88,6 +88,8 @@ def figures(columns, supplies, start=SETTLE, periods=PERIODS):
         "vcas_v": float(np.mean(vcas)),
         "vcas_ripple_mv": 1e3 * (np.max(vcas) - np.min(vcas)),
         "vg_nor_v": nor_gate,
+        "rf_top_v": float(np.max(drive)),
+        "rf_low_v": float(np.min(drive)),
     }
 
 
