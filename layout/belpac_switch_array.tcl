@@ -37,7 +37,8 @@ set taper_first 3
 
 # set channel track heights
 set channel 6.0
-set y_rf 1.3
+set y_rf 1.2
+set y_shield 2.05
 set y_track 2.1
 set y_line {en0 2.8 en1 3.6 en2 4.4 en3 5.2}
 
@@ -406,7 +407,14 @@ rect m5 0 $bus_low $unit_pitch $bus_high
 set ground_top [expr {$bus_low - 2.6}]
 
 # run lines and bands across the unit
-rect m3 0 [expr {$y_rf - 0.4}] $unit_pitch [expr {$y_rf + 0.4}]
+rect m3 0 [expr {$y_rf - 0.3}] $unit_pitch [expr {$y_rf + 0.3}]
+
+# shield the RF line from the enable lines with a grounded line
+# Without it the en0 line beside the RF line coupled 13 fF into rf_drive, and each en0 edge kicked the NOR bias.
+rect m3 0 [expr {$y_shield - 0.2}] $unit_pitch [expr {$y_shield + 0.2}]
+rect m2 0.2 0.1 0.5 [expr {$y_shield + 0.15}]
+stack via2 0.35 $y_shield 0.3 0.28
+stack via2 0.35 0.25 0.3 0.3
 foreach {name y} $y_line {rect m3 0 [expr {$y - 0.25}] $unit_pitch [expr {$y + 0.25}]}
 rect m3 0 [expr {$channel - 0.1}] $unit_pitch [expr {$y_split - 0.2}]
 rect m3 0 [expr {$y_split + 0.2}] $unit_pitch [expr {$vdd_top + 0.3}]
