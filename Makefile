@@ -93,7 +93,7 @@ pending:
 test: deps unit pending signoff
 
 # runs outside CI, each recorded in the README
-.PHONY: window crossings gate_cost layout_picture flow model_corners datasheet minimum_clock
+.PHONY: window crossings gate_cost layout_picture flow model_corners datasheet minimum_clock code_settling
 
 # run one bench at the corner that bounds it
 # A missed row makes signoff sim exit non-zero, so each run goes on to the next.
@@ -156,3 +156,9 @@ datasheet: deps all
 minimum_clock: deps all
 	-signoff sim signoff/belpac.toml selftest --corner ss_hot,ff_hot --samples 0 --at tclk=20n,200n -j 4 \
 	    --out build/signoff/belpac.sim.minimum_clock
+
+# turn branch 0 on and off at code 14 and track rf_drive, vcas, the drain and the output
+# This shows which node sets the control bench's settling.
+code_settling: deps all
+	-signoff sim estimates/belpac_code_settling.toml settling --corner ss_cold --samples 0 \
+	    --out build/signoff/belpac.sim.code_settling

@@ -1,4 +1,4 @@
-belpac control bench: codes 0 to 15, 6 ns each
+belpac control bench: codes 0 to 15, 22 ns each
 
 .include ../spice/belpac_passives.spice
 .include ../spice/belpac_switch_array.spice
@@ -18,7 +18,9 @@ rsource src rf_src 50
 xmatch rf_src rf_in 0 belpac_input_match
 
 * logic pins through 200 ohm with 100 ps edges, counting up from code 0 at 4 ns
-.param logic_rise=100p code_time=6n first_code=4n
+* Each code is held 22 ns, because rf_drive's bias recovers from every code change with a
+* time constant of about 6 ns at ss_cold. The measure prints how far each code still moves.
+.param logic_rise=100p code_time=22n first_code=4n
 ven0 en0_drv 0 pulse(0 {vdd} {first_code+code_time} {logic_rise} {logic_rise} {code_time-logic_rise} {2*code_time})
 ven1 en1_drv 0 pulse(0 {vdd} {first_code+2*code_time} {logic_rise} {logic_rise} {2*code_time-logic_rise} {4*code_time})
 ven2 en2_drv 0 pulse(0 {vdd} {first_code+4*code_time} {logic_rise} {logic_rise} {4*code_time-logic_rise} {8*code_time})
@@ -42,7 +44,7 @@ ccmp_out cmp_out 0 5f
 .control
 set num_threads=1
 save v(out) i(vdd) i(vdr) i(vb)
-tran 1p 100.2n 0 2p
+tran 1p 356.2n 0 2p
 set wr_singlescale
 set wr_vecnames
 wrdata control.txt v(out) i(vdd) i(vdr) i(vb)

@@ -26,6 +26,8 @@ CHARACTERISTICS = [
     ("Output power, code 1", "control", "code1_dbm", "dBm", 2),
     ("Control range, code 15 over code 1", "control", "range_db", "dB", 2),
     ("Off isolation, code 15 over code 0", "control", "off_db", "dB", 1),
+    ("Smallest step between adjacent codes", "control", "min_step_db", "dB", 3),
+    ("Settling after a code change, to 0.05 dB", "control", "settle_ns", "ns", 1),
     ("PAE, code 15, driver included", "power", "pae_pct", "%", 1),
     ("Drain efficiency, code 15", "power", "drain_eff_pct", "%", 1),
     ("DC power, code 15, all supplies", "power", "pdc_mw", "mW", 1),
@@ -45,6 +47,8 @@ CHARACTERISTICS = [
     ("Driver stability, least mu", "stability", "mu_min", "", 3),
     ("Wrong bits of the pass vector, sequencer acting", "sequence", "vector_errors", "", 0),
 ]
+# figures whose worst sample is the least
+LEAST_OVER_SAMPLES = ("margin_mv", "min_step_db")
 SIZE = (6.4, 3.2)
 DPI = 100
 SOURCES = {"schematic": ("tab:blue", "schematic"), "extracted": ("tab:red", "extracted core")}
@@ -80,7 +84,7 @@ def printed(source, bench, corner):
 def corner_values(whole_run, bench, name):
     """Return one figure at each corner, the worst of its mismatch samples where it has them.
 
-    A margin's worst is its least value, any other figure's its greatest.
+    A margin's or the smallest step's worst is its least value, any other figure's its greatest.
     """
     values = {}
     for corner in CORNERS:
@@ -89,7 +93,7 @@ def corner_values(whole_run, bench, name):
         found = [read_printed(folder).get(name) for folder in folders if os.path.isdir(folder)]
         if not found or None in found:
             sys.exit(f"{bench} at {corner}: no {name} in {whole_run}")
-        values[corner] = min(found) if name.endswith("margin_mv") else max(found)
+        values[corner] = min(found) if name in LEAST_OVER_SAMPLES else max(found)
     return values
 
 

@@ -1,6 +1,8 @@
 """Tests of the control bench figures."""
 
 import math
+import os
+import re
 
 import numpy as np
 import pytest
@@ -42,6 +44,7 @@ def test_a_falling_step_is_counted_wherever_it_sits(dip):
     result = control.figures(powers)
     assert result["nonrising_steps"] == 1
     assert result["min_step_db"] == pytest.approx(-0.5)
+    assert result["min_step_code"] == dip
 
 
 def test_short_table_fails():
@@ -84,3 +87,102 @@ def test_run_shorter_than_the_codes_fails():
 def test_dead_supply_fails():
     with pytest.raises(MeasureError):
         control.code_pae([0.0] * 16, [10.0] * 15 + [0.0])
+
+
+def settling_output(final_dbm, offsets_db, time_constant):
+    """Return an output whose power starts each code offset from its final level and decays to it."""
+    stop = control.FIRST_CODE_AT + control.CODES * control.CODE_TIME
+    time = np.linspace(0, stop, int(stop * control.CARRIER * 40))
+    index = np.clip(((time - control.FIRST_CODE_AT) // control.CODE_TIME).astype(int), 0, 15)
+    since = time - control.FIRST_CODE_AT - index * control.CODE_TIME
+    level = np.asarray(final_dbm)[index] + np.asarray(offsets_db)[index] * np.exp(-np.maximum(since, 0) / time_constant)
+    amplitude = np.sqrt(2 * control.LOAD * 1e-3 * 10 ** (level / 10))
+    return {"time": time, "v(out)": amplitude * np.sin(2 * math.pi * control.CARRIER * time)}
+
+
+def rising_table():
+    return [-40.0] + [float(code) for code in range(1, 16)]
+
+
+def window_drift(offset_db, time_constant):
+    """Return the power of the measuring window less the one before, for a decay from offset_db."""
+    window = control.PERIODS / control.CARRIER
+    late = control.SETTLE + window / 2
+    early = late - window
+    return offset_db * (math.exp(-late / time_constant) - math.exp(-early / time_constant))
+
+
+def test_settled_codes_do_not_drift():
+    columns = settling_output(rising_table(), [0.0] * 16, 1e-9)
+    drifts = control.code_drifts(columns)
+    assert max(abs(drift) for drift in drifts) < 1e-3
+
+
+@pytest.mark.parametrize("offset", [-0.3, 0.3])
+def test_drift_of_a_known_decay(offset):
+    offsets = [0.0] * 16
+    offsets[9] = offset
+    columns = settling_output(rising_table(), offsets, 6e-9)
+    drifts = control.code_drifts(columns)
+    assert drifts[9] == pytest.approx(window_drift(offset, 6e-9), rel=0.05)
+    assert abs(drifts[8]) < 1e-3
+    powers = control.code_powers(columns)
+    late = control.SETTLE + 0.5 * control.PERIODS / control.CARRIER
+    assert powers[9] - powers[8] == pytest.approx(1.0 + offset * math.exp(-late / 6e-9), abs=2e-3)
+
+
+@pytest.mark.parametrize("large, small", [(5, 11), (11, 5)])
+def test_largest_drift_is_reported_wherever_it_sits(large, small):
+    offsets = [0.0] * 16
+    offsets[large] = -0.4
+    offsets[small] = 0.2
+    columns = settling_output(rising_table(), offsets, 6e-9)
+    result = control.settling(columns, control.code_powers(columns))
+    assert result["unsettled_code"] == large
+    assert result["unsettled_db"] == pytest.approx(abs(window_drift(-0.4, 6e-9)), rel=0.05)
+
+
+def test_settling_time_of_a_known_decay():
+    # 0.2 dB decaying with 2 ns crosses 0.05 dB at 2.77 ns; the last two-period window off it ends near 3.2 ns
+    offsets = [0.0] * 16
+    offsets[12] = 0.2
+    columns = settling_output(rising_table(), offsets, 2e-9)
+    result = control.settling(columns, control.code_powers(columns))
+    assert result["settle_code"] == 12
+    assert result["settle_ns"] == pytest.approx(3.2, abs=0.45)
+
+
+def test_settling_time_of_a_clean_step_is_one_period():
+    columns = settling_output(rising_table(), [0.0] * 16, 1e-9)
+    result = control.settling(columns, control.code_powers(columns))
+    assert result["settle_ns"] == pytest.approx(1e9 / control.CARRIER, rel=0.01)
+
+
+def test_output_that_never_moves_fails():
+    columns = settling_output([10.0] * 16, [0.0] * 16, 1e-9)
+    with pytest.raises(MeasureError):
+        control.settling(columns, control.code_powers(columns))
+
+
+def test_run_that_stops_inside_the_last_window_fails():
+    columns = settling_output(rising_table(), [0.0] * 16, 1e-9)
+    keep = columns["time"] < control.FIRST_CODE_AT + 15 * control.CODE_TIME + control.SETTLE + 1e-9
+    short = {name: values[keep] for name, values in columns.items()}
+    with pytest.raises(MeasureError):
+        control.code_drifts(short)
+
+
+def test_no_room_before_the_measuring_window_fails():
+    columns = settling_output(rising_table(), [0.0] * 16, 1e-9)
+    with pytest.raises(MeasureError):
+        control.code_drifts(columns, settle=1e-9)
+
+
+def test_deck_holds_the_codes_as_the_measure_expects():
+    with open(os.path.join(os.path.dirname(__file__), "..", "benches", "control.sp")) as handle:
+        deck = handle.read()
+    parameters = dict(re.findall(r"(\w+)=(\d+(?:\.\d+)?)n\b", re.search(r"(?m)^\.param logic_rise.*$", deck)[0]))
+    assert float(parameters["code_time"]) * 1e-9 == pytest.approx(control.CODE_TIME)
+    assert float(parameters["first_code"]) * 1e-9 == pytest.approx(control.FIRST_CODE_AT)
+    stop = float(re.search(r"(?m)^tran \S+ (\d+(?:\.\d+)?)n", deck)[1]) * 1e-9
+    assert stop >= control.FIRST_CODE_AT + 15 * control.CODE_TIME + control.SETTLE + control.PERIODS / control.CARRIER

@@ -40,6 +40,12 @@ def test_least_margin_over_samples_in_either_order(tmp_path, samples):
     assert figures.corner_values(str(tmp_path), "selftest", "margin_mv")["tt"] == 55.9
 
 
+@pytest.mark.parametrize("samples", [[0.062, 0.081, 0.097], [0.097, 0.081, 0.062]])
+def test_least_step_over_samples_in_either_order(tmp_path, samples):
+    whole_run(tmp_path, "control", "min_step_db", [samples, [0.11], [0.12], [0.13], [0.14]])
+    assert figures.corner_values(str(tmp_path), "control", "min_step_db")["tt"] == 0.062
+
+
 @pytest.mark.parametrize("samples", [[0.0, 2.0, 1.0], [2.0, 1.0, 0.0]])
 def test_greatest_of_other_figures_over_samples(tmp_path, samples):
     whole_run(tmp_path, "selftest", "misreads", [[0.0], samples, [0.0], [0.0], [0.0]])

@@ -8,10 +8,14 @@ from measure import power, spectrum, wrdata
 CARRIER = 2267.52e6
 LOAD = 50.0
 CODES = 16
-CODE_TIME = 6e-9
+CODE_TIME = 22e-9
 FIRST_CODE_AT = 4e-9
-SETTLE = 2.2e-9
+SETTLE = 18.4e-9
 PERIODS = 8
+
+# settling figures: the window before the measuring one, and a finer track of each code
+TRACK_PERIODS = 2
+SETTLED_DB = 0.05
 
 
 def code_powers(columns, first=FIRST_CODE_AT, step=CODE_TIME, settle=SETTLE, periods=PERIODS):
@@ -52,6 +56,52 @@ def code_pae(powers, dc_powers):
     return result
 
 
+def code_drifts(columns, first=FIRST_CODE_AT, step=CODE_TIME, settle=SETTLE, periods=PERIODS):
+    """Return each code's power in its measuring window less the power in the window before, in dB."""
+    earlier = settle - periods / CARRIER
+    if earlier < 0:
+        raise wrdata.MeasureError("no room for a window before the measuring window")
+    late = code_powers(columns, first, step, settle, periods)
+    early = code_powers(columns, first, step, earlier, periods)
+    return [after - before for after, before in zip(late, early)]
+
+
+def settling_time(columns, code, final_dbm, first=FIRST_CODE_AT, step=CODE_TIME, settle=SETTLE,
+                  tolerance=SETTLED_DB, periods=TRACK_PERIODS):
+    """Return the time from a code's change to the end of the last short window more than tolerance off the code's power.
+
+    The track starts one window before the change, so a step larger than the tolerance always
+    counts. A code whose output never leaves the tolerance gives zero.
+    """
+    time = columns["time"]
+    duration = periods / CARRIER
+    change = first + code * step
+    last_off = None
+    start = change - duration
+    while start + duration <= change + settle + 1e-15:
+        amplitude = spectrum.tone(time, columns["v(out)"], CARRIER, start, duration)
+        if abs(amplitude) == 0 or abs(spectrum.power_dbm(amplitude, LOAD) - final_dbm) > tolerance:
+            last_off = start + duration - change
+        start += duration / periods
+    return 0.0 if last_off is None else last_off
+
+
+def settling(columns, powers):
+    """Return the settling figures of codes 1 to 15, which are judged against the code's measuring window."""
+    drifts = code_drifts(columns)
+    times = [settling_time(columns, code, powers[code]) for code in range(1, CODES)]
+    worst = max(range(1, CODES), key=lambda code: abs(drifts[code]))
+    slowest = max(range(1, CODES), key=lambda code: times[code - 1])
+    if not times[slowest - 1] > 0:
+        raise wrdata.MeasureError("no code change moved the output")
+    return {
+        "unsettled_db": abs(drifts[worst]),
+        "unsettled_code": float(worst),
+        "settle_ns": times[slowest - 1] * 1e9,
+        "settle_code": float(slowest),
+    }
+
+
 def figures(powers):
     """Return the control figures from the power of each code."""
     if len(powers) != CODES or not all(math.isfinite(power) for power in powers):
@@ -62,6 +112,7 @@ def figures(powers):
         "off_db": powers[15] - powers[0],
         "nonrising_steps": float(sum(1 for step in steps if step <= 0)),
         "min_step_db": min(steps),
+        "min_step_code": float(1 + steps.index(min(steps))),
     }
     for code, power in enumerate(powers):
         result[f"code{code}_dbm"] = power
@@ -76,6 +127,8 @@ def main():
     columns = wrdata.read(os.path.join(wrdata.run_dir(), "control.txt"), names)
     powers = code_powers(columns)
     for name, value in figures(powers).items():
+        wrdata.emit(name, value)
+    for name, value in settling(columns, powers).items():
         wrdata.emit(name, value)
     for name, value in code_pae(powers, code_dc_powers(columns, supplies)).items():
         wrdata.emit(name, value)

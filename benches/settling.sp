@@ -1,0 +1,51 @@
+belpac code-settling bench: branch 0 on and off at code 14
+
+.include ../spice/belpac_passives.spice
+.include ../spice/belpac_switch_array.spice
+.include ../spice/belpac.spice
+
+* supplies and references
+vdd vdd 0 {vdd}
+vdr vdrain 0 {vdrain}
+vb vbias 0 {vbias}
+ibias vbias ibias 20u
+vdet_ref det_ref 0 2.0
+vvref vref 0 2.08
+
+* carrier, 0 dBm available from 50 ohm
+vcarrier src 0 sin(0 0.632 2267.52e6)
+rsource src rf_src 50
+xmatch rf_src rf_in 0 belpac_input_match
+
+* code 14 from the start, branch 0 on at 30 ns and off again at 70 ns
+* 30 ns lets the carrier's own start settle first.
+.param logic_rise=100p branch_on=30n branch_off=70n
+ven0 en0_drv 0 pwl(0 0 {branch_on} 0 {branch_on+logic_rise} {vdd} {branch_off} {vdd} {branch_off+logic_rise} 0)
+ven1 en1_drv 0 {vdd}
+ven2 en2_drv 0 {vdd}
+ven3 en3_drv 0 {vdd}
+vrst rst_drv 0 0
+vclk clk_drv 0 0
+ren0 en0_drv en0 200
+ren1 en1_drv en1 200
+ren2 en2_drv en2 200
+ren3 en3_drv en3 200
+rrst rst_drv det_rst 200
+rclk clk_drv cmp_clk 200
+
+* amplifier, tank and load
+xdut rf_in drv_tank drain en0 en1 en2 en3 ibias det_ref vref det_rst cmp_clk cmp_out vdd vbias 0 belpac
+xtank drv_tank vdd 0 belpac_driver_tank
+xload drain vdrain out 0 belpac_load_network
+rload out 0 50
+ccmp_out cmp_out 0 5f
+
+.control
+set num_threads=1
+save v(out) v(xdut.rf_drive) v(xdut.arr_vcas) v(xdut.arr_drain) v(xdut.xarr.mid1)
+tran 1p 110n 0 2p
+set wr_singlescale
+set wr_vecnames
+wrdata settling.txt v(out) v(xdut.rf_drive) v(xdut.arr_vcas) v(xdut.arr_drain) v(xdut.xarr.mid1)
+.endc
+.end
