@@ -18,8 +18,9 @@ rsource src rf_src 50
 xmatch rf_src rf_in 0 belpac_input_match
 
 * logic pins through 200 ohm with 100 ps edges, counting up from code 0 at 4 ns
-* Each code is held 22 ns, because rf_drive's bias recovers from every code change with a
-* time constant of about 6 ns at ss_cold. The measure prints how far each code still moves.
+* Each code is held 22 ns, because every edge of en0 moves rf_drive's bias, which recovers
+* with a time constant of about 6 ns at ss_cold (make code_settling). The measure prints how
+* far each code still moves over its last 16 carrier periods.
 .param logic_rise=100p code_time=22n first_code=4n
 ven0 en0_drv 0 pulse(0 {vdd} {first_code+code_time} {logic_rise} {logic_rise} {code_time-logic_rise} {2*code_time})
 ven1 en1_drv 0 pulse(0 {vdd} {first_code+2*code_time} {logic_rise} {logic_rise} {2*code_time-logic_rise} {4*code_time})
