@@ -180,6 +180,38 @@ on act as current sources, and flattens towards code 15, where the array's
 on-resistance against the 20 ohm at the drain sets the loss. The model follows the
 transistors within 0.10 dB at tt.
 
+After a code change the output settles to within 0.05 dB of its new level in the times
+below (control bench, extracted core). The smallest step is from code 14 to code 15 at
+every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling to 0.05 dB
+     - Smallest step
+   * - tt
+     - 2.2 ns
+     - 0.111 dB
+   * - ss_hot
+     - 6.2 ns
+     - 0.152 dB
+   * - ss_cold
+     - 8.8 ns (9.3 ns over 6 mismatch samples)
+     - 0.103 dB (0.094 dB over 6 mismatch samples)
+   * - ff_cold
+     - 1.8 ns
+     - 0.078 dB
+   * - ff_hot
+     - 1.8 ns
+     - 0.138 dB
+
+The slow part is rf_drive, the driver's output that every unit's NOR input shares. Each
+edge of en0 couples about 13 mV into it, mostly through the drawn en0 line beside the RF
+line, and its bias divider recovers with a time constant of about 6.2 ns at ss_cold. The
+NOR switches on the low peak of rf_drive, which at ss_cold only just reaches its
+threshold, so that shift moves the output most there.
+
 Waveforms at full power
 -----------------------
 
@@ -362,9 +394,9 @@ names in lower case.
      - out, real
      - Current of each supply
 
-The outputs follow en at once. The transistors take a few nanoseconds to settle after a
-code change (the benches measure each code from 2.2 ns after its change), so add that
-delay in your own simulation where it matters. At tt the model's supply
+The outputs follow en at once. The transistors take up to 9.3 ns to settle after a code
+change (see Output power and PAE against code), so add that delay in your own simulation
+where it matters. At tt the model's supply
 currents at code 15 are 23.9 mA from vdd and 88.9 mA from vdrain, against 24.7 mA and
 90.6 mA on the extracted core, so its DC power reads about 2 % low.
 
