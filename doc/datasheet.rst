@@ -207,8 +207,9 @@ every corner.
      - 0.138 dB
 
 The slow part is rf_drive, the driver's output that every unit's NOR input shares. Each
-edge of en0 couples about 13 mV into it, mostly through the drawn en0 line beside the RF
-line, and its bias divider recovers with a time constant of about 6.2 ns at ss_cold. The
+edge of en0 couples about 13 mV into it, mostly through the 13 fF that the drawn array
+holds between the en0 line and the RF line, and its bias divider recovers with a time
+constant of about 6.2 ns at ss_cold. The
 NOR switches on the low peak of rf_drive, which at ss_cold only just reaches its
 threshold, so that shift moves the output most there.
 
