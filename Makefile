@@ -93,7 +93,7 @@ pending:
 test: deps unit pending signoff
 
 # runs outside CI, each recorded in the README
-.PHONY: window crossings gate_cost layout_picture flow model_corners datasheet minimum_clock
+.PHONY: window crossings gate_cost layout_picture flow model_corners datasheet minimum_clock driver_returns
 
 # run one bench at the corner that bounds it
 # A missed row makes signoff sim exit non-zero, so each run goes on to the next.
@@ -156,3 +156,17 @@ datasheet: deps all
 minimum_clock: deps all
 	-signoff sim signoff/belpac.toml selftest --corner ss_hot,ff_hot --samples 0 --at tclk=20n,200n -j 4 \
 	    --out build/signoff/belpac.sim.minimum_clock
+
+# run the driver's stability bench at every corner with 0.5 nH and 0.1 ohm in its returns,
+# then with each coil 10 % low and high, and keep the figures in build/driver_returns.log
+DRIVER_COILS := coil_input coil_tank coil_feed coil_load
+driver_returns: deps all
+	@mkdir -p build
+	@rm -f build/driver_returns.log
+	@for move in nominal $(DRIVER_COILS); do \
+	    at=$$( [ $$move = nominal ] || echo "--at $$move=0.9,1.1" ); \
+	    echo "driver returns: $$move"; \
+	    signoff sim estimates/belpac_driver_returns.toml stability_returns --samples 0 -j 2 $$at \
+	        --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/signoff/driver_returns.$$move \
+	        | grep '^stability_returns\|^row' | sed "s/^/$$move: /" | tee -a build/driver_returns.log || true; \
+	done

@@ -49,5 +49,17 @@ let s22_im = imag(S_2_2)
 set wr_singlescale
 set wr_vecnames
 wrdata stability.txt s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im
+
+* fine sweep around the carrier, 5 MHz steps
+sp lin 401 1.5g 3.5g
+let s11_re = real(S_1_1)
+let s11_im = imag(S_1_1)
+let s21_re = real(S_2_1)
+let s21_im = imag(S_2_1)
+let s12_re = real(S_1_2)
+let s12_im = imag(S_1_2)
+let s22_re = real(S_2_2)
+let s22_im = imag(S_2_2)
+wrdata stability_fine.txt s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im
 .endc
 .end

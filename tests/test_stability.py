@@ -84,6 +84,65 @@ def test_lossless_reflection_fails():
 def test_main_prints_the_figure(monkeypatch, tmp_path, capsys):
     source = os.path.join(CASES, "stability_unilateral.txt")
     (tmp_path / "stability.txt").write_text(open(source).read())
+    fine = os.path.join(CASES, "stability_fine_unilateral.txt")
+    (tmp_path / "stability_fine.txt").write_text(open(fine).read())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     stability.main()
-    assert "mu_min = 5" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "mu_min = 5" in out
+    # S22 0.25 on the fine sweep: mu = 0.64 / (0.25 * 0.64) = 4
+    assert "mu_fine_min = 4" in out
+
+
+def test_main_without_fine_sweep_fails(monkeypatch, tmp_path):
+    source = os.path.join(CASES, "stability_unilateral.txt")
+    (tmp_path / "stability.txt").write_text(open(source).read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        stability.main()
+
+
+def fine_columns(frequency, s22=0.2):
+    """Return a unilateral two-port (S11 0.6) on the given frequencies."""
+    size = len(frequency)
+    return {
+        "frequency": np.asarray(frequency, dtype=float),
+        "s11_re": np.full(size, 0.6),
+        "s11_im": np.zeros(size),
+        "s21_re": np.ones(size),
+        "s21_im": np.zeros(size),
+        "s12_re": np.zeros(size),
+        "s12_im": np.zeros(size),
+        "s22_re": np.full(size, s22) if np.isscalar(s22) else np.asarray(s22, dtype=float),
+        "s22_im": np.zeros(size),
+    }
+
+
+def test_fine_sweep_known_answer():
+    # 401 points of 5 MHz, S22 0.2 (mu 5) at every point but 0.5 (mu 2) near the top
+    frequency = np.linspace(1.5e9, 3.5e9, 401)
+    s22 = np.full(401, 0.2)
+    s22[380] = 0.5
+    value, at = stability.least_mu_fine(fine_columns(frequency, s22))
+    assert value == pytest.approx(2.0, rel=1e-6)
+    assert at == pytest.approx(frequency[380])
+
+
+def test_fine_sweep_worst_found_at_either_end():
+    frequency = np.linspace(1.5e9, 3.5e9, 401)
+    for index in (0, 400):
+        s22 = np.full(401, 0.2)
+        s22[index] = 0.5
+        _, at = stability.least_mu_fine(fine_columns(frequency, s22))
+        assert at == pytest.approx(frequency[index])
+
+
+@pytest.mark.parametrize(
+    "frequency",
+    [np.linspace(1.5e9, 3.5e9, 201), np.linspace(1.6e9, 3.5e9, 381), np.linspace(1.5e9, 3.4e9, 381),
+     np.linspace(3.5e9, 1.5e9, 401), np.array([2.2e9])],
+)
+def test_fine_sweep_too_coarse_or_short_fails(frequency):
+    # 10 MHz steps, a band that misses either end, a reversed sweep and a single point
+    with pytest.raises(MeasureError):
+        stability.least_mu_fine(fine_columns(frequency))

@@ -30,11 +30,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L
 C {devices/lab_pin.sym} 500 70 0 0 {name=l12 sig_type=std_logic lab=gbias}
 C {devices/lab_pin.sym} 500 130 0 0 {name=l13 sig_type=std_logic lab=vss}
 T {1.8 pF: holds the bias node at the carrier} 540 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 100 0 0 {name=R2 W=4 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 100 0 0 {name=R2 W=5 L=1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 70 0 0 {name=l14 sig_type=std_logic lab=gbias}
 C {devices/lab_pin.sym} 700 130 0 0 {name=l15 sig_type=std_logic lab=rf_in}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {gate termination, 180 ohm: sets the input match and keeps mu above 1} 740 40 0 0 0.2 0.2 {}
+T {gate termination, 145 ohm: sets the input match and keeps mu above 1.05 up to 3.5 GHz at ss_cold, where 180 ohm gave 1.042} 740 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -150 0 0 {name=R3 W=2 L=8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -180 0 0 {name=l17 sig_type=std_logic lab=drv_tank}
 C {devices/lab_pin.sym} 300 -120 0 0 {name=l18 sig_type=std_logic lab=vdd}

@@ -8,6 +8,9 @@ from measure import wrdata
 
 LOW = 0.1e9
 HIGH = 10e9
+FINE_LOW = 1.5e9
+FINE_HIGH = 3.5e9
+FINE_STEP = 5e6
 PORTS = ["s11", "s21", "s12", "s22"]
 NAMES = ["frequency"] + [f"{port}_{part}" for port in PORTS for part in ("re", "im")]
 
@@ -40,14 +43,25 @@ def least_mu(columns, low=LOW, high=HIGH):
     return float(values[worst]), float(frequency[worst])
 
 
+def least_mu_fine(columns, low=FINE_LOW, high=FINE_HIGH, step=FINE_STEP):
+    """Return the least mu of the fine sweep, after checking that no step is wider than step."""
+    frequency = columns["frequency"]
+    steps = np.diff(frequency)
+    if len(steps) == 0 or np.any(steps <= 0) or steps.max() > step * (1 + 1e-6):
+        raise wrdata.MeasureError(f"fine sweep is not ordered in steps of {step:.4g} Hz or less")
+    return least_mu(columns, low, high)
+
+
 def main():
-    """Print the least mu of one stability run."""
-    path = os.path.join(wrdata.run_dir(), "stability.txt")
-    print(f"stability: reading {path}")
-    columns = wrdata.read(path, NAMES)
-    value, frequency = least_mu(columns)
-    print(f"stability: {len(columns['frequency'])} points, least mu at {frequency / 1e9:.3g} GHz")
-    wrdata.emit("mu_min", value)
+    """Print the least mu of the coarse and the fine sweep of one stability run."""
+    for name, least, figure in (("stability.txt", least_mu, "mu_min"),
+                                ("stability_fine.txt", least_mu_fine, "mu_fine_min")):
+        path = os.path.join(wrdata.run_dir(), name)
+        print(f"stability: reading {path}")
+        columns = wrdata.read(path, NAMES)
+        value, frequency = least(columns)
+        print(f"stability: {len(columns['frequency'])} points, least mu at {frequency / 1e9:.4g} GHz")
+        wrdata.emit(figure, value)
 
 
 if __name__ == "__main__":

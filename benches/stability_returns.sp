@@ -1,0 +1,75 @@
+belpac driver stability with its ground and supply returns and the coils moved
+
+.include ../spice/belpac_passives.spice
+.include ../spice/belpac_switch_array.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vdr vdrain 0 {vdrain}
+vb vbias 0 {vbias}
+ibias vbias ibias 20u
+
+* driver returns, 0.5 nH and 0.1 ohm each
+lreturn_vdd vdd vdd_return {return_l}
+rreturn_vdd vdd_return drv_vdd {return_r}
+lreturn_vss 0 vss_return {return_l}
+rreturn_vss vss_return drv_vss {return_r}
+
+* port 1 at the 50 ohm side of the input match, its coil scaled
+vport1 rf_src 0 dc 0 ac 1 portnum=1 z0=50
+xcblock rf_src match_series belpac_lumped_cap c=5p
+xlmatch match_series rf_in belpac_coil l={8n*coil_input}
+
+* driver and its tank, returned to the board's vdd
+xdrv rf_in drv_tank rf_drive drv_vdd drv_vss belpac_driver
+xltank drv_tank vdd belpac_coil l={9.1n*coil_tank}
+
+* port 2 at rf_drive
+* A port loads its node with z0 at DC as well, so a bench blocking capacitor
+* keeps the enable inputs at their own bias and the switches off.
+vport2 port2 0 dc 0 ac 0 portnum=2 z0=50
+cblock port2 rf_drive 1
+
+* every branch enabled
+ven en_drv 0 {vdd}
+ren en_drv en 200
+xarr rf_drive en en en en vcas drain vdd 0 belpac_switch_array
+
+* cascode gate from the bias stack, drain through the load network with its coils scaled
+xbias vbias ibias vcas 0 belpac_bias
+xlfeed vdrain drain belpac_coil l={1.6n*coil_feed}
+xcdc drain load_series belpac_lumped_cap c=20p
+xlload load_series out belpac_coil l={2.1n*coil_load}
+xcload out 0 belpac_lumped_cap c=1.72p
+rload out 0 50
+
+.control
+set num_threads=1
+sp dec 40 100meg 10g
+
+* write the two-port as real and imaginary parts
+let s11_re = real(S_1_1)
+let s11_im = imag(S_1_1)
+let s21_re = real(S_2_1)
+let s21_im = imag(S_2_1)
+let s12_re = real(S_1_2)
+let s12_im = imag(S_1_2)
+let s22_re = real(S_2_2)
+let s22_im = imag(S_2_2)
+set wr_singlescale
+set wr_vecnames
+wrdata stability.txt s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im
+
+* fine sweep around the carrier, 5 MHz steps
+sp lin 401 1.5g 3.5g
+let s11_re = real(S_1_1)
+let s11_im = imag(S_1_1)
+let s21_re = real(S_2_1)
+let s21_im = imag(S_2_1)
+let s12_re = real(S_1_2)
+let s12_im = imag(S_1_2)
+let s22_re = real(S_2_2)
+let s22_im = imag(S_2_2)
+wrdata stability_fine.txt s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im
+.endc
+.end
