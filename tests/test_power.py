@@ -117,3 +117,17 @@ def test_nor_gate_stress_against_either_rail(mean, expected):
     # a drive high above vss, then one that dips below vss, so vdd minus the trough wins
     result = power.figures(columns(drive_mean=mean, drive_swing=1.1), SUPPLIES)
     assert result["vg_nor_v"] == pytest.approx(expected, abs=0.01)
+
+
+def test_drive_peaks_are_not_swapped():
+    # an asymmetric drive, 1.0 V mean with a second harmonic: top 1.6 (0.6 above), low 0.0 (1.0 below)
+    data = columns()
+    phase = 2 * math.pi * power.CARRIER * data["time"]
+    data["v(xdut.rf_drive)"] = 1.0 + 0.8 * np.sin(phase) + 0.2 * np.cos(2 * phase)
+    window = (data["time"] >= power.SETTLE) & (data["time"] <= power.SETTLE + power.PERIODS / power.CARRIER)
+    drive = data["v(xdut.rf_drive)"][window]
+    result = power.figures(data, SUPPLIES)
+    assert result["rf_drive_top_v"] == pytest.approx(drive.max(), abs=1e-9)
+    assert result["rf_drive_low_v"] == pytest.approx(drive.min(), abs=1e-9)
+    assert result["rf_drive_top_v"] == pytest.approx(1.6, abs=0.01)
+    assert result["rf_drive_low_v"] == pytest.approx(0.0, abs=0.01)

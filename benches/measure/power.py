@@ -80,6 +80,8 @@ def figures(columns, supplies, start=SETTLE, periods=PERIODS):
         "vds_cascode_v": cascode,
         "vcas_ripple_mv": 1e3 * (np.max(vcas) - np.min(vcas)),
         "vg_nor_v": nor_gate,
+        "rf_drive_top_v": float(np.max(drive)),
+        "rf_drive_low_v": float(np.min(drive)),
     }
 
 
