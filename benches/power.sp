@@ -51,7 +51,7 @@ save v(out) v(xdut.arr_drain) v(xdut.arr_vss) v(xdut.arr_vcas) v(xdut.rf_drive) 
 + v(xdut.xarr.mid7) v(xdut.xarr.mid8) v(xdut.xarr.mid9)
 + v(xdut.xarr.mid10) v(xdut.xarr.mid11) v(xdut.xarr.mid12)
 + v(xdut.xarr.mid13) v(xdut.xarr.mid14) v(xdut.xarr.mid15)
-tran 1p 20n 0 2p
+tran 1p 40n 0 2p
 set wr_singlescale
 set wr_vecnames
 wrdata power.txt v(out) v(xdut.arr_drain) v(xdut.arr_vss) v(xdut.arr_vcas) v(xdut.rf_drive) i(vdd) i(vdr) i(vb)

@@ -15,20 +15,30 @@ rreturn_vdd vdd_return drv_vdd {return_r}
 lreturn_vss 0 vss_return {return_l}
 rreturn_vss vss_return drv_vss {return_r}
 
-* port 1 at the 50 ohm side of the input match, its coil scaled
-vport1 rf_src 0 dc 0 ac 1 portnum=1 z0=50
+* swing reference
+vdet_ref det_ref 0 2.0
+
+* port 1 at the 50 ohm side of the input match, with the carrier in series for the transient, its coil scaled
+vport1 rf_port 0 dc 0 ac 1 portnum=1 z0=50
+vcarrier rf_src rf_port dc 0 sin(0 0.632 2267.52e6)
 xcblock rf_src match_series belpac_lumped_cap c=5p
 xlmatch match_series rf_in belpac_coil l={8n*coil_input}
 
 * driver and its tank, returned to the board's vdd
-xdrv rf_in drv_tank rf_drive drv_vdd drv_vss belpac_driver
+xdrv rf_in drv_tank rf_drive det_ref drv_vdd drv_vss belpac_driver
 xltank drv_tank vdd belpac_coil l={9.1n*coil_tank}
 
 * port 2 at rf_drive
 * A port loads its node with z0 at DC as well, so a bench blocking capacitor
 * keeps the enable inputs at their own bias and the switches off.
+* The port is left open through rport2 during the transient.
 vport2 port2 0 dc 0 ac 0 portnum=2 z0=50
-cblock port2 rf_drive 1
+rport2 port2 port2_block 1e12
+cblock port2_block rf_drive 1
+
+* hold for the swing loop's control node, open during the transient
+vhold hold 0 dc 0
+rhold hold xdrv.trim 1e12
 
 * every branch enabled
 ven en_drv 0 {vdd}
@@ -45,6 +55,15 @@ rload out 0 50
 
 .control
 set num_threads=1
+
+* run the carrier until the swing loop settles, then hold its control node there
+* Without the carrier the loop sits at its rail, so the S-parameters are taken at the loop's carrier state.
+tran 2p 30n 0 2p
+meas tran trim_hold avg v(xdrv.trim) from=25n to=30n
+echo "trim_hold_v = $&trim_hold"
+alter vhold dc = $&trim_hold
+alter rhold = 1e-3
+alter rport2 = 1e-3
 sp dec 40 100meg 10g
 
 * write the two-port as real and imaginary parts

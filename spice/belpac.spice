@@ -3,7 +3,7 @@
 .subckt belpac rf_in drv_tank drain en0 en1 en2 en3 ibias det_ref vref det_rst cmp_clk cmp_out vdd vbias vss
 
 * carrier path
-xdrv rf_in drv_tank rf_drive vdd vss belpac_driver
+xdrv rf_in drv_tank rf_drive det_ref vdd vss belpac_driver
 xarr rf_drive en0 en1 en2 en3 arr_vcas arr_drain vdd arr_vss belpac_switch_array
 
 * drawn metal of the switch array, from the layout script

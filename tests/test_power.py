@@ -14,7 +14,7 @@ PERIOD = 1 / power.CARRIER
 def columns(amplitude=2.0, peak_unit=3, peak=1.6, drain_peak=5.0, drive_mean=1.0, drive_swing=1.1,
             second=0.2, third=0.02):
     """Return bench columns with known figures, the harmonics given as fractions of the carrier."""
-    time = np.linspace(0, 30e-9, 30000)
+    time = np.linspace(0, 40e-9, 40000)
     phase = 2 * math.pi * power.CARRIER * time
     data = {
         "time": time,

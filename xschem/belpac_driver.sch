@@ -7,6 +7,7 @@ E {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=rf_in}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=drv_tank}
 C {devices/opin.sym} -400 -340 0 0 {name=p3 lab=rf_drive}
+C {devices/ipin.sym} -400 -250 0 0 {name=p6 lab=det_ref}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -150 0 0 {name=M1 W=150 L=0.5 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -58,3 +59,103 @@ C {devices/lab_pin.sym} 1100 -180 0 0 {name=l27 sig_type=std_logic lab=rf_drive}
 C {devices/lab_pin.sym} 1100 -120 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 -150 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {output bias, lower: same width and material as R4, so the ratio holds at every corner} 1140 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 350 0 0 {name=R6 W=1 L=9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 320 0 0 {name=l101 sig_type=std_logic lab=det_ref}
+C {devices/lab_pin.sym} 0 380 0 0 {name=l102 sig_type=std_logic lab=level}
+C {devices/lab_pin.sym} -20 350 0 0 {name=l103 sig_type=std_logic lab=vss}
+T {level divider, upper: with R7, 0.785 of det_ref (1.57 V), which puts the top of rf_drive at about 1.83 V} 40 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 350 0 0 {name=R7 W=1 L=36 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 320 0 0 {name=l104 sig_type=std_logic lab=level}
+C {devices/lab_pin.sym} 200 380 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 350 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {level divider, lower: same material as R6, so the ratio holds at every corner} 240 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 350 0 0 {name=M3 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 320 0 0 {name=l107 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 350 0 0 {name=l108 sig_type=std_logic lab=rf_drive}
+C {devices/lab_pin.sym} 420 380 0 0 {name=l109 sig_type=std_logic lab=peak}
+C {devices/lab_pin.sym} 420 350 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {peak follower: low Vt leaves the error pair room to work at 1.62 V} 440 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 350 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 320 0 0 {name=l111 sig_type=std_logic lab=peak}
+C {devices/lab_pin.sym} 600 380 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {peak hold, 0.2 pF} 640 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 350 0 0 {name=R8 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 320 0 0 {name=l113 sig_type=std_logic lab=peak}
+C {devices/lab_pin.sym} 800 380 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 350 0 0 {name=l115 sig_type=std_logic lab=vss}
+T {peak bleed, about 20 kohm} 840 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 350 0 0 {name=M4 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 320 0 0 {name=l116 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 350 0 0 {name=l117 sig_type=std_logic lab=level}
+C {devices/lab_pin.sym} 1020 380 0 0 {name=l118 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 1020 350 0 0 {name=l119 sig_type=std_logic lab=vss}
+T {replica follower: the same device and bleed as M3, so its Vgs cancels} 1040 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 350 0 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 320 0 0 {name=l120 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 1200 380 0 0 {name=l121 sig_type=std_logic lab=vss}
+T {replica hold, matches C4} 1240 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 350 0 0 {name=R9 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 320 0 0 {name=l122 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 1400 380 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 350 0 0 {name=l124 sig_type=std_logic lab=vss}
+T {replica bleed, matches R8} 1440 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M5 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l125 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l126 sig_type=std_logic lab=peak}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l127 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {error pair, peak side} 40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=M6 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 570 0 0 {name=l129 sig_type=std_logic lab=trim}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l130 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 220 630 0 0 {name=l131 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 220 600 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {error pair, replica side} 240 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=R10 W=1 L=8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 570 0 0 {name=l133 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 400 630 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l135 sig_type=std_logic lab=vss}
+T {pair tail, about 2.7 kohm} 440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M7 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 570 0 0 {name=l136 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l137 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l138 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l139 sig_type=std_logic lab=vdd}
+T {mirror load, diode side: 10 um keeps the pair out of triode at ss_cold} 640 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M8 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 570 0 0 {name=l140 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l141 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l142 sig_type=std_logic lab=trim}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l143 sig_type=std_logic lab=vdd}
+T {mirror load, output side} 840 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 600 0 0 {name=R11 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 570 0 0 {name=l144 sig_type=std_logic lab=trim}
+C {devices/lab_pin.sym} 1000 630 0 0 {name=l145 sig_type=std_logic lab=zero}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {compensation zero, about 20 kohm: damps the slow mode of the bias shift} 1040 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=C6 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 570 0 0 {name=l147 sig_type=std_logic lab=zero}
+C {devices/lab_pin.sym} 1200 630 0 0 {name=l148 sig_type=std_logic lab=vss}
+T {integrator, 0.45 pF} 1240 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 850 0 0 {name=R12 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 820 0 0 {name=l149 sig_type=std_logic lab=rf_drive}
+C {devices/lab_pin.sym} 0 880 0 0 {name=l150 sig_type=std_logic lab=shift}
+C {devices/lab_pin.sym} -20 850 0 0 {name=l151 sig_type=std_logic lab=vss}
+T {bias shift, about 20 kohm: with M9 fully on it lowers rf_drive by about 0.13 V and no more} 40 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 850 0 0 {name=M9 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 820 0 0 {name=l152 sig_type=std_logic lab=shift}
+C {devices/lab_pin.sym} 180 850 0 0 {name=l153 sig_type=std_logic lab=trim}
+C {devices/lab_pin.sym} 220 880 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 850 0 0 {name=l155 sig_type=std_logic lab=vss}
+T {bias shift switch: low Vt, so it acts before M10 and the slow corners keep their full swing} 240 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 850 0 0 {name=M10 W=40 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 820 0 0 {name=l156 sig_type=std_logic lab=gbias}
+C {devices/lab_pin.sym} 380 850 0 0 {name=l157 sig_type=std_logic lab=trim}
+C {devices/lab_pin.sym} 420 880 0 0 {name=l158 sig_type=std_logic lab=throttle}
+C {devices/lab_pin.sym} 420 850 0 0 {name=l159 sig_type=std_logic lab=vss}
+T {driver throttle: thick Vt, so it acts only after the shift is used up} 440 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 850 0 0 {name=R13 W=1 L=1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 820 0 0 {name=l160 sig_type=std_logic lab=throttle}
+C {devices/lab_pin.sym} 600 880 0 0 {name=l161 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 850 0 0 {name=l162 sig_type=std_logic lab=vss}
+T {throttle degeneration, about 0.5 kohm: sets the loop gain} 640 790 0 0 0.2 0.2 {}

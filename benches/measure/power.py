@@ -10,7 +10,7 @@ from measure import spectrum, wrdata
 CARRIER = 2267.52e6
 LOAD = 50.0
 AVAILABLE_INPUT_MW = 1.0
-SETTLE = 6e-9
+SETTLE = 26e-9
 PERIODS = 30
 UNITS = 15
 DRAIN_SUPPLY = "vdr"
