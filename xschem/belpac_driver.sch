@@ -59,11 +59,11 @@ C {devices/lab_pin.sym} 1100 -180 0 0 {name=l27 sig_type=std_logic lab=rf_drive}
 C {devices/lab_pin.sym} 1100 -120 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 -150 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {output bias, lower: same width and material as R4, so the ratio holds at every corner} 1140 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 350 0 0 {name=R6 W=1 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 350 0 0 {name=R6 W=1 L=9.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 320 0 0 {name=l101 sig_type=std_logic lab=det_ref}
 C {devices/lab_pin.sym} 0 380 0 0 {name=l102 sig_type=std_logic lab=level}
 C {devices/lab_pin.sym} -20 350 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {level divider, upper: with R7, 0.785 of det_ref (1.57 V), which puts the top of rf_drive at about 1.83 V} 40 290 0 0 0.2 0.2 {}
+T {level divider, upper: with R7, 0.777 of det_ref (1.55 V). The peak follower reads about 0.28 V low, so the top of rf_drive sits near 1.80 to 1.87 V over the corners} 40 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 350 0 0 {name=R7 W=1 L=36 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 320 0 0 {name=l104 sig_type=std_logic lab=level}
 C {devices/lab_pin.sym} 200 380 0 0 {name=l105 sig_type=std_logic lab=vss}
