@@ -1,4 +1,4 @@
-belpac start-up bench: supplies, references and carrier rising from zero together
+belpac start-up bench: vdd, vdrain, references, enables and carrier rising from zero together
 
 .include ../spice/belpac_passives.spice
 .include ../spice/belpac_switch_array.spice
@@ -9,11 +9,13 @@ belpac start-up bench: supplies, references and carrier rising from zero togethe
 .include ../build/netlist/belpac_comparator.spice
 
 * supplies and references, rising from zero in 5 ns
+* The bias rail and its bench current are on from the start: 20 uA charges the 204 pF vcas
+* MIM over some 20 us, far longer than this run.
 .param ramp=5n
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vdr vdrain 0 pwl(0 0 {ramp} {vdrain})
-vb vbias 0 pwl(0 0 {ramp} {vbias})
-ibias vbias ibias pwl(0 0 {ramp} 20u)
+vb vbias 0 {vbias}
+ibias vbias ibias 20u
 vdet_ref det_ref 0 pwl(0 0 {ramp} 2.0)
 vvref vref 0 pwl(0 0 {ramp} 2.08)
 
