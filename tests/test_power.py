@@ -14,7 +14,7 @@ PERIOD = 1 / power.CARRIER
 def columns(amplitude=2.0, peak_unit=3, peak=1.6, drain_peak=5.0, drive_mean=1.0, drive_swing=1.1,
             second=0.2, third=0.02):
     """Return bench columns with known figures, the harmonics given as fractions of the carrier."""
-    time = np.linspace(0, 30e-9, 30000)
+    time = np.linspace(0, 40e-9, 40000)
     phase = 2 * math.pi * power.CARRIER * time
     data = {
         "time": time,
@@ -98,8 +98,8 @@ def test_cascode_stress_is_drain_less_middle():
 
 def test_rf_drive_peaks():
     result = power.figures(columns(drive_mean=1.0, drive_swing=0.8), SUPPLIES)
-    assert result["rf_top_v"] == pytest.approx(1.8, abs=0.01)
-    assert result["rf_low_v"] == pytest.approx(0.2, abs=0.01)
+    assert result["rf_drive_top_v"] == pytest.approx(1.8, abs=0.01)
+    assert result["rf_drive_low_v"] == pytest.approx(0.2, abs=0.01)
     assert result["vg_nor_v"] == pytest.approx(1.8, abs=0.01)
     result = power.figures(columns(drive_mean=0.8, drive_swing=0.9), SUPPLIES)
     # the low peak at -0.1 V puts 1.9 V across the pull-up's gate
@@ -151,3 +151,17 @@ def test_nor_gate_stress_against_either_rail(mean, expected):
     # a drive high above vss, then one that dips below vss, so vdd minus the trough wins
     result = power.figures(columns(drive_mean=mean, drive_swing=1.1), SUPPLIES)
     assert result["vg_nor_v"] == pytest.approx(expected, abs=0.01)
+
+
+def test_drive_peaks_are_not_swapped():
+    # an asymmetric drive, 1.0 V mean with a second harmonic: top 1.6 (0.6 above), low 0.0 (1.0 below)
+    data = columns()
+    phase = 2 * math.pi * power.CARRIER * data["time"]
+    data["v(xdut.rf_drive)"] = 1.0 + 0.8 * np.sin(phase) + 0.2 * np.cos(2 * phase)
+    window = (data["time"] >= power.SETTLE) & (data["time"] <= power.SETTLE + power.PERIODS / power.CARRIER)
+    drive = data["v(xdut.rf_drive)"][window]
+    result = power.figures(data, SUPPLIES)
+    assert result["rf_drive_top_v"] == pytest.approx(drive.max(), abs=1e-9)
+    assert result["rf_drive_low_v"] == pytest.approx(drive.min(), abs=1e-9)
+    assert result["rf_drive_top_v"] == pytest.approx(1.6, abs=0.01)
+    assert result["rf_drive_low_v"] == pytest.approx(0.0, abs=0.01)

@@ -10,7 +10,7 @@ from measure import spectrum, wrdata
 CARRIER = 2267.52e6
 LOAD = 50.0
 AVAILABLE_INPUT_MW = 1.0
-SETTLE = 6e-9
+SETTLE = 26e-9
 PERIODS = 30
 UNITS = 15
 DRAIN_SUPPLY = "vdr"
@@ -88,8 +88,8 @@ def figures(columns, supplies, start=SETTLE, periods=PERIODS):
         "vcas_v": float(np.mean(vcas)),
         "vcas_ripple_mv": 1e3 * (np.max(vcas) - np.min(vcas)),
         "vg_nor_v": nor_gate,
-        "rf_top_v": float(np.max(drive)),
-        "rf_low_v": float(np.min(drive)),
+        "rf_drive_top_v": float(np.max(drive)),
+        "rf_drive_low_v": float(np.min(drive)),
     }
 
 
