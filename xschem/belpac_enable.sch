@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 720 -180 0 0 {name=l26 sig_type=std_logic lab=vdrain}
 C {devices/lab_pin.sym} 680 -150 0 0 {name=l27 sig_type=std_logic lab=nor}
 C {devices/lab_pin.sym} 720 -150 0 0 {name=l28 sig_type=std_logic lab=vdrain}
 T {first taper stage, fan-out about 3 from the NOR, on the drain supply so that vdd ripple does not move its edges} 740 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 50 0 0 {name=M8 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 50 0 0 {name=M8 W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 20 0 0 {name=l29 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 720 80 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 50 0 0 {name=l31 sig_type=std_logic lab=nor}
