@@ -221,3 +221,107 @@ cases).
        nets and each unit's middle node, named midN at the array level. The layout
        fault swaps two branches' enable lines and is caught by LVS.
      - LVS and the faults check of `signoff run signoff/belpac_switch_array.toml`
+
+Third round
+-----------
+
+After the drawn core, the model, the sequencer and the datasheet, the whole sign-off run was
+repeated, the benches were run at extra points on the extracted core, the netlists, layout
+script and benches were read, the model and sequencer were used in a chip testbench, and the
+plan's drive-path section was read again. X cases come from the built design, Y cases from
+the plan. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - X1
+     - The control bench judged code steps on windows that had not settled: 0.004 dB for
+       14 to 15 at ss_cold on the extracted core, two of six samples not monotonic.
+     - high
+     - The cause was the en0 line's 12.9 fF into the RF line. Codes are held 22 ns and the
+       bench prints how far each code still moves. The RF line is shielded.
+     - control bench, own rows min_step and control_settled; six samples at ss_cold
+   * - X2
+     - Drawing cost 0.9 dB of full power at ss_cold.
+     - medium
+     - The wiring on each drive node is budgeted in the drive-path note. The drain gained
+       about 100 fF in the redraw, and the chain's nodes did not get smaller.
+     - power bench on both views
+   * - X3
+     - The vcas path's resistance sat between the bias stack and the MIM, and was counted
+       without risers and vias.
+     - medium
+     - Each gate row lands on a pad of several cuts from a fourth-metal riser. The script
+       prints the path at the kit's high values (0.249 ohm, over the 0.05 ohm budget).
+       Each unit's share in its gate path costs 0.03 dB at ss_hot and ff_cold.
+     - ``make vcas_cost``
+   * - X4
+     - Split supplies were never run.
+     - medium
+     - Three crossings put vdd and vdrain at opposite ends, on the extracted core.
+     - ``make crossings``, not yet run on the final design
+   * - X5
+     - The driver's mu margin was nil and shown only with ideal returns.
+     - medium
+     - Gate termination 145 ohm, fine sweep 1.5 to 3.5 GHz in 5 MHz steps held at 1.05,
+       and a run with 0.5 nH and 0.1 ohm returns and coils moved 10 %.
+     - stability bench, own row driver_stability_fine; ``make driver_returns``
+   * - X6
+     - The model gave zero outputs in Icarus with en fixed from time zero, and did not lint.
+     - high
+     - Continuous assignments from functions, a fixed-code instance in its bench, and the
+       Verilator lint in the unit tests. The gate drive is split between vdd and vdrain.
+     - model bench; ``tests/test_model.py``
+   * - X7
+     - The datasheet left the tester's procedure open.
+     - medium
+     - The self-test section gives the two runs, the clock and edge of each bit and reset.
+     - seqbench reads a dead and a stuck-on branch with that procedure
+   * - X8
+     - vcas departed from the block description without saying so.
+     - low
+     - The power bench prints vcas_v.
+     - power bench
+   * - X9
+     - The model is fitted to the run that judges it.
+     - medium
+     - Not changed here. It is the model's next step.
+     - open
+   * - X10
+     - The NOR's RF input was overstressed at four of five corners.
+     - high
+     - A peak loop holds rf_drive's top against det_ref, first lowering the NOR's bias and
+       then throttling the driver.
+     - power bench, nor_input_stress; loopstep and startup benches
+   * - Y1
+     - Edge times under-predict the sideband by 0.5 to 0.6 dB.
+     - high
+     - Phase is read by I/Q over each carrier period, and the design is judged on the ripple
+       bench's sideband.
+     - ripple bench
+   * - Y2
+     - A swing that follows the tank's resistance cannot hold the rf_drive window.
+     - high
+     - The loop's level comes from det_ref through a resistor ratio.
+     - power bench at the passives crossings
+   * - Y3
+     - Only a quiet supply for the inverters can close the sidebands.
+     - high
+     - The inverters run from vdrain through a core pin of their own with 50 pF of MIM.
+     - ripple bench
+   * - Y4
+     - That move puts the sensitivity onto vdrain.
+     - medium
+     - A second ripple deck on vdrain, with a stretch row at -30 dBc.
+     - ripple_vdrain bench
+   * - Y5
+     - Model supply sensitivities from the unit's block run would read optimistic.
+     - medium
+     - Not built here. It belongs to the model's phase-modulated spectrum.
+     - open

@@ -256,3 +256,46 @@ The tester inside the d_cosim wrapper first set rst_n low by its initial value. 
 sequencer's asynchronous reset waits for a falling edge, which an initial value at time
 zero does not give, so en stayed unknown until the first clock. The wrapper now drives
 rst_n low with a zero delay, after every process has started, and releases it at 5 ns.
+
+Drawn chain slower with the NOR below the taper's supply
+--------------------------------------------------------
+
+With the two taper inverters moved onto vdrain, full power at ss_hot on the extracted core
+fell from 17.37 to 17.20 dBm. At ss_hot the NOR's output swings only to vdd (1.62 V) into an
+inverter on 1.71 V, so the taper's trip point sits higher in the NOR's swing and the gate's
+duty shrinks. A 6 um pull-down in the first taper stage restored 17.48 dBm but took DC power
+at tt to 218 mW, and to 225 mW with the driver's peak loop. The final design keeps 5 um, and
+the peak loop's lower NOR bias gives back the power (17.52 dBm at ss_hot, 214 mW at tt).
+
+MIM columns joined through the bottom plate
+-------------------------------------------
+
+The first vdrain MIM joined its two columns' top plates with one fourth-metal rectangle, and
+LVS found vdrain shorted to vss. The kit's generator draws a bottom-plate contact strip on
+fourth metal between the columns. The columns are now joined on fifth metal, as the vcas MIM
+is.
+
+Wide ground sheet beside the moved RF line
+------------------------------------------
+
+Moving the RF line down to make room for its shield put it 0.3 um from the third-metal
+ground sheet under the enable cells, which is wider than 3 um and needs 0.4 um (met3.3d).
+The line was raised by 0.1 um and the shield narrowed to 0.4 um.
+
+Enable edge kicking the NOR bias
+--------------------------------
+
+On the extracted core the control bench read the 14 to 15 step as 0.004 dB at ss_cold. The
+en0 line ran beside the RF line with 12.9 fF between them, so every en0 edge kicked rf_drive
+by about 12 mV, which its bias divider took some 6 ns to forget. The control bench now holds
+each code 22 ns and prints how far each code still moves, and the RF line is shielded by a
+grounded line (0.43 fF left).
+
+Swing loop starved, then oscillating
+------------------------------------
+
+The driver's first peak loop used a thick follower and a thin pair, which had no headroom at
+1.62 V, so it never engaged. Low-Vt devices fixed that, after which the undegenerated throttle
+with a small integrator oscillated at about 18 ns. Source degeneration and a 20 kohm zero
+cured it. Throttling the driver alone cost ss_cold 2 dB, so the loop first lowers the NOR's
+bias and throttles the driver only after that.

@@ -1,0 +1,152 @@
+Drive path
+==========
+
+The drive path carries the carrier from the driver's output (rf_drive) through each unit's
+NOR, which stays on vdd, and two taper inverters, which run from the drain supply through
+the core's own vdrain pin, to the thin switch's gate. The drain and the load network follow.
+In the first design every stage of the enable cell ran from vdd, so 50 mVpp of vdd ripple
+moved the switch gate's edges by some 0.2 ps/mV at ss_cold and the sidebands reached
+-27.8 dBc. Moving the two inverters onto vdrain takes that share off vdd. A peak loop in the
+driver holds rf_drive's top against det_ref, so the NOR's thin RF input stays under its
+1.88 V budget at every corner.
+
+How the figures are made
+------------------------
+
+Both ripple benches (``ripple`` with the ripple on vdd, ``ripple_vdrain`` with it on
+vdrain) save rf_drive and unit 1's NOR output (nor1), first taper node (taper1) and switch
+gate (gate1), all named at the array level so that the extracted netlist carries them, with
+the drain and the load. ``benches/measure/ripple.py`` reads the phase of each node's carrier
+fundamental by I/Q over every whole carrier period of one ripple period, and prints the
+amplitude of the delay modulation per mV of ripple peak (``NODE_ps_per_mv``) with its angle
+against the ripple (``NODE_deg``, 180 degrees when the node gets earlier as the supply
+rises). It also prints the phase and amplitude parts of the sideband that the output's
+modulation predicts, and the gate's 10 to 90 % edges and its duty at half of vdrain. Unit 1
+sits at the row's centre. The wiring capacitance is the sum of every extracted capacitor on
+the net.
+
+Budget on vdd
+-------------
+
+Each figure below was made by ``signoff sim signoff/belpac.toml ripple --corner C --samples 0``
+on the extracted core. The first design is the array and enable cell of the last release,
+with the same probes added; the second design column is the redrawn array with the tapers on
+vdrain, before the driver's peak loop was merged. The whole sign-off run of the final design
+prints the same figures in its ripple bench, and the README records them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node, ps per mV of vdd
+     - First design, ss_cold
+     - Second design, ss_cold
+     - First design, ff_cold
+     - Second design, ff_cold
+   * - rf_drive
+     - 0.010
+     - 0.009
+     - 0.010
+     - 0.010
+   * - NOR output
+     - 0.041
+     - 0.037
+     - 0.023
+     - 0.026
+   * - First taper node
+     - 0.137
+     - 0.130
+     - 0.047
+     - 0.038
+   * - Switch gate
+     - 0.207
+     - 0.103
+     - 0.074
+     - 0.040
+   * - Drain
+     - 0.210
+     - 0.093
+     - 0.072
+     - 0.037
+   * - Load
+     - 0.210
+     - 0.093
+     - 0.073
+     - 0.037
+   * - Sideband, measured
+     - -27.76 dBc
+     - -32.25 dBc
+     - -37.65 dBc
+     - -43.20 dBc
+   * - Phase part, from the load's delay
+     - -28.55 dBc
+     - -35.62 dBc
+     - -37.77 dBc
+     - -43.51 dBc
+   * - Amplitude part
+     - -38.41 dBc
+     - -36.23 dBc
+     - -66.10 dBc
+     - -64.79 dBc
+   * - Gate rise and fall, 10 to 90 %
+     - 102 and 62 ps
+     - 74 and 54 ps
+     - 47 and 33 ps
+     - 54 and 38 ps
+   * - Gate duty at half of vdrain
+     - 44.8 %
+     - 44.9 %
+     - 53.2 %
+     - 55.8 %
+
+The second design's column was taken with the first taper stage's pull-down at 6 um. The
+final design keeps it at 5 um, because 6 um took DC power at tt to 225 mW once the peak loop
+was in. Note that the first taper node still moves with vdd although it runs from vdrain,
+because the NOR's output swings to vdd. The last inverter then takes back part of that
+movement, and on the second design the amplitude part of the sideband is as large as the
+phase part at ss_cold.
+
+With the same ripple on vdrain the second design gives -32.36 dBc at ss_cold and
+-38.47 dBc at ff_cold, most of it at the drain (0.129 ps/mV at ss_cold), against a budget
+of -30 dBc (``ripple_vdrain`` at ss_cold and ff_cold, before the peak loop).
+
+Wiring capacitance
+------------------
+
+Extraction adds the capacitance below to each node (fF, ``make extracted``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - First design
+     - Second design
+   * - rf_drive inside the array, all 15 NOR inputs
+     - 107
+     - 111
+   * - NOR output, unit 1
+     - 11.5
+     - 11.8
+   * - First taper node, unit 1
+     - 12.1
+     - 12.7
+   * - Switch gate, unit 1
+     - 31.0
+     - 30.8
+   * - Drain
+     - 1006
+     - 1106
+
+The split n-well, which the vdd NOR and the vdrain taper need, lengthens the row from 210 to
+232.5 um even with every other unit mirrored, and the multi-cut vcas risers sit under the
+drain bus, so the drain gains about 100 fF. The RF line is now shielded from the enable
+lines by a grounded third-metal line, which cut the en0 to RF coupling from 12.9 to 0.43 fF.
+The chain's own nodes did not get smaller.
+
+rf_drive against the NOR's trip point
+-------------------------------------
+
+The NOR's trip point in an enabled unit comes from a DC sweep (``make nor_trip``): 0.743 V
+at ss_cold, 0.869 V at tt and 0.932 V at ff_cold (0.46 to 0.50 of vdd). The peak loop sets
+rf_drive's top near 1.81 to 1.86 V at every corner, and at ss_cold the low peak reaches
+about -0.09 V, well below the trip point, so the NOR still switches fully there. The
+power bench prints both peaks (``rf_drive_top_v``, ``rf_drive_low_v``).

@@ -23,6 +23,33 @@ the thick device takes the drain swing of about three times the drain supply.
 
 ## Results
 
+### Second drive-path design
+
+The enable cells' two taper inverters now run from the drain supply through a core pin of
+their own (vdrain, with 50 pF of MIM in the core), while the NOR stays on vdd. A peak loop in
+the driver holds rf_drive's top against det_ref. The array was redrawn for the split n-well
+(every other unit mirrored, 15.5 um pitch), the vdrain MIM, multi-cut vcas risers and a
+grounded shield beside the RF line. The figures below come from single runs on the final
+design (extracted core, no mismatch) unless the run says otherwise, and
+[the drive-path note](doc/drive_path.rst) gives the per-node budget. The table after this one
+is from the last whole sign-off run of the first design, and the last whole run of this
+design is described in the section on CI below.
+
+| Figure | Limit or budget | Result | Where | Source | Run |
+|---|---|---|---|---|---|
+| Output power, code 15 | 17 dBm or more | 18.90 dBm, 17.52 dBm | tt, ss_hot | extracted core | `signoff sim signoff/belpac.toml power --corner tt,ss_hot --samples 0` |
+| DC power, all supplies | 220 mW or less | 214.2 mW | tt | extracted core | same run |
+| NOR RF input against either rail | 1.98 V (budget 1.88 V) | 1.84 V (tt), 1.82 V (ss_hot), 1.861 V worst (ff_hot, driver's run before the array's last change) | every corner | extracted core | same run; the driver's power runs at five corners |
+| Sidebands, 50 mVpp on vdd | -30 dBc (aim -30.5) | -32.25 dBc | ss_cold, before the peak loop | extracted core | `signoff sim signoff/belpac.toml ripple --corner ss_cold --samples 0` |
+| Sidebands, 50 mVpp on vdrain | -30 dBc budget (stretch row) | -32.36 dBc | ss_cold, before the peak loop | extracted core | `ripple_vdrain` at ss_cold |
+| Smallest code step, 6 mismatch samples | 0.03 dB (own row) | 0.094 to 0.113 dB, always 14 to 15 | ss_cold, before the shield and loop | extracted core | `signoff sim signoff/belpac.toml control --corner ss_cold --samples 6 -j 2` |
+| Settling after a code change, to 0.05 dB | none | 1.8 (ff) to 8.8 ns (ss_cold) | every corner, before the shield | extracted core | control bench at each corner |
+| Driver mu, fine sweep 1.5 to 3.5 GHz | 1.05 (own row) | 1.063 | ss_cold | extracted core | stability bench |
+| vcas path at the kit's high values | 0.05 ohm budget | 0.249 ohm (missed budget) | | drawn metal | `make layout` |
+| Drain bus and source return, high values | 0.1 ohm budget | 0.094 and 0.106 ohm (source return over) | | drawn metal | `make layout` |
+| Cost of each unit's vcas path share | none | 0.028 dB (ss_hot), 0.026 dB (ff_cold); stress within 0.03 V | ss_hot, ff_cold | schematic | `make vcas_cost` |
+
+
 The switch array is drawn (`layout/belpac_switch_array.tcl`) and extracted with
 capacitance only. Every whole-amplifier bench of `signoff/belpac.toml` simulates that
 extracted array with the driver, bias stack, detector and comparator as schematics and
@@ -61,8 +88,7 @@ signoff/belpac.toml` (the run that CI makes).
 | Drain peak over every code change | 6.5 V or less | 5.18 V | ff_cold | extracted core | `signoff run` |
 | NOR RF input against either rail | 1.98 V or less | 2.46 V (missed) | ff_cold | extracted core | `signoff run` |
 | Model against transistors, largest error over codes 1 to 15 | 0.7 dB or less | 0.10 dB (code 15) | tt | model and extracted core | `signoff run` (model bench) |
-| Model against transistors, other corners | none (only tt is compared by the specification) | 0.44 to 0.74 dB | ff_cold to ss_cold | model and extracted core | `make minimum_clock` | The self-test at the least test clock, 5 MHz, and at 50 MHz, at ss_hot and ff_hot, without mismatch |
-| `make model_corners` |
+| Model against transistors, other corners | none (only tt is compared by the specification) | 0.44 to 0.74 dB | ff_cold to ss_cold | model and extracted core | `make model_corners` |
 | Failed checks of the sequencer bench | 0 | 0 | | RTL in Icarus, with the model | `signoff run` (seqbench) |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus | `signoff run` (seqbench) |
 | Router violations of the sequencer | 0 | 0 | | routed netlist | `signoff run` (flow) |
