@@ -39,8 +39,8 @@ design is described in the section on CI below.
 |---|---|---|---|---|---|
 | Output power, code 15 | 17 dBm or more | 18.90 dBm, 17.52 dBm | tt, ss_hot | extracted core | `signoff sim signoff/belpac.toml power --corner tt,ss_hot --samples 0` |
 | DC power, all supplies | 220 mW or less | 214.2 mW | tt | extracted core | same run |
-| NOR RF input against either rail | 1.98 V (budget 1.88 V) | 1.84 V (tt), 1.82 V (ss_hot), 1.861 V worst (ff_hot, driver's run before the array's last change) | every corner | extracted core | same run; the driver's power runs at five corners |
-| Sidebands, 50 mVpp on vdd | -30 dBc (aim -30.5) | -32.25 dBc | ss_cold, before the peak loop | extracted core | `signoff sim signoff/belpac.toml ripple --corner ss_cold --samples 0` |
+| NOR RF input against either rail | 1.98 V (budget 1.88 V) | 1.861 V worst (ff_hot); full power 17.52 to 19.98 dBm | every corner | extracted core | the power bench of `signoff run signoff/belpac.toml` on the final design, read from its run folder before the run ended |
+| Sidebands, 50 mVpp on vdd | -30 dBc (aim -30.5) | -33.40 dBc worst (-33.87 tt, -34.76 ss_hot, -41.10 ff_cold, -37.97 ff_hot) | ss_cold | extracted core | the ripple bench of `signoff run signoff/belpac.toml` on the final design, read from its run folder before the run ended |
 | Sidebands, 50 mVpp on vdrain | -30 dBc budget (stretch row) | -32.36 dBc | ss_cold, before the peak loop | extracted core | `ripple_vdrain` at ss_cold |
 | Smallest code step, 6 mismatch samples | 0.03 dB (own row) | 0.094 to 0.113 dB, always 14 to 15 | ss_cold, before the shield and loop | extracted core | `signoff sim signoff/belpac.toml control --corner ss_cold --samples 6 -j 2` |
 | Settling after a code change, to 0.05 dB | none | 1.8 (ff) to 8.8 ns (ss_cold) | every corner, before the shield | extracted core | control bench at each corner |
