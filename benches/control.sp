@@ -17,11 +17,14 @@ vcarrier src 0 sin(0 0.632 2267.52e6)
 rsource src rf_src 50
 xmatch rf_src rf_in 0 belpac_input_match
 
-* logic pins through 200 ohm with 100 ps edges, counting up from code 0 at 4 ns
-* Each code is held 22 ns, because every edge of en0 moves rf_drive's bias, which recovers
-* with a time constant of about 6 ns at ss_cold (make code_settling). The measure prints how
-* far each code still moves over its last 16 carrier periods.
-.param logic_rise=100p code_time=22n first_code=4n
+* logic pins through 200 ohm with 100 ps edges, counting up from code 0 at 34 ns
+* Code 0 holds from power-up to 56 ns, because the swing loop takes about 50 ns to start
+* at ss_cold (startup bench); measured from 26 ns, code 1 still fell 0.003 dB a ns.
+* Each code is held 22 ns, because each code change moves the driver's load and the loop
+* trims again (loop_settle). The measure prints how far each code still moves over its last
+* 16 carrier periods. The step is held to 5 ps: at 10 ps the codes read about 0.02 dB under
+* a 2 ps step at tt, and the steps between codes agree within 0.002 dB.
+.param logic_rise=100p code_time=22n first_code=34n
 ven0 en0_drv 0 pulse(0 {vdd} {first_code+code_time} {logic_rise} {logic_rise} {code_time-logic_rise} {2*code_time})
 ven1 en1_drv 0 pulse(0 {vdd} {first_code+2*code_time} {logic_rise} {logic_rise} {2*code_time-logic_rise} {4*code_time})
 ven2 en2_drv 0 pulse(0 {vdd} {first_code+4*code_time} {logic_rise} {logic_rise} {4*code_time-logic_rise} {8*code_time})
@@ -45,7 +48,7 @@ ccmp_out cmp_out 0 5f
 .control
 set num_threads=1
 save v(out) i(vdd) i(vdr) i(vb)
-tran 1p 356.2n 0 2p
+tran 1p 386.2n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata control.txt v(out) i(vdd) i(vdr) i(vb)

@@ -299,3 +299,28 @@ The driver's first peak loop used a thick follower and a thin pair, which had no
 with a small integrator oscillated at about 18 ns. Source degeneration and a 20 kohm zero
 cured it. Throttling the driver alone cost ss_cold 2 dB, so the loop first lowers the NOR's
 bias and throttles the driver only after that.
+
+Model bench read the tapers' current with the wrong sign
+--------------------------------------------------------
+
+When the tapers moved to the drain supply, the model bench took their current from the
+supply source itself, whose current is negative while it delivers, so the bench stopped on
+"no NOR or taper current". The bench now reads it through a meter in series, as the power
+bench does; model_agreement gave 0.28 dB at tt after the change.
+
+Drain band drawn upside down for a short taper
+----------------------------------------------
+
+The layout script put the top of the vdrain band at the top of the tallest pull-up. With
+the last pull-up drawn narrow (the circuit fault's patch) that top fell below the split,
+and the band was drawn across the vdd band, shorting the two pins. The band now keeps at
+least 1.5 um above the split; the drawn core itself is unchanged (same shapes on every
+layer).
+
+Control bench measured the loop's start
+---------------------------------------
+
+The control bench stepped to code 1 at 26 ns, while the swing loop was still starting:
+its integrator node settles only after about 60 ns at ss_cold, so code 1 fell 0.011 dB
+between its last two windows (control_settled, at most 0.01 dB). Code 0 now holds until
+56 ns.

@@ -272,6 +272,8 @@ foreach k {0 1 2 3 4} {
     if {$k < $taper_first} {set nor_top [expr {max($nor_top, $ry2)}]}
 }
 set y_split [expr {$nor_top + 0.45}]
+# The vdrain band above the split keeps room for its ties even where the taper is no taller than the NOR.
+set vdd_top [expr {max($vdd_top, $y_split + 1.5)}]
 foreach k {0 1 2 3 4} sources {{0} {0 2} {} {0 2} {0 2 4}} {
     lassign [ring p$k] rx1 ry1 rx2 ry2
     strap p$k $sources [expr {$ry2 - 0.085}]

@@ -89,7 +89,9 @@ def driver(header, netlist, enabled, data):
         "* top with its drain on the drain supply, so no unit sees a load network",
         TOP_AROUND.format(enable="{vdd}" if enabled else "0"),
         "vdr drain 0 {vdrain}",
-        "vchain vdrain 0 {vdrain}",
+        "* the tapers' supply, through a meter whose current runs from the supply into the core",
+        "vdrsup chain_supply 0 {vdrain}",
+        "vchain chain_supply vdrain 0",
         "",
         control_block(["v(xdut.rf_drive)", "i(vdd)", "i(vchain)", "i(vb)"], f"tran 1p {stop:.4g} 0 2p", data),
     ])
