@@ -18,8 +18,8 @@ rsource src rf_src 50
 xmatch rf_src rf_in 0 belpac_input_match
 
 * logic pins through 200 ohm with 100 ps edges, counting up from code 0 at 34 ns
-* Code 0 holds from power-up to 56 ns, because the swing loop takes about 50 ns to start
-* at ss_cold (startup bench); measured from 26 ns, code 1 still fell 0.003 dB a ns.
+* Code 0 holds from power-up to 56 ns, because the swing loop's integrator takes about 60 ns
+* to settle at ss_cold (probed in this deck); measured from 26 ns, code 1 still fell 0.003 dB a ns.
 * Each code is held 22 ns, because each code change moves the driver's load and the loop
 * trims again (loop_settle). The measure prints how far each code still moves over its last
 * 16 carrier periods. The step is held to 5 ps: at 10 ps the codes read about 0.02 dB under
