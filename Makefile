@@ -105,8 +105,9 @@ window: deps all
 
 # run each block's shortest bench once at every process crossing
 # A missed row is a finding, so every crossing runs and the table is printed before make fails.
+CROSSING_JOBS ?= 2
 crossings: deps all
-	python3 crossings/run_crossings.py
+	python3 crossings/run_crossings.py --jobs $(CROSSING_JOBS)
 
 # estimate the cost of the drawn gate resistance at ss_hot, on the schematic
 gate_cost: deps netlists
@@ -173,4 +174,22 @@ minimum_clock: deps all
 	-signoff sim signoff/belpac.toml selftest --corner ss_hot,ff_hot --samples 0 --at tclk=20n,200n -j 4 \
 	    --out build/signoff/belpac.sim.minimum_clock
 
-.PHONY: window crossings gate_cost vcas_cost nor_trip layout_picture flow model_corners datasheet minimum_clock code_settling driver_returns
+# turn branch 0 on and off at code 14 and track rf_drive, vcas, the drain and the output
+# This shows which node sets the control bench's settling.
+code_settling: deps all
+	-signoff sim estimates/belpac_code_settling.toml settling --corner ss_cold --samples 0 \
+	    --out build/signoff/belpac.sim.code_settling
+
+# run the driver's stability bench at every corner with 0.5 nH and 0.1 ohm in its returns,
+# then with each coil 10 % low and high, and keep the figures in build/driver_returns.log
+DRIVER_COILS := coil_input coil_tank coil_feed coil_load
+driver_returns: deps all
+	@mkdir -p build
+	@rm -f build/driver_returns.log
+	@for move in nominal $(DRIVER_COILS); do \
+	    at=$$( [ $$move = nominal ] || echo "--at $$move=0.9,1.1" ); \
+	    echo "driver returns: $$move"; \
+	    signoff sim estimates/belpac_driver_returns.toml stability_returns --samples 0 -j 2 $$at \
+	        --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/signoff/driver_returns.$$move \
+	        | grep '^stability_returns\|^row' | sed "s/^/$$move: /" | tee -a build/driver_returns.log || true; \
+	done

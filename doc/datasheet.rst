@@ -59,11 +59,15 @@ Ports
      - in
      - 20 uA
      - Bias stack current, from the bias rail
-   * - det_ref, vref
+   * - det_ref
      - in
-     - about 2 V
-     - Detector gate bias and replica gate. The threshold is vref minus det_ref (80 mV
-       with 2.0 V and 2.08 V).
+     - 2.0 V
+     - Detector gate bias, and the reference of the driver's peak loop, which holds
+       rf_drive's top near 1.8 V. Needed in normal mode as well as in test mode.
+   * - vref
+     - in
+     - 2.08 V
+     - Replica gate of the detector. The self-test threshold is vref minus det_ref (80 mV).
    * - det_rst, cmp_clk
      - in
      - vdd logic
@@ -75,7 +79,12 @@ Ports
    * - vdd
      - supply
      - 1.62 to 1.98 V
-     - Driver, enable cells, detector and comparator
+     - Driver, the enable cells' NOR gates, detector and comparator
+   * - vdrain
+     - supply
+     - 1.71 to 1.89 V
+     - The enable cells' two taper inverters, decoupled by 50 pF of MIM in the core. Tie
+       it to the drain supply beside the macro.
    * - vbias
      - supply
      - 3.0 to 3.6 V
@@ -85,8 +94,8 @@ Ports
      -
      -
 
-The drain supply vdrain (1.71 to 1.89 V) reaches the core only through the DC-feed coil
-of the load network. The sequencer (`rtl/belpac_sequencer.sv`) is placed in the chip's
+The drain supply also feeds the class-E drain through the DC-feed coil of the load
+network, outside the core. The sequencer (`rtl/belpac_sequencer.sv`) is placed in the chip's
 logic on sky130_fd_sc_hd and has the ports below.
 
 .. list-table::

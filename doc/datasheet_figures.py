@@ -34,6 +34,7 @@ CHARACTERISTICS = [
     ("Second harmonic at the load", "power", "h2_dbc", "dBc", 1),
     ("Third harmonic at the load", "power", "h3_dbc", "dBc", 1),
     ("Sidebands from 50 mVpp at 22.6752 MHz on vdd", "ripple", "sideband_dbc", "dBc", 2),
+    ("Sidebands from 50 mVpp at 22.6752 MHz on vdrain", "ripple_vdrain", "sideband_dbc", "dBc", 2),
     ("Thin switch peak Vds, code 15", "power", "vds_switch_v", "V", 2),
     ("Cascode peak Vds, code 15", "power", "vds_cascode_v", "V", 2),
     ("Thin switch peak Vds, carrier starting", "idle", "start_vds_switch_v", "V", 2),
@@ -41,10 +42,14 @@ CHARACTERISTICS = [
     ("Cascode peak Vds, code changes", "codestep", "vds_cascode_v", "V", 2),
     ("Drain peak, code changes", "codestep", "drain_v", "V", 2),
     ("NOR RF input against either rail", "power", "vg_nor_v", "V", 2),
+    ("rf_drive top, code 15", "power", "rf_drive_top_v", "V", 3),
+    ("rf_drive low peak, code 15", "power", "rf_drive_low_v", "V", 3),
+    ("Cascode gate bias vcas, code 15", "power", "vcas_v", "V", 2),
     ("vcas ripple, code 15", "power", "vcas_ripple_mv", "mVpp", 0),
     ("Drain current, code 15 without carrier", "idle", "idle_drain_ma", "nA", 1, 1e6),
     ("Self-test margin, 6 mismatch samples", "selftest", "margin_mv", "mV", 1),
     ("Driver stability, least mu", "stability", "mu_min", "", 3),
+    ("Driver stability, least mu, 1.5 to 3.5 GHz in 5 MHz steps", "stability", "mu_fine_min", "", 3),
     ("Wrong bits of the pass vector, sequencer acting", "sequence", "vector_errors", "", 0),
 ]
 # figures whose worst sample is the least

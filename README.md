@@ -11,12 +11,17 @@ code for the chip's simulations. The user guide is the [datasheet](doc/datasheet
 The output stage is a cascode class-E switch: a g5v0d10v5 common-gate device stacked on
 an nfet_01v8 common-source switch, with a NOR gate per unit that gates the RF drive into
 the thin switch. The thin device switches fast at 1.8 V and sets the unit's current, and
-the thick device takes the drain swing of about three times the drain supply.
+the thick device takes the drain swing of about three times the drain supply. Each NOR
+runs from vdd and its two taper inverters from the drain supply, through a core pin of
+their own, so that ripple on vdd moves the switch's edges less. A peak loop in the driver
+holds the top of its output (rf_drive) against det_ref, which keeps the NOR's thin RF input
+inside its rating at every corner.
 
 ```
+ det_ref ───────────────┐
  rf_in ─[input match]─ DRIVER ─┬─ ENABLE x15 ─ SWITCH x15 ─┬─ drain ─[load network]─ 50 ohm
-   (lumped, Q 15)   (tuned CS)  │  (NOR + taper)  (cascode)  │          (lumped, Q 15)
-                                │                  ▲ vcas     ├─ DETECTOR ─ COMPARATOR ─ cmp_out
+   (lumped, Q 15) (tuned CS,    │  (NOR on vdd,   (cascode)  │          (lumped, Q 15)
+                   peak loop)   │  taper on vdrain) ▲ vcas   ├─ DETECTOR ─ COMPARATOR ─ cmp_out
  code[3:0] ─ SEQUENCER ─ en[3:0]┘              BIAS STACK     │   (SF peak)  (StrongARM)
  (pins)      (logic)  ─ det_rst, cmp_clk ───────────────────────┘
 ```
@@ -107,34 +112,41 @@ The open items, with their best figures and the attempts made, are in `signoff/p
 
 ## Drawn core
 
-The switch array is 263.3 um wide and 527.3 um tall, most of it the 204 pF vcas MIM. The
-15 units sit in one row in common-centroid order, and the drain bus runs in the thick top
-metal along the core's top edge, so the load network can be reached without crossing other
-metal. The MIM therefore sits below the enable cells rather than beside the cascodes, and
-a fourth-metal sheet carries vcas up to each unit's cascode gates. Drawing costs 0.35 dB
-of full power at ss_hot (17.72 dBm on the schematic, 17.37 dBm on the extracted core),
-most of it the 1.0 pF of wiring on the drain. `make layout` draws it, and
-`make extracted` extracts it with the LVS match and merges each device's parallel
-fingers into one instance, which gives the same figures in a fifth of the time. The
-configuration `signoff/belpac_switch_array.toml` holds DRC, LVS and full power on the
-extracted array.
+The switch array is 335.2 um wide and 527.9 um tall, most of it the 204 pF vcas MIM and the
+50 pF vdrain MIM. The 15 units sit in one row in common-centroid order at a 15.5 um pitch,
+every other unit mirrored so that neighbours share an n-well: each enable cell needs two
+wells, one on vdd for the NOR and one on vdrain for the taper. The drain bus runs in the
+thick top metal along the core's top edge, so the load network can be reached without
+crossing other metal. The vcas MIM therefore sits below the enable cells rather than beside
+the cascodes, and a fourth-metal sheet carries vcas to a riser beside each unit, which feeds
+every cascode gate row through a pad of several cuts. A grounded third-metal line shields
+the RF line from the enable lines. Drawing costs 0.45 dB of full power at ss_hot
+(17.97 dBm on the schematic, 17.52 dBm on the extracted core), most of it the 1.1 pF of
+wiring on the drain. `make layout` draws it, and `make extracted` extracts it with the LVS
+match and merges each device's parallel fingers into one instance, which gives the same
+figures in a fifth of the time. The configuration `signoff/belpac_switch_array.toml` holds
+DRC, LVS and full power on the extracted array.
 
-Extraction is capacitance only, so the script prints the resistances of the drawn metal,
-and the top netlist places the bus resistances at the array's ports.
+Extraction is capacitance only, so the script prints the resistances of the drawn metal at
+the kit's high sheet and contact values, and the top netlist places the bus resistances at
+the array's ports.
 
 | Figure | Drawn | Budget |
 |---|---|---|
-| Drain bus, port to the farthest unit | 0.069 ohm | 0.1 ohm |
-| Source return | 0.077 ohm | 0.1 ohm |
-| vcas line, MIM to the cascode gates | 0.044 ohm | 0.05 ohm |
-| Thin switch gate, per unit (16 fingers contacted at both ends) | 9.55 ohm | |
-| Cascode gate, per unit (18 fingers contacted at both ends) | 8.19 ohm | |
+| Drain bus, port to the farthest unit | 0.094 ohm | 0.1 ohm |
+| Source return | 0.106 ohm | 0.1 ohm (over) |
+| vcas path, MIM to the cascode gates (plate and sheet 0.051 ohm, each unit's riser and vias 2.97 ohm) | 0.249 ohm | 0.05 ohm (over) |
+| Thin switch gate, per unit (16 fingers contacted at both ends) | 11.06 ohm | |
+| Cascode gate, per unit (18 fingers contacted at both ends) | 9.49 ohm | |
 
-The gate resistance stays inside the drawn cell, where the extraction cannot see it.
-`make gate_cost` runs the power bench at ss_hot on the schematic with and without the
-per-unit gate resistances, and gives 17.72 dBm and 17.64 dBm, so the gates cost an
-estimated 0.07 dB. With 39 ohm and 8 ohm in the gated unit in place of the drawn values
-(thin switches of eight fingers contacted at both ends), the same run gives 17.61 dBm.
+The gate resistance and the vcas path stay inside the drawn cell, where the extraction
+cannot see them. `make gate_cost` runs the power bench at ss_hot on the schematic with and
+without the per-unit gate resistances, and gives 17.97 dBm and 17.89 dBm, so the gates cost
+an estimated 0.08 dB, and full power at ss_hot meets the 17.7 dBm budget that keeps 0.7 dB
+for the drawn core. `make vcas_cost` puts each unit's share of the vcas path in its cascode
+gate line and costs 0.028 dB at ss_hot and 0.026 dB at ff_cold, with every stress figure
+within 0.03 V, so the vcas path and the source return stay over their budgets (listed in
+`signoff/pending`).
 
 ![Drawn switch array](doc/belpac_switch_array.png)
 
@@ -274,8 +286,13 @@ clean build. These targets run once, outside CI, and their figures are recorded 
 | Command | What it runs |
 |---|---|
 | `make window` | Power at ss_hot, control at ff_cold and ripple at ss_cold |
-| `make crossings` | Each block's shortest bench at the twelve process crossings (`crossings/README.md`) |
+| `make crossings` | Each block's shortest bench at the fifteen crossings of process, temperature and supplies (`crossings/README.md`) |
 | `make gate_cost` | The power bench at ss_hot on the schematic, without and with the drawn gate resistance |
+| `make vcas_cost` | Power, idle and code-step at ss_hot and ff_cold on the schematic, without and with each unit's share of the drawn vcas path |
+| `make nor_trip` | The NOR's trip point in an enabled unit at every corner |
+| `make code_settling` | Branch 0 turned on and off at code 14 at ss_cold, tracking rf_drive, vcas, the drain and the output |
+| `make driver_returns` | The driver's stability with 0.5 nH and 0.1 ohm in its returns, then with each coil 10 % low and high |
+| `make minimum_clock` | The self-test at the least test clock, 5 MHz, and at 50 MHz, at both hot corners |
 | `make layout_picture` | The picture of the drawn core in `doc/` |
 | `make flow` | The sequencer through the stock OpenROAD flow, with its slack at both corners |
 | `make model_corners` | The model bench at ss_hot, ss_cold, ff_cold and ff_hot, figures in `build/model/` |
@@ -290,15 +307,17 @@ clean build. These targets run once, outside CI, and their figures are recorded 
 | drain | inout | 0 to 6.5 V | Common cascode drain, to the load network |
 | en[3:0] | in | vdd logic | Branch enables, active high (code 15 is full power) |
 | ibias | in | 20 uA | Bias stack current, from the bias rail |
-| det_ref, vref | in | about 2 V | Detector gate bias and replica gate (the threshold is vref minus det_ref, 80 mV in the benches) |
+| det_ref | in | 2.0 V | Detector gate bias, and the reference of the driver's peak loop, so it is needed in every mode |
+| vref | in | 2.08 V | Detector replica gate (the self-test threshold is vref minus det_ref, 80 mV) |
 | det_rst, cmp_clk | in | vdd logic | Detector reset and comparator clock |
 | cmp_out | out | vdd logic | Comparator decision, high for a branch that passes |
-| vdd | supply | 1.62 to 1.98 V | Driver, enable cells, detector and comparator |
+| vdd | supply | 1.62 to 1.98 V | Driver, the enable cells' NOR gates, detector and comparator |
+| vdrain | supply | 1.71 to 1.89 V | The enable cells' taper inverters, with 50 pF of MIM in the core (tie it to the drain supply) |
 | vbias | supply | 3.0 to 3.6 V | Bias rail, feeds the bench current and is decoupled in the core |
 | vss | ground | | |
 
-The drain supply vdrain (1.71 to 1.89 V) reaches the core only through the DC-feed coil of
-the load network, outside the core.
+The drain supply also feeds the class-E drain through the DC-feed coil of the load network,
+outside the core.
 
 ## Layout of the repository
 
