@@ -11,14 +11,19 @@ tester check each branch alone.
 Each unit is a cascode class-E switch: a g5v0d10v5 common-gate device stacked on an
 nfet_01v8 common-source switch, whose gate is driven by a NOR gate and two tapered
 inverters. The thin device switches fast at 1.8 V and sets the unit's current, and the
-thick device takes the drain swing of about three times the drain supply. The coils and
-the class-E load network are off the core, as lumped elements with a Q of 15.
+thick device takes the drain swing of about three times the drain supply. The NOR runs
+from vdd and the two inverters from the drain supply (the vdrain pin), so that vdd ripple
+moves the switch's edges less. A peak loop in the driver holds the top of its
+output (rf_drive) near 1.8 V against det_ref, so the NOR's thin RF input stays inside its
+rating. The coils and the class-E load network are off the core, as lumped elements with
+a Q of 15.
 
 .. code-block:: text
 
+    det_ref ───────────────┐
     rf_in ─[input match]─ DRIVER ─┬─ ENABLE x15 ─ SWITCH x15 ─┬─ drain ─[load network]─ 50 ohm
-      (lumped, Q 15)   (tuned CS)  │  (NOR + taper)  (cascode)  │          (lumped, Q 15)
-                                   │                  ▲ vcas     ├─ DETECTOR ─ COMPARATOR ─ cmp_out
+      (lumped, Q 15) (tuned CS,    │  (NOR on vdd,   (cascode)  │          (lumped, Q 15)
+                      peak loop)   │  taper on vdrain) ▲ vcas   ├─ DETECTOR ─ COMPARATOR ─ cmp_out
     code[3:0] ─ SEQUENCER ─ en[3:0]┘              BIAS STACK     │   (SF peak)  (StrongARM)
     (pins)      (logic)  ─ det_rst, cmp_clk ───────────────────────┘
 
@@ -157,13 +162,16 @@ Operating range
 
 The signed-off corners are tt (27 C, 1.8/1.8/3.3 V for vdd, vdrain and vbias), ss_hot and
 ss_cold (85 C and -20 C, 1.62/1.71/3.0 V, resistors and capacitors high), and ff_cold and
-ff_hot (-20 C and 85 C, 1.98/1.89/3.6 V, resistors and capacitors low). The twelve
-process crossings of these ranges (skewed process at both temperature and supply ends)
-were run once on the schematic and are recorded in the README.
+ff_hot (-20 C and 85 C, 1.98/1.89/3.6 V, resistors and capacitors low). Fifteen
+crossings of these ranges (skewed process at both temperature and supply ends, the
+passives against the transistors, and vdd and vdrain at opposite ends) were run once on
+the extracted core, and every figure met its limit there (`make crossings`, recorded in
+the README).
 
-At tt and code 15 the supplies carry 24.7 mA from vdd, 90.6 mA from vdrain and 20 uA from
-vbias (extracted core, power bench). The drain current falls with the code, since each
-branch that is off draws nothing from the drain supply.
+At tt and code 15 the supplies carry 5.4 mA from vdd, 113.4 mA from vdrain (the drain
+and the enable cells' tapers) and 20 uA from vbias (extracted core, the model bench's
+transient). The drain current falls with the code, since each branch that is off draws
+nothing from the drain supply.
 
 Electrical characteristics
 --------------------------
@@ -177,7 +185,9 @@ The limits are: output power 17 dBm or more at every corner, PAE 30 % or more at
 stretch), DC power 220 mW or less at tt, control range 12 dB or more and off isolation
 35 dB or more at every corner with every code rising, sidebands -30 dBc or less, thin
 switch 1.98 V and cascode 5.5 V or less, self-test margin 40 mV or more, and mu 1 or
-more. The sidebands and the NOR input stress miss, as listed under Open rows.
+more. Every one is met. vcas sits between 1.90 V (ff_hot) and 2.28 V (ss_cold), 2.11 V at
+tt, rather than near 2.5 V, because it also sets the middle node of an off or starting
+unit, which must stay under the thin switch's rating.
 
 Output power and PAE against code
 ---------------------------------
@@ -187,7 +197,7 @@ Output power and PAE against code
 Power rises about 6 dB for each doubling at the low codes, where the few units that are
 on act as current sources, and flattens towards code 15, where the array's
 on-resistance against the 20 ohm at the drain sets the loss. The model follows the
-transistors within 0.10 dB at tt.
+transistors within 0.29 dB at tt.
 
 After a code change the output settles to within 0.05 dB of its new level in the times
 below (control bench, extracted core). The smallest step is from code 14 to code 15 at
@@ -200,27 +210,26 @@ every corner.
      - Settling to 0.05 dB
      - Smallest step
    * - tt
-     - 2.2 ns
-     - 0.111 dB
+     - 1.8 ns
+     - 0.115 dB
    * - ss_hot
-     - 6.2 ns
-     - 0.152 dB
+     - 3.5 ns
+     - 0.134 dB
    * - ss_cold
-     - 8.8 ns (9.3 ns over 6 mismatch samples)
-     - 0.103 dB (0.094 dB over 6 mismatch samples)
+     - 3.1 ns (the same over 6 mismatch samples)
+     - 0.115 dB (0.111 dB at worst over 6 mismatch samples)
    * - ff_cold
-     - 1.8 ns
-     - 0.078 dB
+     - 2.6 ns
+     - 0.079 dB
    * - ff_hot
-     - 1.8 ns
-     - 0.138 dB
+     - 4.4 ns
+     - 0.140 dB
 
-The slow part is rf_drive, the driver's output that every unit's NOR input shares. Each
-edge of en0 couples about 13 mV into it, mostly through the 13 fF that the drawn array
-holds between the en0 line and the RF line, and its bias divider recovers with a time
-constant of about 6.2 ns at ss_cold. The
-NOR switches on the low peak of rf_drive, which at ss_cold only just reaches its
-threshold, so that shift moves the output most there.
+The control bench holds each code for 22 ns and reads its output over the last whole
+carrier periods, and it checks that each code's reading moves by under 0.01 dB against
+the eight periods before it (0.004 dB at worst). Allow 5 ns after a code change before
+you rely on the new level. The mismatch figures come from
+`signoff sim signoff/belpac.toml control --corner ss_cold --samples 6`.
 
 Waveforms at full power
 -----------------------
@@ -232,27 +241,30 @@ thin switch sees only the cascode's source swing, well inside its 1.98 V rating.
 drain is still above 1 V when the switch closes (the steep fall at the end of each
 cycle), so the stage does not switch at zero voltage and each cycle discharges the drain
 capacitance through the switch. This is the main loss beside the switch resistance, and
-it is why the drain efficiency stays between 45 and 48 %.
+it is why the drain efficiency stays between 43 and 46 %.
 
 Supply ripple
 -------------
 
 .. image:: belpac_ripple.png
 
-A 50 mVpp tone at 22.6752 MHz on vdd moves the enable chain's delay and turns into phase
-modulation of the carrier. At ss_cold the worse sideband reaches -27.76 dBc on the
-extracted core, against the -30 dBc limit, and the schematic gives -28.87 dBc. For small
-ripple the sidebands scale with its amplitude, so if your vdd carries ripple near this
-frequency, keep it under about 38 mVpp at the macro.
+A 50 mVpp tone at 22.6752 MHz on vdd moves the delay of the enable cells' NOR gates and
+of the driver, and turns into phase modulation of the carrier. The worse sideband is
+-33.40 dBc at ss_cold on the extracted core (-33.87 dBc at tt), against the -30 dBc limit.
+The same tone on vdrain moves the taper inverters and the class-E drain, and gives
+-32.33 dBc at ss_cold. For small ripple the sidebands scale with its amplitude, so to keep
+them at -30 dBc, hold ripple near this frequency under about 74 mVpp on vdd and 65 mVpp on
+vdrain at the macro. When both carry the same tone, keep the two fractions of these
+amounts under one together, because the two sidebands can add in phase.
 
 Harmonics
 ---------
 
 The load network has no series resonator, so the second harmonic at the load is only
-about 18 dB below the carrier (-17.8 dBc at ff_cold, -19.9 dBc at tt) and the third
-about 38 dB below (-38.0 dBc at ss_cold). Your board must add a harmonic filter between
+about 17 dB below the carrier (-17.3 dBc at ff_cold, -19.2 dBc at tt) and the third
+about 38 dB below (-38.6 dBc at ss_hot). Your board must add a harmonic filter between
 the load network and the antenna. To reach -40 dBc at both, for example, the filter must
-reject the second harmonic (4535 MHz) by at least 22 dB and the third (6803 MHz) by 2 dB
+reject the second harmonic (4535 MHz) by at least 23 dB and the third (6803 MHz) by 1.5 dB
 more than it loses at the carrier, and its loss at the carrier comes off the output power
 above.
 
@@ -281,18 +293,18 @@ Device stress
      - Bench
    * - Code 15 under carrier
      - 1.35 V (ff_cold)
-     - 3.50 V (ff_cold)
+     - 3.54 V (ff_cold)
      -
      - power
    * - Carrier starting, code 15
      - 1.73 V (tt)
-     - 3.58 V (ff_cold)
-     - 4.93 V (ff_cold)
+     - 3.55 V (ff_cold)
+     - 4.90 V (ff_cold)
      - idle
    * - Code changes under carrier (0, 15, 1, 15, 0, 15, 8, 7, 8)
      - 1.73 V (tt)
      - 3.81 V (ff_cold)
-     - 5.18 V (ff_cold)
+     - 5.19 V (ff_cold)
      - codestep
    * - Limit
      - 1.98 V (1.88 V with margin)
@@ -302,9 +314,12 @@ Device stress
 
 Each figure is the worst over every unit and every corner, on the extracted core. An
 off unit's thin switch carries the most, because its middle node rests at vcas less the
-cascode's threshold and the drain couples onto it. At the fs_cold_high crossing the
-schematic gives 1.867 V, 13 mV inside the 1.88 V budget. The NOR's thin RF input sees
-2.46 V against either rail at ff_cold, above its 1.98 V rating (Open rows).
+cascode's threshold and the drain couples onto it. Over the fifteen crossings the thin
+switch reaches 1.76 V at fs_hot_high. The NOR's thin RF input sees at most 1.861 V
+against either rail at ff_hot under the full carrier (1.859 V at the crossings), inside
+its 1.98 V rating and the 1.88 V that keeps 100 mV of margin, because the driver's peak
+loop holds rf_drive's top. As the carrier starts, before the loop takes hold, rf_drive's
+top reaches 2.21 V at ff_cold (startup bench, a stretch row at 1.98 V that is not met).
 
 Self-test
 ---------
@@ -454,9 +469,10 @@ set the parameters that it prints:
 
 The parameters are the unit's on-resistance and saturation current at the carrier, the
 drain node's impedance and resistance and the transfer from drain to load at the carrier,
-the drain supply, the driver's current, each unit's gate-drive current and the bias
-current. Each is a real parameter of the module, and the bench prints them with the same
-names in lower case.
+the drain supply, the driver's current, each unit's gate-drive current on vdd and its
+taper current on vdrain, and the bias current. Each is a real parameter of the module,
+and the bench prints them under the module's names. The outputs are valid from time zero,
+also when en never changes.
 
 .. list-table::
    :header-rows: 1
@@ -477,16 +493,17 @@ names in lower case.
      - out, real
      - Current of each supply
 
-The outputs follow en at once. The transistors take up to 9.3 ns to settle after a code
+The outputs follow en at once. The transistors take up to 4.4 ns to settle after a code
 change (see Output power and PAE against code), so add that delay in your own simulation
-where it matters. At tt the model's supply
-currents at code 15 are 23.9 mA from vdd and 88.9 mA from vdrain, against 24.7 mA and
-90.6 mA on the extracted core, so its DC power reads about 2 % low.
+where it matters. At tt the model's supply currents at code 15 are 6.4 mA from vdd and
+106.9 mA from vdrain, against 5.4 mA and 113.4 mA on the extracted core, so its DC power
+reads about 5 % low.
 
 The table gives the model against the transistors of the model bench's own transient on
 the extracted core, in dBm as model / transistors. The model's code 0 is no power at
 all, shown as -200 dBm. The specification compares the two at tt only, where the largest
-error is 0.10 dB. At ss_cold the model is 0.74 dB high at code 11.
+error is 0.29 dB. At the other corners the model is furthest off at code 1, by up to
+1.18 dB at ff_hot, and within 0.44 dB at code 15.
 
 .. include:: datasheet_model.rst
 
@@ -496,9 +513,9 @@ Layout
 .. image:: belpac_switch_array.png
    :width: 240
 
-The drawn core is the switch array with its enable cells and the 204 pF vcas MIM,
-263.3 um wide and 527.3 um tall. The table gives the port labels from the lower left
-corner of the cell.
+The drawn core is the switch array with its enable cells, the 204 pF vcas MIM and the
+50 pF vdrain MIM, 335.2 um wide and 527.9 um tall. The table gives the port labels from the
+lower left corner of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -509,33 +526,40 @@ corner of the cell.
      - y (um)
    * - rf (from the driver)
      - met3
-     - 27.1
-     - 460.5
+     - 87.8
+     - 460.4
    * - en0, en1, en2, en3
      - met3
-     - 27.1
+     - 87.8
      - 462.0, 462.8, 463.6, 464.4
    * - vdd
      - met3
-     - 27.1
-     - 470.9
+     - 87.8
+     - 468.9
+   * - vdrain
+     - met3
+     - 87.8
+     - 474.6
    * - vss
      - met5
-     - 131.6
+     - 203.6
      - 483.6
    * - drain
      - met5
-     - 131.6
+     - 203.6
      - 527.7 (the bus along the top edge)
    * - vcas
      - met5
-     - 131.6
-     - 445.0
+     - 203.6
+     - 445.1
 
 The drain bus runs on the top metal along the core's top edge, so you can reach the load
-network without crossing other metal. Extraction is capacitance only, and the top
-netlist places the drawn bus resistances at the array's ports: 0.069 ohm of drain bus,
-0.077 ohm of source return and 0.044 ohm of vcas line.
+network without crossing other metal. Extraction is capacitance only, and the top netlist
+places the drawn bus resistances at the array's ports, at the kit's high sheet values:
+0.094 ohm of drain bus and 0.106 ohm of source return. The vcas path from the MIM to the
+cascode gates (0.249 ohm) and the gate resistance of each unit (11.1 ohm thin, 9.5 ohm
+cascode) stay inside the cell, and their cost is estimated on the schematic at 0.03 dB and
+0.08 dB of full power at ss_hot.
 
 Views
 -----
@@ -572,27 +596,22 @@ Views
      - `doc/datasheet_figures.py`
      - `make datasheet`, after a whole sign-off run
 
-Open rows
----------
+Open budgets
+------------
 
-These rows of the specification are not met. Each stays open in `signoff/pending` with
-its best figure and three recorded attempts.
+Every row of the specification is met. Two budgets of the drawn core are not, and stay
+open in `signoff/pending`.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - Best figure
-   * - Sidebands from 50 mVpp on vdd
-     - -30 dBc
-     - -27.76 dBc at ss_cold, extracted core
-   * - NOR RF input against either rail
-     - 1.98 V
-     - 2.46 V at ff_cold, extracted core
-   * - Full power at ss_hot on the schematic (0.7 dB kept for the drawn core)
-     - 17.7 dBm budget
-     - 17.64 dBm with the drawn gate resistance
-
-The last is a budget of the design, not a row of the specification. Full power at every
-corner on the extracted core meets its 17 dBm limit, with 17.37 dBm at ss_hot.
+   * - Budget
+     - Drawn
+     - Cost
+   * - vcas path, MIM to the cascode gates, 0.05 ohm
+     - 0.249 ohm
+     - 0.03 dB of full power at ss_hot and ff_cold, estimated on the schematic
+       (`make vcas_cost`)
+   * - Source return, 0.1 ohm
+     - 0.106 ohm
+     - Already in every figure above, since the top netlist places it at the array's port

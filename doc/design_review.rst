@@ -69,15 +69,17 @@ severity, the fix and the run that covers it.
      - medium
      - Codes stepped in one transient, five self-test cases in one transient, one ripple
        window, 6 mismatch samples. The whole sign-off run took 53 CPU minutes, 7 minutes
-       on 8 cores, with the self-test at the real 50 MHz clock counts (421 ns a run).
+       on 8 cores, with the self-test at the real 50 MHz clock counts (421 ns a run). The
+       CI run of the second drive-path design, with the drawn core, model, sequencer and
+       faults, took 22.5 minutes on 8 cores and 132 CPU minutes.
      - CI wall time recorded in the README
    * - R8
      - vdd ripple moves the enable-chain delay and turns into phase modulation.
      - medium
      - Short chain (NOR and two inverters) and an RF input bias that tracks vdd. The case
-       holds: the chain moves by about 0.16 ps/mV at ss_cold and the sidebands reach
-       -28.75 dBc there. Three attempts are recorded in signoff/pending.
-     - ripple bench at ss_cold, run once outside CI; ripple_sidebands (open)
+       held on the first design (-28.75 dBc at ss_cold). The second drive-path design
+       runs the two inverters from vdrain and gives -33.40 dBc at ss_cold (X1 to X10).
+     - ripple bench at every corner; ripple_sidebands
    * - R9
      - The drain peaks at 2.8 to 3.3 times vdrain, above the planned 5.5 V port range.
      - medium
@@ -264,8 +266,9 @@ the plan. No limit was eased.
    * - X4
      - Split supplies were never run.
      - medium
-     - Three crossings put vdd and vdrain at opposite ends, on the extracted core.
-     - ``make crossings``, not yet run on the final design
+     - Three crossings put vdd and vdrain at opposite ends, on the extracted core. Every
+       figure meets its row there, the control range at ff_cold_split with 12.78 dB.
+     - ``make crossings``, fifteen crossings on the final design
    * - X5
      - The driver's mu margin was nil and shown only with ideal returns.
      - medium

@@ -31,8 +31,7 @@ Budget on vdd
 Each figure below was made by ``signoff sim signoff/belpac.toml ripple --corner C --samples 0``
 on the extracted core. The first design is the array and enable cell of the last release,
 with the same probes added; the second design column is the redrawn array with the tapers on
-vdrain, before the driver's peak loop was merged. The whole sign-off run of the final design
-prints the same figures in its ripple bench, and the README records them.
+vdrain, before the driver's peak loop was merged. The final design's figures follow below.
 
 .. list-table::
    :header-rows: 1
@@ -105,9 +104,83 @@ because the NOR's output swings to vdd. The last inverter then takes back part o
 movement, and on the second design the amplitude part of the sideband is as large as the
 phase part at ss_cold.
 
-With the same ripple on vdrain the second design gives -32.36 dBc at ss_cold and
--38.47 dBc at ff_cold, most of it at the drain (0.129 ps/mV at ss_cold), against a budget
-of -30 dBc (``ripple_vdrain`` at ss_cold and ff_cold, before the peak loop).
+The final design adds the driver's peak loop, keeps the first taper stage's pull-down at
+5 um and shields the RF line. Its figures come from the ripple benches of a whole sign-off
+run (``signoff run signoff/belpac.toml`` in CI), with the ripple on vdd and, in the
+``ripple_vdrain`` bench, on vdrain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node, ps per mV of ripple
+     - vdd, ss_cold
+     - vdd, ff_cold
+     - vdrain, ss_cold
+     - vdrain, ff_cold
+   * - rf_drive
+     - 0.012
+     - 0.010
+     - 0.016
+     - 0.004
+   * - NOR output
+     - 0.058
+     - 0.039
+     - 0.009
+     - 0.004
+   * - First taper node
+     - 0.118
+     - 0.050
+     - 0.014
+     - 0.009
+   * - Switch gate
+     - 0.122
+     - 0.051
+     - 0.090
+     - 0.040
+   * - Drain
+     - 0.113
+     - 0.048
+     - 0.129
+     - 0.056
+   * - Load
+     - 0.113
+     - 0.048
+     - 0.129
+     - 0.057
+   * - Sideband, measured
+     - -33.40 dBc
+     - -41.10 dBc
+     - -32.33 dBc
+     - -38.15 dBc
+   * - Phase part, from the load's delay
+     - -33.91 dBc
+     - -41.27 dBc
+     - -32.75 dBc
+     - -39.88 dBc
+   * - Amplitude part
+     - -45.13 dBc
+     - -63.48 dBc
+     - -48.53 dBc
+     - -43.86 dBc
+   * - Gate rise and fall, 10 to 90 %
+     - 76 and 53 ps
+     - 57 and 38 ps
+     - 73 and 51 ps
+     - 55 and 37 ps
+   * - Gate duty at half of vdrain
+     - 49.5 %
+     - 55.2 %
+     - 47.8 %
+     - 54.6 %
+
+Against the second design's column (6 um pull-down, no loop), the switch gate moves more
+per mV of vdd at ss_cold (0.122 against 0.103 ps/mV) and the phase part rises from -35.6 to
+-33.9 dBc, while the amplitude part falls from -36.2 to -45.1 dBc, so the measured sideband
+is 1.15 dB better. Over the fifteen crossings the worst sideband on vdd is -32.08 dBc
+(sf_cold_low) and on vdrain -31.38 dBc (ss_cold_split_reverse, ``make crossings``).
+
+Before the peak loop, the same ripple on vdrain gave -32.36 dBc at ss_cold and -38.47 dBc
+at ff_cold (``ripple_vdrain`` at ss_cold and ff_cold), against a budget of -30 dBc.
 
 Wiring capacitance
 ------------------

@@ -4,21 +4,21 @@ module belpac_model #(
     // Defaults are the tt figures of the model bench (signoff sim signoff/belpac.toml model --corner tt).
 
     // switch unit at the carrier, unit run
-    parameter real RON_UNIT_OHM = 24.32,
-    parameter real ISAT_UNIT_A = 22.55e-3,
+    parameter real RON_UNIT_OHM = 23.50,
+    parameter real ISAT_UNIT_A = 23.40e-3,
 
     // drain node at the carrier with every branch off, drain_ac run
-    parameter real DRAIN_IMPEDANCE_OHM = 21.23,
-    parameter real DRAIN_RESISTANCE_OHM = 21.43,
+    parameter real DRAIN_IMPEDANCE_OHM = 21.29,
+    parameter real DRAIN_RESISTANCE_OHM = 21.42,
     parameter real OUTPUT_PER_DRAIN = 1.343,
 
     // drain supply of the corner
     parameter real VDRAIN_V = 1.8,
 
     // supply currents, driver_off and driver_on runs: each unit's NOR on vdd, its taper on vdrain
-    parameter real DRIVER_CURRENT_A = 3.64e-3,
-    parameter real GATE_CURRENT_A = 0.30e-3,
-    parameter real CHAIN_CURRENT_A = 1.10e-3,
+    parameter real DRIVER_CURRENT_A = 3.73e-3,
+    parameter real GATE_CURRENT_A = 0.176e-3,
+    parameter real CHAIN_CURRENT_A = 1.17e-3,
     parameter real BIAS_CURRENT_A = 20.0e-6
 ) (
     input  logic [3:0] en,                // branch enables, weights 1 2 4 8 units

@@ -28,33 +28,6 @@ inside its rating at every corner.
 
 ## Results
 
-### Second drive-path design
-
-The enable cells' two taper inverters now run from the drain supply through a core pin of
-their own (vdrain, with 50 pF of MIM in the core), while the NOR stays on vdd. A peak loop in
-the driver holds rf_drive's top against det_ref. The array was redrawn for the split n-well
-(every other unit mirrored, 15.5 um pitch), the vdrain MIM, multi-cut vcas risers and a
-grounded shield beside the RF line. The figures below come from single runs on the final
-design (extracted core, no mismatch) unless the run says otherwise, and
-[the drive-path note](doc/drive_path.rst) gives the per-node budget. The table after this one
-is from the last whole sign-off run of the first design, and the last whole run of this
-design is described in the section on CI below.
-
-| Figure | Limit or budget | Result | Where | Source | Run |
-|---|---|---|---|---|---|
-| Output power, code 15 | 17 dBm or more | 18.90 dBm, 17.52 dBm | tt, ss_hot | extracted core | `signoff sim signoff/belpac.toml power --corner tt,ss_hot --samples 0` |
-| DC power, all supplies | 220 mW or less | 214.2 mW | tt | extracted core | same run |
-| NOR RF input against either rail | 1.98 V (budget 1.88 V) | 1.861 V worst (ff_hot); full power 17.52 to 19.98 dBm | every corner | extracted core | the power bench of `signoff run signoff/belpac.toml` on the final design, read from its run folder before the run ended |
-| Sidebands, 50 mVpp on vdd | -30 dBc (aim -30.5) | -33.40 dBc worst (-33.87 tt, -34.76 ss_hot, -41.10 ff_cold, -37.97 ff_hot) | ss_cold | extracted core | the ripple bench of `signoff run signoff/belpac.toml` on the final design, read from its run folder before the run ended |
-| Sidebands, 50 mVpp on vdrain | -30 dBc budget (stretch row) | -32.36 dBc | ss_cold, before the peak loop | extracted core | `ripple_vdrain` at ss_cold |
-| Smallest code step, 6 mismatch samples | 0.03 dB (own row) | 0.094 to 0.113 dB, always 14 to 15 | ss_cold, before the shield and loop | extracted core | `signoff sim signoff/belpac.toml control --corner ss_cold --samples 6 -j 2` |
-| Settling after a code change, to 0.05 dB | none | 1.8 (ff) to 8.8 ns (ss_cold) | every corner, before the shield | extracted core | control bench at each corner |
-| Driver mu, fine sweep 1.5 to 3.5 GHz | 1.05 (own row) | 1.063 | ss_cold | extracted core | stability bench |
-| vcas path at the kit's high values | 0.05 ohm budget | 0.249 ohm (missed budget) | | drawn metal | `make layout` |
-| Drain bus and source return, high values | 0.1 ohm budget | 0.094 and 0.106 ohm (source return over) | | drawn metal | `make layout` |
-| Cost of each unit's vcas path share | none | 0.028 dB (ss_hot), 0.026 dB (ff_cold); stress within 0.03 V | ss_hot, ff_cold | schematic | `make vcas_cost` |
-
-
 The switch array is drawn (`layout/belpac_switch_array.tcl`) and extracted with
 capacitance only. Every whole-amplifier bench of `signoff/belpac.toml` simulates that
 extracted array with the driver, bias stack, detector and comparator as schematics and
@@ -63,52 +36,74 @@ four blocks that are not drawn. "Extracted core" below means exactly that. The m
 figures come from the model bench, which compares the model with its own transistor run
 on the extracted core, and the sequencer's from Icarus, from its routed netlist and from
 the sequence bench, where its RTL runs in ngspice's d_cosim with the whole amplifier.
-Unless the run column says otherwise, each figure was made by the whole sign-off run `signoff run
-signoff/belpac.toml` (the run that CI makes).
+
+Unless the run column says otherwise, each figure was made by the whole sign-off run
+`signoff run signoff/belpac.toml` inside one CI run of the final design (`bash .ci/run`
+from a clean clone with an empty HOME, on 8 cores). Both configurations end SIGNOFF PASS. The only stretch
+rows missed are PAE at 38 % and rf_drive's highest point over the start.
 
 | Figure | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
-| Output power, code 15 (main function) | 17 dBm or more | 18.85 dBm | tt | extracted core | `signoff run`, and `make power` |
-| Output power, code 15, worst corner | 17 dBm or more | 17.37 dBm | ss_hot | extracted core | `signoff run` |
-| Output power, code 15, drawn array's own row (core_pout) | 17 dBm or more | 17.37 dBm | ss_hot (18.85 at tt, 19.94 at ff_cold) | extracted core | `signoff run signoff/belpac_switch_array.toml` |
-| Output power, code 15, worst corner | 17.7 dBm budget | 17.72 dBm, 17.64 dBm with the drawn gate resistance (open) | ss_hot | schematic | `make gate_cost` |
-| PAE, driver included | 30 % or more (stretch 38 %) | 36.5 % | tt | extracted core | `signoff run` |
-| Drain efficiency | none | 45.1 to 47.7 % (47.0 % at tt) | ss_hot to ss_cold | extracted core | `signoff sim signoff/belpac.toml power --corner tt,ss_hot,ss_cold,ff_cold,ff_hot` |
-| Second and third harmonic at the load | none (the board needs a filter) | -17.8 and -38.0 dBc at worst (-19.9 and -42.4 at tt) | ff_cold and ss_cold | extracted core | same run |
-| DC power, all supplies | 220 mW or less | 207.5 mW | tt | extracted core | `signoff run` |
+| Output power, code 15 (main function) | 17 dBm or more | 18.89 dBm | tt | extracted core | `signoff run`, and `make power` |
+| Output power, code 15, worst corner | 17 dBm or more | 17.52 dBm | ss_hot (19.98 at ff_cold) | extracted core | `signoff run` |
+| Output power, code 15, drawn array's own row (core_pout) | 17 dBm or more | 17.52 dBm | ss_hot (19.98 at ff_cold) | extracted core | `signoff run signoff/belpac_switch_array.toml` |
+| Output power, code 15, worst corner, with the drawn gate resistance | 17.7 dBm budget | 17.89 dBm (17.97 dBm without) | ss_hot | schematic | `make gate_cost` |
+| PAE, driver included | 30 % or more (stretch 38 %) | 35.7 % | tt | extracted core | `signoff run` |
+| Drain efficiency | none | 42.8 to 46.2 % (45.2 % at tt) | ff_hot to ss_cold | extracted core | `signoff run` (power bench) |
+| Second and third harmonic at the load | none (the board needs a filter) | -17.3 and -38.6 dBc at worst (-19.2 and -42.3 at tt) | ff_cold and ss_hot | extracted core | `signoff run` (power bench) |
+| DC power, all supplies | 220 mW or less | 214.2 mW | tt | extracted core | `signoff run` |
 | Thin switch peak Vds, full power | 1.98 V or less | 1.35 V | ff_cold | extracted core | `signoff run` |
-| Cascode peak Vds, full power | 5.5 V or less | 3.50 V | ff_cold | extracted core | `signoff run` |
-| Control range, code 15 over code 1 | 12 dB or more | 12.94 dB | ff_cold | extracted core | `signoff run` |
+| Cascode peak Vds, full power | 5.5 V or less | 3.54 V | ff_cold | extracted core | `signoff run` |
+| NOR RF input against either rail, full power | 1.98 V or less (own row; budget 1.88 V) | 1.861 V | ff_hot | extracted core | `signoff run` |
+| rf_drive's low peak, where the NOR switches with the least margin | 0.1 V or less (budget) | -0.087 V | ss_cold | extracted core | `signoff run` |
+| Control range, code 15 over code 1 | 12 dB or more | 13.07 dB | ff_cold | extracted core | `signoff run` |
 | Codes that do not rise | 0 | 0 | every corner | extracted core | `signoff run` |
-| Off isolation, code 15 over code 0 | 35 dB or more | 80.0 dB | ss_cold | extracted core | `signoff run` |
-| Sidebands from 50 mVpp on vdd | -30 dBc or less | -27.76 dBc (missed) | ss_cold | extracted core | `signoff run` |
+| Smallest step between adjacent codes (always 14 to 15) | 0.03 dB or more (own row) | 0.079 dB | ff_cold | extracted core | `signoff run` |
+| Same, 6 mismatch samples | 0.03 dB or more | 0.111 to 0.121 dB | ss_cold | extracted core | `signoff sim signoff/belpac.toml control --corner ss_cold --samples 6 -j 2` |
+| A code's last window against the eight periods before it | 0.01 dB or less (own row) | 0.0039 dB | tt | extracted core | `signoff run` |
+| Settling after a code change, to 0.05 dB | none | 1.8 (tt) to 4.4 ns (ff_hot) | every corner | extracted core | `signoff run` (control bench) |
+| Off isolation, code 15 over code 0 | 35 dB or more | 77.7 dB | ss_hot | extracted core | `signoff run` |
+| Sidebands from 50 mVpp at 22.6752 MHz on vdd | -30 dBc or less | -33.40 dBc (-33.87 tt, -34.76 ss_hot, -41.10 ff_cold, -37.97 ff_hot) | ss_cold | extracted core | `signoff run` |
+| Sidebands from the same ripple on vdrain | -30 dBc budget (stretch row) | -32.33 dBc | ss_cold | extracted core | `signoff run` |
 | Self-test misreads, 6 mismatch samples | 0 | 0 | every corner | extracted core | `signoff run` |
-| Self-test margin, 6 mismatch samples | 40 mV or more | 55.9 mV | ss_hot | extracted core | `signoff run` |
-| Driver stability, least mu 0.1 to 10 GHz | 1 or more | 1.007 | ss_cold | extracted core | `signoff run` |
-| Drain current, code 15 without carrier | 1 mA or less | under 0.04 uA | every corner | extracted core | `signoff run` |
-| Drain peak as the carrier starts | 6.5 V or less | 4.93 V | ff_cold | extracted core | `signoff run` |
+| Self-test margin, 6 mismatch samples | 40 mV or more | 49.5 mV | ss_hot | extracted core | `signoff run` |
+| Driver stability, least mu 0.1 to 10 GHz | 1 or more | 1.014 | ss_cold | extracted core | `signoff run` |
+| Driver stability, least mu 1.5 to 3.5 GHz in 5 MHz steps | 1.05 or more (own row) | 1.081 | ss_cold | extracted core | `signoff run` |
+| Drain current, code 15 without carrier | 1 mA or less | 22 uA (0.14 uA at tt), the tapers' leakage | ff_hot | extracted core | `signoff run` |
+| Drain peak as the carrier starts | 6.5 V or less | 4.90 V | ff_cold | extracted core | `signoff run` |
 | Thin switch peak Vds as the carrier starts | 1.98 V or less | 1.73 V | tt | extracted core | `signoff run` |
+| Cascode peak Vds as the carrier starts | 5.5 V or less | 3.55 V | ff_cold | extracted core | `signoff run` |
 | Thin switch peak Vds over every code change | 1.88 V or less (100 mV margin) | 1.73 V | tt | extracted core | `signoff run` |
 | Cascode peak Vds over every code change | 5.5 V or less | 3.81 V | ff_cold | extracted core | `signoff run` |
-| Drain peak over every code change | 6.5 V or less | 5.18 V | ff_cold | extracted core | `signoff run` |
-| NOR RF input against either rail | 1.98 V or less | 2.46 V (missed) | ff_cold | extracted core | `signoff run` |
-| Model against transistors, largest error over codes 1 to 15 | 0.7 dB or less | 0.10 dB (code 15) | tt | model and extracted core | `signoff run` (model bench) |
-| Model against transistors, other corners | none (only tt is compared by the specification) | 0.44 to 0.74 dB | ff_cold to ss_cold | model and extracted core | `make model_corners` |
+| Drain peak over every code change | 6.5 V or less | 5.19 V | ff_cold | extracted core | `signoff run` |
+| Output power 41 ns after every supply, reference, enable and the carrier rise together | 17 dBm or more (own row) | 17.55 dBm | ss_hot | extracted core | `signoff run` (startup bench) |
+| NOR RF input once the peak loop has started | 1.98 V or less (own row) | 1.857 V | ff_hot | extracted core | `signoff run` (startup bench) |
+| rf_drive's highest point over the start | 1.98 V (stretch row) | 2.21 V (missed) | ff_cold | extracted core | `signoff run` (startup bench) |
+| Peak loop, overshoot after det_ref steps down 100 mV | 30 % or less (own row) | 27.4 % | ff_cold | extracted core | `signoff run` (loopstep bench) |
+| Peak loop, settling to 10 % of that step | 25 ns or less (own row) | 21.4 ns | ss_cold | extracted core | `signoff run` (loopstep bench) |
+| vcas, code 15 | none (the block description says near 2.5 V) | 1.90 (ff_hot) to 2.28 V (ss_cold), 2.11 V at tt | every corner | extracted core | `signoff run` (power bench) |
+| vcas ripple at full power | 50 mV budget | 49 to 88 mVpp | ss_hot to ff_cold | extracted core | `signoff run` (power bench) |
+| Model against transistors, largest error over codes 1 to 15 | 0.7 dB or less | 0.29 dB (code 3) | tt | model and extracted core | `signoff run` (model bench) |
+| Model against transistors, other corners | none (only tt is compared by the specification) | 0.46 to 1.18 dB | ff_cold to ff_hot | model and extracted core | `make model_corners` |
 | Failed checks of the sequencer bench | 0 | 0 | | RTL in Icarus, with the model | `signoff run` (seqbench) |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus | `signoff run` (seqbench) |
 | Router violations of the sequencer | 0 | 0 | | routed netlist | `signoff run` (flow) |
 | Setup and hold slack at 50 MHz, 5 % derate | 0 ns or more | 1.60 and 0.77 ns slow, 3.18 and 0.21 ns fast | ss_100C_1v60, ff_n40C_1v95 | routed netlist | `signoff run` (flow) |
 | Wrong bits of the pass vector, code 1011, sequencer acting | 0 | 0 (the vector reads 1011 at each corner) | every corner | extracted core with the RTL | `signoff run` (sequence bench) |
-| Held-off branch after branch 3 at the least test clock, 5 MHz | 40 mV or more | 64.6 mV (66.0 mV at ff_hot) | ss_hot | extracted core, nominal devices | `make minimum_clock` |
-| vcas ripple at full power (budget 50 mV) | none | 44 to 84 mVpp | ss_hot to ff_cold | extracted core | `signoff run` |
-| CPU time of the power bench | none | 34.5 s for 20 ns, with signoff's own work on the netlist | tt | extracted core | `/usr/bin/time signoff sim signoff/belpac.toml power --corner tt` |
-| CPU time of the whole CI run | none | 94.0 CPU minutes | | | `bash .ci/run` from a clean clone, empty HOME |
-| CI wall time | 30 minutes aimed | 15.3 minutes on 8 cores | | | `bash .ci/run` from a clean clone, empty HOME |
+| Held-off branch after branch 3 at the least test clock, 5 MHz | 40 mV or more | MINCLOCK | ss_hot | extracted core, nominal devices | `make minimum_clock` |
+| CI wall time | 30 minutes aimed | 22.5 minutes | | | `bash .ci/run` from a clean clone, empty HOME, 8 cores |
+| CPU time of the whole CI run | 180 CPU minutes | 132.1 CPU minutes | | | same run |
 
-The rows on the drain current without carrier, the stress as the carrier starts and over
-the code changes, and the NOR input are the project's own rows in `signoff/belpac.toml`.
-The off isolation is high because the netlists hold no substrate or package coupling.
-The open items, with their best figures and the attempts made, are in `signoff/pending`.
+The rows on the NOR input, the drain current without carrier, the stress as the carrier
+starts and over the code changes, the smallest step, the settled codes, the fine stability
+sweep, the start-up and the peak loop are the project's own rows in `signoff/belpac.toml`.
+The off isolation is high because the netlists hold no substrate or package coupling. vcas
+sits near 2.1 V rather than the 2.5 V of the specification's block description because it
+also sets the middle node of an off or starting unit, and with vcas at 2.36 V that node
+reached 1.95 V at ff_cold, 30 mV under the thin switch's rating (review case V1). The open items, with their best figures, are in `signoff/pending`.
+
+[The drive-path note](doc/drive_path.rst) gives the per-node budget of the sidebands and
+the NOR input for the first and second design.
 
 ## Drawn core
 
@@ -144,8 +139,8 @@ cannot see them. `make gate_cost` runs the power bench at ss_hot on the schemati
 without the per-unit gate resistances, and gives 17.97 dBm and 17.89 dBm, so the gates cost
 an estimated 0.08 dB, and full power at ss_hot meets the 17.7 dBm budget that keeps 0.7 dB
 for the drawn core. `make vcas_cost` puts each unit's share of the vcas path in its cascode
-gate line and costs 0.028 dB at ss_hot and 0.026 dB at ff_cold, with every stress figure
-within 0.03 V, so the vcas path and the source return stay over their budgets (listed in
+gate line and costs 0.028 dB at ss_hot and 0.027 dB at ff_cold, with every stress figure
+within 0.04 V, so the vcas path and the source return stay over their budgets (listed in
 `signoff/pending`).
 
 ![Drawn switch array](doc/belpac_switch_array.png)
@@ -159,15 +154,14 @@ rebuilds and runs against the row that must catch it.
 
 | Fault | Slip | Configuration and check | Figure under the fault |
 |---|---|---|---|
-| fault_circuit_model | The enable cell's last pull-up given its width per finger (10.5 um for 42 um), in the schematic and the layout alike | `signoff/belpac.toml`, pout_full | 10.0 dBm at ss_hot |
-| fault_circuit | The driver's gate termination typed 10 um long for 1 um (1.8 kohm for 180 ohm) | `signoff/belpac.toml`, driver_stability | mu 0.45 at tt, 0.45 at ss_cold, 0.56 at ff_hot |
+| fault_circuit_model | The enable cell's last pull-up given its width per finger (10.5 um for 42 um), in the schematic and the layout alike | `signoff/belpac.toml`, pout_full | 12.07 dBm at ss_cold, 13.35 at ss_hot, 16.77 at tt (missed at three corners) |
+| fault_circuit | The driver's gate termination typed 10 um long for 1 um (1.8 kohm for 180 ohm) | `signoff/belpac.toml`, driver_stability | mu 0.873 at ss_hot (1.02 to 1.04 at the other corners) |
 | fault_layout | The enable lines of branches 1 and 2 swapped in the layout script | `signoff/belpac_switch_array.toml`, lvs | en1 and en2 each reach the other branch's gates |
-| fault_logic | The sequencer releases det_rst at the edge that sets the branch's enable, one clock early | `signoff/belpac.toml`, sequencer_bench | 35 failed order checks (en changed with det_rst low) |
+| fault_logic | The sequencer releases det_rst at the edge that sets the branch's enable, one clock early | `signoff/belpac.toml`, sequencer_bench | 211 failed checks |
 
-The figures under the circuit faults come from single runs of the faulted copy
-(`signoff sim` at the corners named), and the one under fault_logic from the sequencer
-bench run by hand on a patched copy of the RTL. The faults check of each whole run
-records that each fault is caught.
+The figures under the faults come from the faults check of the CI run's whole sign-off
+runs, which catches all four. fault_circuit takes mu under 1 at ss_hot only, so it is
+caught at one corner of five.
 
 fault_circuit_model also moves the model. The model bench, run once at tt on a copy of
 the project with the patch applied (`signoff sim signoff/belpac.toml model --corner tt`
@@ -176,12 +170,15 @@ switch's on-time:
 
 | Figure | Clean | Under fault_circuit_model |
 |---|---|---|
-| Unit on-resistance at the carrier | 24.32 ohm | 42.90 ohm |
-| Unit saturation current at the carrier | 22.55 mA | 10.26 mA |
-| Gate drive current per unit | 1.35 mA | 1.01 mA |
-| Model, code 15 | 2.738 V (18.75 dBm) | 2.306 V (17.26 dBm) |
-| Transistors, code 15 | 18.85 dBm | 16.54 dBm |
-| Largest model error | 0.10 dB | 2.01 dB |
+| Unit on-resistance at the carrier | 23.50 ohm | 40.34 ohm |
+| Unit saturation current at the carrier | 23.40 mA | 11.09 mA |
+| Taper current per unit, from vdrain | 1.17 mA | 0.83 mA |
+| Model, code 15 | 2.751 V (18.79 dBm) | 2.374 V (17.51 dBm) |
+| Transistors, code 15 | 18.89 dBm | 16.76 dBm |
+| Largest model error | 0.29 dB (code 3) | 1.71 dB (code 1) |
+
+The clean column is the model bench of the CI run, and the faulted one a single run of the
+same bench on a copy with the patch applied.
 
 ## Model
 
@@ -199,20 +196,20 @@ the corners enter only through the characterised parameters.
 
 | Corner | Largest error | Worst code | Unit on-resistance | Unit saturation current | Code 15, model / transistors |
 |---|---|---|---|---|---|
-| tt | 0.10 dB | 15 | 24.32 ohm | 22.55 mA | 18.75 / 18.85 dBm |
-| ss_hot | 0.57 dB | 5 | 33.69 ohm | 15.41 mA | 17.81 / 17.39 dBm |
-| ss_cold | 0.74 dB | 11 | 25.88 ohm | 18.49 mA | 18.18 / 17.47 dBm |
-| ff_cold | 0.44 dB | 15 | 17.17 ohm | 32.66 mA | 19.50 / 19.94 dBm |
-| ff_hot | 0.64 dB | 1 | 27.55 ohm | 20.51 mA | 19.00 / 19.12 dBm |
+| tt | 0.29 dB | 3 | 23.50 ohm | 23.40 mA | 18.79 / 18.89 dBm |
+| ss_hot | 0.79 dB | 1 | 34.79 ohm | 15.25 mA | 17.77 / 17.56 dBm |
+| ss_cold | 1.06 dB | 1 | 26.53 ohm | 18.96 mA | 18.18 / 18.07 dBm |
+| ff_cold | 0.46 dB | 1 | 16.30 ohm | 34.09 mA | 19.53 / 19.97 dBm |
+| ff_hot | 1.18 dB | 1 | 26.18 ohm | 21.46 mA | 19.07 / 19.21 dBm |
 
-The tt row is the model bench of `signoff run`, and the others come from
-`make model_corners` (`signoff sim signoff/belpac.toml model --corner CORNER`). The
-specification compares the model at tt only. At ss_cold the model reads 0.74 dB high at
-code 11, over the 0.7 dB that tt must meet. The model reads 0.4 to 0.7 dB high at the
-slow corners and up to 0.44 dB low at ff_cold from code 3 up, so the two constants set
-at tt do not follow the corners. Refitting them over all five corners brought the worst
-corner only to about 0.58 dB, so they were left at their tt values. The datasheet tables every code at
-every corner.
+The tt row is the model bench of the CI run's `signoff run`, and the others come from
+`make model_corners` (`signoff sim signoff/belpac.toml model --corner CORNER`) on the same
+design. The specification compares the model at tt only. At the other corners the error is
+largest at the lowest codes: the model reads 0.8 to 1.1 dB low at code 1 at the slow
+corners and 0.5 to 1.2 dB high at the fast ones, where only one or two units are on and
+the current limit holds, so the two constants set at tt do not follow the corners there.
+At full code every corner is within 0.44 dB. The module's default parameters are the tt
+figures of the CI run's model bench. The datasheet tables every code at every corner.
 
 ## Sequencer
 
@@ -236,32 +233,42 @@ a period of some microseconds, has not been checked by a run.
 
 ## Crossings
 
-`make crossings` ran every block's shortest bench once at the twelve crossings that the
-specification's ranges allow, on the schematic of the switch array, without mismatch
-samples (`crossings/README.md` lists the crossings). Every figure below comes from that
-run, from the schematic. Only the NOR input stress misses, as it does at the signed-off
-corners. The thinnest margins are the thin switch at fs_cold_high (1.867 V against the
-1.88 V budget) and the driver's mu at ff_rc_high (1.004).
+`make crossings CROSSING_JOBS=6` ran every block's shortest bench once at fifteen crossings
+of process, temperature and supplies on the final design, without mismatch samples
+(`crossings/README.md` lists them). The first twelve are the crossings that the
+specification's ranges allow, and the last three put vdd and vdrain at opposite ends of
+their ranges. Like the sign-off run, they simulate the extracted switch array with the
+other blocks as schematics. All 330 figures meet their rows, in 48 minutes on eight cores.
+The thinnest margins are the full power at ss_rc_low (17.07 dBm), the control range at
+ff_cold_split (12.78 dB), the driver's mu at ss_cold_split (1.011) and its fine sweep at
+ss_cold_high and ss_cold_split_reverse (1.056), the sidebands on vdd at sf_cold_low
+(-32.08 dBc), and the sidebands on vdrain at ss_cold_split_reverse (-31.38 dBc, a budget
+only). The idle drain current is in mA.
 
-| Row | Limit | ss_cold_high | ff_hot_low | sf_cold_low | sf_cold_high | sf_hot_low | sf_hot_high | fs_cold_low | fs_cold_high | fs_hot_low | fs_hot_high | ff_rc_high | ss_rc_low |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| driver_stability | min 1 | 1.008 | 1.035 | 1.013 | 1.011 | 1.025 | 1.023 | 1.021 | 1.021 | 1.028 | 1.03 | 1.004 | 1.035 |
-| pout_full | min 17 dBm | 19.79 | 18.08 | 18.79 | 20.02 | 18.05 | 19.26 | 18.61 | 19.89 | 17.93 | 19.21 | 20.15 | 17.74 |
-| vds_switch | max 1.98 V | 1.266 | 1.14 | 1.193 | 1.204 | 1.107 | 1.119 | 1.292 | 1.303 | 1.203 | 1.217 | 1.239 | 1.167 |
-| vds_cascode | max 5.5 V | 4.244 | 3.461 | 3.818 | 4.613 | 3.613 | 4.322 | 3.363 | 4.152 | 3.201 | 3.917 | 4.49 | 3.268 |
-| nor_input_stress | max 1.98 V | 2.619 MISS | 2.054 MISS | 2.18 MISS | 2.656 MISS | 2.098 MISS | 2.542 MISS | 2.131 MISS | 2.618 MISS | 2.045 MISS | 2.506 MISS | 2.64 MISS | 2.022 MISS |
-| idle_drain | max 1 mA | 4.658e-07 | 3.195e-05 | 8.496e-08 | 6.433e-07 | 3.382e-05 | 3.295e-05 | 4.592e-07 | 1.99e-06 | 9.003e-06 | 6.321e-06 | 2.234e-06 | 9.645e-06 |
-| start_drain | max 6.5 V | 5.515 | 4.569 | 4.974 | 5.974 | 4.68 | 5.485 | 4.625 | 5.43 | 4.335 | 5.068 | 5.822 | 4.359 |
-| start_vds_switch | max 1.98 V | 1.834 | 1.635 | 1.74 | 1.756 | 1.609 | 1.623 | 1.799 | 1.867 | 1.752 | 1.783 | 1.78 | 1.727 |
-| start_vds_cascode | max 5.5 V | 4.324 | 3.507 | 3.848 | 4.834 | 3.656 | 4.449 | 3.405 | 4.198 | 3.219 | 3.939 | 4.644 | 3.281 |
-| selftest_reads | max 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| selftest_margin | min 40 mV | 66.36 | 65.33 | 66.12 | 66.97 | 65.13 | 66.1 | 66.09 | 66.61 | 65.19 | 65.92 | 67.14 | 64.97 |
-| control_range | min 12 dB | 15.35 | 17.68 | 15.68 | 15.53 | 17.97 | 18.24 | 15.47 | 14.72 | 17.31 | 17.34 | 14.43 | 17.83 |
-| monotonic | max 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| off_isolation | min 35 dB | 91.39 | 91.95 | 92.65 | 92.07 | 92.28 | 91.85 | 90.78 | 91.01 | 91.14 | 90.7 | 91.39 | 92.08 |
-| step_vds_switch | max 1.88 V | 1.837 | 1.636 | 1.739 | 1.762 | 1.609 | 1.627 | 1.799 | 1.867 | 1.753 | 1.784 | 1.782 | 1.727 |
-| step_vds_cascode | max 5.5 V | 4.473 | 3.578 | 3.9 | 4.787 | 3.708 | 4.432 | 3.609 | 4.437 | 3.365 | 4.131 | 4.755 | 3.314 |
-| step_drain | max 6.5 V | 5.667 | 4.641 | 5.027 | 5.926 | 4.732 | 5.467 | 4.832 | 5.673 | 4.484 | 5.262 | 5.934 | 4.393 |
+| Row | Limit | ss_cold_high | ff_hot_low | sf_cold_low | sf_cold_high | sf_hot_low | sf_hot_high | fs_cold_low | fs_cold_high | fs_hot_low | fs_hot_high | ff_rc_high | ss_rc_low | ff_cold_split | ss_cold_split | ss_cold_split_reverse |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| driver_stability | min 1 | 1.012 | 1.037 | 1.03 | 1.037 | 1.033 | 1.037 | 1.03 | 1.04 | 1.036 | 1.036 | 1.033 | 1.029 | 1.031 | 1.011 | 1.012 |
+| driver_stability_fine | min 1.05 | 1.056 | 1.224 | 1.18 | 1.201 | 1.213 | 1.241 | 1.185 | 1.266 | 1.265 | 1.31 | 1.198 | 1.169 | 1.245 | 1.071 | 1.056 |
+| pout_full | min 17 dBm | 19.39 | 17.85 | 18.48 | 19.62 | 17.87 | 19.17 | 18.44 | 19.64 | 17.7 | 19.11 | 19.82 | 17.07 | 19.09 | 18.72 | 18.58 |
+| vds_switch | max 1.98 V | 1.325 | 1.156 | 1.247 | 1.296 | 1.127 | 1.177 | 1.322 | 1.372 | 1.198 | 1.261 | 1.335 | 1.154 | 1.328 | 1.297 | 1.314 |
+| vds_cascode | max 5.5 V | 3.138 | 2.624 | 2.766 | 3.308 | 2.69 | 3.323 | 2.674 | 3.306 | 2.497 | 3.28 | 3.403 | 2.334 | 3.245 | 2.8 | 2.886 |
+| nor_input_stress | max 1.98 V | 1.834 | 1.845 | 1.835 | 1.825 | 1.842 | 1.859 | 1.805 | 1.809 | 1.827 | 1.848 | 1.825 | 1.839 | 1.831 | 1.808 | 1.833 |
+| idle_drain | max 1 mA | 5.486e-05 | 0.01379 | 1.039e-06 | 6.396e-05 | 0.0003571 | 0.0004375 | 0.0001592 | 0.0003111 | 0.001292 | 0.004396 | 0.0002491 | 4.2e-05 | 0.000243 | 1.13e-06 | 5.493e-05 |
+| start_drain | max 6.5 V | 4.767 | 3.959 | 3.997 | 4.976 | 3.789 | 4.665 | 3.941 | 4.96 | 3.777 | 4.498 | 4.86 | 3.484 | 4.56 | 4.057 | 4.384 |
+| start_vds_switch | max 1.98 V | 1.724 | 1.612 | 1.646 | 1.661 | 1.582 | 1.597 | 1.733 | 1.75 | 1.731 | 1.758 | 1.687 | 1.703 | 1.672 | 1.721 | 1.708 |
+| start_vds_cascode | max 5.5 V | 3.416 | 2.789 | 2.75 | 3.647 | 2.662 | 3.473 | 2.622 | 3.564 | 2.573 | 3.245 | 3.512 | 2.33 | 3.236 | 2.762 | 3.064 |
+| selftest_reads | max 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| selftest_margin | min 40 mV | 75.99 | 58.21 | 76.92 | 77.89 | 59.03 | 68.19 | 76.87 | 77.46 | 64.04 | 75.78 | 76.67 | 49.31 | 79.93 | 75.42 | 75.99 |
+| control_range | min 12 dB | 14.14 | 16.11 | 13.99 | 14.01 | 16.32 | 17.03 | 13.85 | 13.59 | 15.79 | 16.44 | 12.96 | 16.14 | 12.78 | 14.55 | 14.2 |
+| monotonic | max 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| off_isolation | min 35 dB | 81.3 | 80.87 | 80.32 | 83.11 | 79.63 | 82.17 | 79.68 | 82.66 | 78.89 | 81.61 | 81.43 | 80.4 | 83.65 | 79.02 | 80.39 |
+| min_step | min 0.03 dB | 0.09971 | 0.1343 | 0.1032 | 0.09013 | 0.13 | 0.1392 | 0.1023 | 0.09158 | 0.1326 | 0.1376 | 0.07868 | 0.1366 | 0.08167 | 0.1123 | 0.1036 |
+| control_settled | max 0.01 dB | 0.002647 | 0.0004665 | 0.001396 | 0.0006628 | 0.0006471 | 0.006694 | 0.001012 | 0.0002811 | 0.004697 | 0.0002925 | 0.0004284 | 0.001735 | 0.0003067 | 0.002453 | 0.001989 |
+| step_vds_switch | max 1.88 V | 1.724 | 1.613 | 1.646 | 1.661 | 1.582 | 1.597 | 1.732 | 1.755 | 1.73 | 1.759 | 1.688 | 1.703 | 1.673 | 1.723 | 1.708 |
+| step_vds_cascode | max 5.5 V | 3.481 | 2.848 | 2.989 | 3.679 | 2.922 | 3.595 | 2.934 | 3.57 | 2.748 | 3.481 | 3.753 | 2.46 | 3.427 | 3.022 | 3.139 |
+| step_drain | max 6.5 V | 4.838 | 4.023 | 4.258 | 5.011 | 4.069 | 4.798 | 4.278 | 4.967 | 3.965 | 4.75 | 5.123 | 3.624 | 4.769 | 4.34 | 4.466 |
+| ripple_sidebands | max -30 dBc | -38.91 | -36.7 | -32.08 | -39.33 | -35.96 | -40.49 | -33.92 | -39.68 | -35.12 | -39.48 | -42.53 | -33.29 | -40.82 | -33.25 | -38.88 |
+| ripple_vdrain_sidebands | max -30 dBc | -33.5 | -35.99 | -32.26 | -34.75 | -34.33 | -38.06 | -34.62 | -35.87 | -34.99 | -39.24 | -37.34 | -34.31 | -35.91 | -34.7 | -31.38 |
 
 ## Getting started
 
