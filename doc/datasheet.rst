@@ -275,10 +275,11 @@ Input match
 
 The plot shows the small-signal |S11| of the driver's input through the lumped input
 match (5 pF and 8 nH), with the driver loaded by the enable cells and the switch array,
-from the stability bench at tt. At the carrier it is -10.3 dB on the extracted core
-(-10.2 dB on the schematic), with its least value near 2.11 GHz. Under the 0 dBm carrier
-the driver gate swings into its nonlinear range, so the match at drive differs from this
-figure.
+from the stability bench at tt. At the carrier it is -7.7 dB on the extracted core and on
+the schematic, with its least value, -8.0 dB, near 2.0 GHz. The 145 ohm gate termination
+that keeps the driver stable up to 3.5 GHz at ss_cold sets this match. Under the 0 dBm
+carrier the driver gate swings into its nonlinear range, so the match at drive differs
+from this figure.
 
 Device stress
 -------------
@@ -437,7 +438,7 @@ the hold capacitors of the detector and its replica creep as their followers cha
 in subthreshold, and a slow clock gives a held-off branch that much longer to rise
 towards the threshold. Both hold capacitors creep alike, so the comparator input moves
 far less than either of them. At 5 MHz the held-off branch after branch 3 still stays
-64.6 mV below the threshold at ss_hot and 66.0 mV at ff_hot, against 65.0 mV and 66.3 mV
+73.5 mV below the threshold at ss_hot and 77.8 mV at ff_hot, against 74.0 mV and 78.2 mV
 at 50 MHz (nominal devices, `make minimum_clock`). 5 MHz is the slowest clock that has
 been simulated, so it is the least test clock that this datasheet states. The slope of
 the creep late in the wait puts the real limit at a clock period of some microseconds,

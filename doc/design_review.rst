@@ -107,8 +107,8 @@ severity, the fix and the run that covers it.
      - Both followers carry the same hold, reset and filter, with no resistive load, so
        their creep after reset is alike and cancels. The self-test bench runs the real
        clock counts at 50 MHz. The sequencer's least test clock is stated as 5 MHz, the
-       slowest run, where the held-off branch keeps 64.6 mV of margin.
-     - selftest bench; the held-off case at the least test clock, 5 MHz, 64.6 mV at
+       slowest run, where the held-off branch keeps 73.5 mV of margin on the final design.
+     - selftest bench; the held-off case at the least test clock, 5 MHz, 73.5 mV at
        ss_hot (`make minimum_clock`)
    * - C3
      - Rows required on the extracted core can pass on the schematic array.

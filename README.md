@@ -90,7 +90,7 @@ rows missed are PAE at 38 % and rf_drive's highest point over the start.
 | Router violations of the sequencer | 0 | 0 | | routed netlist | `signoff run` (flow) |
 | Setup and hold slack at 50 MHz, 5 % derate | 0 ns or more | 1.60 and 0.77 ns slow, 3.18 and 0.21 ns fast | ss_100C_1v60, ff_n40C_1v95 | routed netlist | `signoff run` (flow) |
 | Wrong bits of the pass vector, code 1011, sequencer acting | 0 | 0 (the vector reads 1011 at each corner) | every corner | extracted core with the RTL | `signoff run` (sequence bench) |
-| Held-off branch after branch 3 at the least test clock, 5 MHz | 40 mV or more | MINCLOCK | ss_hot | extracted core, nominal devices | `make minimum_clock` |
+| Held-off branch after branch 3 at the least test clock, 5 MHz | 40 mV or more | 73.5 mV (77.8 mV at ff_hot) | ss_hot | extracted core, nominal devices | `make minimum_clock` |
 | CI wall time | 30 minutes aimed | 22.5 minutes | | | `bash .ci/run` from a clean clone, empty HOME, 8 cores |
 | CPU time of the whole CI run | 180 CPU minutes | 132.1 CPU minutes | | | same run |
 
@@ -100,10 +100,11 @@ sweep, the start-up and the peak loop are the project's own rows in `signoff/bel
 The off isolation is high because the netlists hold no substrate or package coupling. vcas
 sits near 2.1 V rather than the 2.5 V of the specification's block description because it
 also sets the middle node of an off or starting unit, and with vcas at 2.36 V that node
-reached 1.95 V at ff_cold, 30 mV under the thin switch's rating (review case V1). The open items, with their best figures, are in `signoff/pending`.
+reached 1.95 V at ff_cold, 30 mV under the thin switch's rating (review case V1). The
+open items, with their best figures, are in `signoff/pending`.
 
 [The drive-path note](doc/drive_path.rst) gives the per-node budget of the sidebands and
-the NOR input for the first and second design.
+the NOR input for the first, second and final design.
 
 ## Drawn core
 
@@ -155,7 +156,7 @@ rebuilds and runs against the row that must catch it.
 | Fault | Slip | Configuration and check | Figure under the fault |
 |---|---|---|---|
 | fault_circuit_model | The enable cell's last pull-up given its width per finger (10.5 um for 42 um), in the schematic and the layout alike | `signoff/belpac.toml`, pout_full | 12.07 dBm at ss_cold, 13.35 at ss_hot, 16.77 at tt (missed at three corners) |
-| fault_circuit | The driver's gate termination typed 10 um long for 1 um (1.8 kohm for 180 ohm) | `signoff/belpac.toml`, driver_stability | mu 0.873 at ss_hot (1.02 to 1.04 at the other corners) |
+| fault_circuit | The driver's gate termination typed 10 um long for 1 um (1.45 kohm for 145 ohm) | `signoff/belpac.toml`, driver_stability | mu 0.873 at ss_hot (1.02 to 1.04 at the other corners) |
 | fault_layout | The enable lines of branches 1 and 2 swapped in the layout script | `signoff/belpac_switch_array.toml`, lvs | en1 and en2 each reach the other branch's gates |
 | fault_logic | The sequencer releases det_rst at the edge that sets the branch's enable, one clock early | `signoff/belpac.toml`, sequencer_bench | 211 failed checks |
 
@@ -225,9 +226,9 @@ The test clock runs from 5 MHz to 50 MHz. The greatest is the 50 MHz at which ev
 bench runs and the flow is timed. The least comes from the detector: after det_rst is
 released, both hold capacitors creep as their followers charge them in subthreshold,
 and a slow clock gives a held-off branch longer to rise towards the threshold. The two
-creep alike, so at 5 MHz the held-off branch after branch 3 still stays 64.6 mV below
-the threshold at ss_hot and 66.0 mV at ff_hot (`make minimum_clock`, nominal devices),
-against 65.0 mV and 66.3 mV at 50 MHz. 5 MHz is the slowest clock simulated, and each
+creep alike, so at 5 MHz the held-off branch after branch 3 still stays 73.5 mV below
+the threshold at ss_hot and 77.8 mV at ff_hot (`make minimum_clock`, nominal devices),
+against 74.0 mV and 78.2 mV at 50 MHz. 5 MHz is the slowest clock simulated, and each
 run there takes about 15 minutes, so the slope of the creep, which puts the real limit at
 a period of some microseconds, has not been checked by a run.
 
