@@ -273,7 +273,7 @@ Input match
 
 .. image:: belpac_input_match.png
 
-The plot shows the small-signal |S11| of the driver's input through the lumped input
+The plot shows the small-signal magnitude of S11 at the driver's input, through the lumped input
 match (5 pF and 8 nH), with the driver loaded by the enable cells and the switch array,
 from the stability bench at tt. At the carrier it is -7.7 dB on the extracted core and on
 the schematic, with its least value, -8.0 dB, near 2.0 GHz. The 145 ohm gate termination
@@ -616,3 +616,7 @@ open in `signoff/pending`.
    * - Source return, 0.1 ohm
      - 0.106 ohm
      - Already in every figure above, since the top netlist places it at the array's port
+
+Two stretch rows, which are printed and gate nothing, are not met either: PAE of 38 % at
+tt (35.7 %), and rf_drive's highest point over a carrier start at 1.98 V (2.21 V at
+ff_cold, before the peak loop takes hold).

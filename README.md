@@ -39,8 +39,8 @@ the sequence bench, where its RTL runs in ngspice's d_cosim with the whole ampli
 
 Unless the run column says otherwise, each figure was made by the whole sign-off run
 `signoff run signoff/belpac.toml` inside one CI run of the final design (`bash .ci/run`
-from a clean clone with an empty HOME, on 8 cores). Both configurations end SIGNOFF PASS. The only stretch
-rows missed are PAE at 38 % and rf_drive's highest point over the start.
+from a clean clone with an empty HOME, on 8 cores). Both configurations end SIGNOFF PASS.
+The only stretch rows missed are PAE at 38 % and rf_drive's highest point over the start.
 
 | Figure | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
@@ -276,10 +276,11 @@ only). The idle drain current is in mA.
 You need the machine's EDA image: ngspice (with XSPICE's d_cosim), xschem, Magic,
 Netgen, KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK (sky130A with
-sky130_fd_sc_hd) under `$PDK_ROOT`, and the sign-off command `signoff`. signoff is the project's sign-off. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. Until every row of the
-specification is met, a whole run ends SIGNOFF OPEN, with each open item listed in
-`signoff/pending`.
+sky130_fd_sc_hd) under `$PDK_ROOT`, and the sign-off command `signoff`, which is the
+project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. A
+run in which everything that fails is listed in `signoff/pending` ends SIGNOFF OPEN. Both
+configurations now end SIGNOFF PASS, and `signoff/pending` lists the design's own budgets
+and stretch rows that are not met.
 
 Two commands do all the set-up and work on a fresh machine:
 
