@@ -16,16 +16,16 @@ make crossings
 
 The target builds the netlists and the extracted core, then runs every bench of
 `crossings/belpac_crossings.toml` at one crossing after another, with at most two simulations
-at once (`make crossings CROSSING_JOBS=6` runs six). A missed row does not stop the run. When every crossing has run, a table is printed
-with a row of the specification down the side and a crossing across the top. A figure that
+at once (`make crossings CROSSING_JOBS=6` runs six). A missed row does not stop the run.
+When every crossing has run, a table is printed with a row of the specification down the side and a crossing across the top. A figure that
 misses its limit is marked MISS, and "no value" means that the bench gave no figure (its log
 says why). The target fails after the table is printed if any figure is missed or has no value.
 Like the sign-off run, the crossings simulate the extracted switch array with the other blocks
 as schematics, so signoff prints each row as "met on the schematic".
 
-A whole run took 48 minutes with six simulations at once on eight cores. Each crossing's log is written to
-`build/crossings/NAME.log`, and its decks and ngspice logs are written under
-`build/crossings/NAME/`.
+A whole run took 48 minutes with six simulations at once on eight cores, with other runs
+sharing the machine. Each crossing's log is written to `build/crossings/NAME.log`, and its
+decks and ngspice logs are written under `build/crossings/NAME/`.
 
 ## Crossings
 
