@@ -145,9 +145,9 @@ T {bias shift, about 20 kohm: with M9 fully on it lowers rf_drive by about 0.13 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 850 0 0 {name=M9 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 820 0 0 {name=l152 sig_type=std_logic lab=shift}
 C {devices/lab_pin.sym} 180 850 0 0 {name=l153 sig_type=std_logic lab=trim}
-C {devices/lab_pin.sym} 220 880 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 880 0 0 {name=l154 sig_type=std_logic lab=gated}
 C {devices/lab_pin.sym} 220 850 0 0 {name=l155 sig_type=std_logic lab=vss}
-T {bias shift switch: low Vt, so it acts before M10 and the slow corners keep their full swing} 240 790 0 0 0.2 0.2 {}
+T {bias shift switch: low Vt, so it acts before M10 and the slow corners keep their full swing. Its source returns through M21, so the shift acts only while a carrier is seen} 240 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 850 0 0 {name=M10 W=40 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 820 0 0 {name=l156 sig_type=std_logic lab=gbias}
 C {devices/lab_pin.sym} 380 850 0 0 {name=l157 sig_type=std_logic lab=trim}
@@ -159,3 +159,112 @@ C {devices/lab_pin.sym} 600 820 0 0 {name=l160 sig_type=std_logic lab=throttle}
 C {devices/lab_pin.sym} 600 880 0 0 {name=l161 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 850 0 0 {name=l162 sig_type=std_logic lab=vss}
 T {throttle degeneration, about 0.5 kohm: sets the loop gain} 640 790 0 0 0.2 0.2 {}
+T {carrier detector: rf_in against its own bias, so it sees the carrier whatever the throttle does} -400 1060 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1100 0 0 {name=R14 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1070 0 0 {name=l201 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 1130 0 0 {name=l202 sig_type=std_logic lab=dbias}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l203 sig_type=std_logic lab=vss}
+T {detector bias, upper: with R15, 0.65 of vdd, which keeps the comparator pair in saturation} 40 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1100 0 0 {name=R15 W=1 L=75 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1070 0 0 {name=l204 sig_type=std_logic lab=dbias}
+C {devices/lab_pin.sym} 200 1130 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 1100 0 0 {name=l206 sig_type=std_logic lab=vss}
+T {detector bias, lower} 240 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1100 0 0 {name=C7 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 1070 0 0 {name=l207 sig_type=std_logic lab=dsense}
+C {devices/lab_pin.sym} 400 1130 0 0 {name=l208 sig_type=std_logic lab=rf_in}
+T {coupling, 0.13 pF: passes about 0.9 of rf_in's swing and loads rf_in far less than M1} 440 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 1100 0 0 {name=R16 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1070 0 0 {name=l209 sig_type=std_logic lab=dbias}
+C {devices/lab_pin.sym} 600 1130 0 0 {name=l210 sig_type=std_logic lab=dsense}
+C {devices/lab_pin.sym} 580 1100 0 0 {name=l211 sig_type=std_logic lab=vss}
+T {sense bias, 20 kohm: the coupling's corner lies near 60 MHz} 640 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1100 0 0 {name=M11 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 1070 0 0 {name=l212 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 1100 0 0 {name=l213 sig_type=std_logic lab=dsense}
+C {devices/lab_pin.sym} 820 1130 0 0 {name=l214 sig_type=std_logic lab=cin}
+C {devices/lab_pin.sym} 820 1100 0 0 {name=l215 sig_type=std_logic lab=vss}
+T {sense follower: the same device and bleed as M12, so only the carrier's swing tells them apart} 840 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1100 0 0 {name=C8 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1070 0 0 {name=l216 sig_type=std_logic lab=cin}
+C {devices/lab_pin.sym} 1000 1130 0 0 {name=l217 sig_type=std_logic lab=vss}
+T {sense hold, 0.2 pF: with R17 it decays in 8 ns once the carrier stops} 1040 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1100 0 0 {name=R17 W=1 L=120 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1070 0 0 {name=l218 sig_type=std_logic lab=cin}
+C {devices/lab_pin.sym} 1200 1130 0 0 {name=l219 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 1100 0 0 {name=l220 sig_type=std_logic lab=vss}
+T {sense bleed, 40 kohm} 1240 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1100 0 0 {name=M12 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1070 0 0 {name=l221 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 1100 0 0 {name=l222 sig_type=std_logic lab=dbias}
+C {devices/lab_pin.sym} 1420 1130 0 0 {name=l223 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 1420 1100 0 0 {name=l224 sig_type=std_logic lab=vss}
+T {reference follower} 1440 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1100 0 0 {name=C9 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1070 0 0 {name=l225 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 1600 1130 0 0 {name=l226 sig_type=std_logic lab=vss}
+T {reference hold, matches C8} 1640 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 1100 0 0 {name=R18 W=1 L=120 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 1070 0 0 {name=l227 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 1800 1130 0 0 {name=l228 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1780 1100 0 0 {name=l229 sig_type=std_logic lab=vss}
+T {reference bleed, matches R17} 1840 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1350 0 0 {name=M13 W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1320 0 0 {name=l230 sig_type=std_logic lab=cmir}
+C {devices/lab_pin.sym} -20 1350 0 0 {name=l231 sig_type=std_logic lab=cin}
+C {devices/lab_pin.sym} 20 1380 0 0 {name=l232 sig_type=std_logic lab=ctail}
+C {devices/lab_pin.sym} 20 1350 0 0 {name=l233 sig_type=std_logic lab=vss}
+T {comparator, sense side: half of M14's width, so the comparator reads no carrier until cin lies some 40 mV above cref. At 0 dBm the followers differ by about 0.2 V} 40 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1350 0 0 {name=M14 W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 1320 0 0 {name=l234 sig_type=std_logic lab=carrier}
+C {devices/lab_pin.sym} 180 1350 0 0 {name=l235 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 220 1380 0 0 {name=l236 sig_type=std_logic lab=ctail}
+C {devices/lab_pin.sym} 220 1350 0 0 {name=l237 sig_type=std_logic lab=vss}
+T {comparator, reference side} 240 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1350 0 0 {name=R19 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1320 0 0 {name=l238 sig_type=std_logic lab=ctail}
+C {devices/lab_pin.sym} 400 1380 0 0 {name=l239 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 1350 0 0 {name=l240 sig_type=std_logic lab=vss}
+T {comparator tail, 10 kohm: some 30 uA, which turns the carrier node within 2 ns at tt} 440 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1350 0 0 {name=M15 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1320 0 0 {name=l241 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 1350 0 0 {name=l242 sig_type=std_logic lab=cmir}
+C {devices/lab_pin.sym} 620 1380 0 0 {name=l243 sig_type=std_logic lab=cmir}
+C {devices/lab_pin.sym} 620 1350 0 0 {name=l244 sig_type=std_logic lab=vdd}
+T {comparator mirror, diode side} 640 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1350 0 0 {name=M16 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1320 0 0 {name=l245 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 1350 0 0 {name=l246 sig_type=std_logic lab=cmir}
+C {devices/lab_pin.sym} 820 1380 0 0 {name=l247 sig_type=std_logic lab=carrier}
+C {devices/lab_pin.sym} 820 1350 0 0 {name=l248 sig_type=std_logic lab=vdd}
+T {comparator mirror, output side: the carrier node is high while a carrier is seen} 840 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1350 0 0 {name=M17 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1320 0 0 {name=l249 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 1350 0 0 {name=l250 sig_type=std_logic lab=carrier}
+C {devices/lab_pin.sym} 1020 1380 0 0 {name=l251 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1020 1350 0 0 {name=l252 sig_type=std_logic lab=vdd}
+T {hold inverter, pull-up: hold is high without a carrier} 1040 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1350 0 0 {name=M18 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1320 0 0 {name=l253 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1180 1350 0 0 {name=l254 sig_type=std_logic lab=carrier}
+C {devices/lab_pin.sym} 1220 1380 0 0 {name=l255 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1350 0 0 {name=l256 sig_type=std_logic lab=vss}
+T {hold inverter, pull-down} 1240 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1350 0 0 {name=M19 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1320 0 0 {name=l257 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 1350 0 0 {name=l258 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1420 1380 0 0 {name=l259 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 1420 1350 0 0 {name=l260 sig_type=std_logic lab=vdd}
+T {run inverter, pull-up} 1440 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1350 0 0 {name=M20 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1320 0 0 {name=l261 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 1580 1350 0 0 {name=l262 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1620 1380 0 0 {name=l263 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 1350 0 0 {name=l264 sig_type=std_logic lab=vss}
+T {run inverter, pull-down} 1640 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1350 0 0 {name=M21 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1320 0 0 {name=l265 sig_type=std_logic lab=gated}
+C {devices/lab_pin.sym} 1780 1350 0 0 {name=l266 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 1820 1380 0 0 {name=l267 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 1350 0 0 {name=l268 sig_type=std_logic lab=vss}
+T {shift gate: the same size as M9, so the shift keeps its 0.13 V with a carrier, and without one the NOR's bias stays where R4 and R5 put it} 1840 1290 0 0 0.2 0.2 {}
