@@ -18,6 +18,16 @@ output (rf_drive) near 1.8 V against det_ref, so the NOR's thin RF input stays i
 rating. The coils and the class-E load network are off the core, as lumped elements with
 a Q of 15.
 
+The loop first lowers the NOR's RF bias by up to 0.13 V and then throttles the driver. A
+carrier detector on rf_in turns that bias shift on only while a carrier is present, so
+without a carrier the NOR's bias stays where its divider puts it and no switch turns on,
+whatever det_ref does. Without det_ref (0 V, or not yet risen) the loop throttles the
+driver fully; the amplifier then still delivers some 18.7 dBm at tt once the carrier comes
+(a figure of the review's run on the design before the shift gate). The loop is not preset
+without a carrier: it winds up to full drive, so for the first 10 to 20 ns of each carrier
+start rf_drive's top overshoots (2.21 V at ff_cold in the start-up bench), which is an open
+item.
+
 .. code-block:: text
 
     det_ref ───────────────┐
@@ -68,7 +78,10 @@ Ports
      - in
      - 2.0 V
      - Detector gate bias, and the reference of the driver's peak loop, which holds
-       rf_drive's top near 1.8 V. Needed in normal mode as well as in test mode.
+       rf_drive's top near 1.8 V and follows det_ref at about 0.95 V/V. Needed in normal
+       mode as well as in test mode. Its accuracy is not yet stated (an open item); at
+       2.1 V the top reached 1.956 V at ff_hot in the fourth review's run. Absent or late,
+       it leaves the switches off without a carrier (idle_noref and idle_lateref benches).
    * - vref
      - in
      - 2.08 V

@@ -328,3 +328,57 @@ the plan. No limit was eased.
      - medium
      - Not built here. It belongs to the model's phase-modulated spectrum.
      - open
+
+Fourth round
+------------
+
+After the drive path's second design, the whole run was repeated, the benches were run with
+det_ref absent, low, high and late, and at the supply splits and passives crossings on the
+extracted core. Z cases come from those runs. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Z1
+     - Without a carrier, det_ref at 0 V made the loop lower the NOR's bias to its trip
+       point: 238 mA from vdrain at ss_hot and 336 mA at ff_hot with code 15, and 7.23 V
+       on the drain as the carrier then started at ff_hot.
+     - high
+     - The bias shift now returns through a switch that a carrier detector on rf_in turns on
+       only while a carrier is seen. The loop may still throttle the driver without a
+       carrier, which leaves the NOR's bias where its divider puts it.
+     - idle_noref and idle_lateref benches, own rows idle_drain_noref, start_drain_noref,
+       start_vds_cascode_noref and their lateref twins, every corner
+   * - Z2
+     - Without a carrier the loop winds up to full drive, so each carrier start puts the
+       unregulated swing on the NOR's input: 2.21 V at ff_cold in the start-up bench.
+     - high
+     - Open. A soft start (trim held at vdd without a carrier, let go by a 20 ns ramp once
+       the detector sees one) met 1.78 V at ff_cold, but took over 30 ns to reach full
+       power at ss_hot and ss_cold, later than the benches' windows; see the failures
+       note.
+     - signoff/pending: carrier_start_drive_peak, startup_drive_peak
+   * - Z3
+     - det_ref 5 % high puts 1.956 V on the NOR's input at ff_hot.
+     - medium
+     - Open: det_ref's accuracy is not yet stated.
+     - signoff/pending: det_ref_accuracy_level
+   * - Z4
+     - The loop's level sits above the efficiency optimum.
+     - medium
+     - Open: no level was chosen from a recorded sweep. Lower levels were tried in the
+       soft-start designs only.
+     - signoff/pending: det_ref_accuracy_level
+   * - Z5
+     - After a 100 mV step of det_ref the top overshoots 34.4 % at fs cold high supply.
+     - medium
+     - Open. A 10 kohm zero, a 0.65 pF integrator and 0.1 pF peak holds gave 8 to 15 %
+       at fs cold high supply in trial runs, but slowed the loop's settling at ss_cold
+       past the 25 ns row once combined with the shift gate, so they are not built.
+     - signoff/pending: loop_margin_crossings

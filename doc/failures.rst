@@ -324,3 +324,25 @@ The control bench stepped to code 1 at 26 ns, while the swing loop was still sta
 its integrator node settles only after about 60 ns at ss_cold, so code 1 fell 0.011 dB
 between its last two windows (control_settled, at most 0.01 dB). Code 0 now holds until
 56 ns.
+
+Bias shift turned the switches on without a carrier
+---------------------------------------------------
+
+With det_ref at 0 V, or before it arrived, the loop's level lay under rf_drive's idle bias,
+so the loop applied its whole 0.13 V bias shift with no carrier. That took the NOR's RF
+input to its trip point, and every enabled switch conducted: 336 mA from vdrain at ff_hot
+with code 15. The shift now returns through a switch that a carrier detector on rf_in
+drives, so it acts only while a carrier is seen; with det_ref at 0 V the idle drain is
+22 uA at ff_hot, the taper leakage of the normal idle case.
+
+Soft start that was too slow at the slow corners
+------------------------------------------------
+
+To stop the loop winding up between carrier bursts, a trial held trim at vdd without a
+carrier and let go of it with a ramp once the detector saw one, with the shift fixed on
+while the carrier lasts. The start's peak on rf_drive fell to 1.78 V at ff_cold, but with
+the shift out of the loop the top at ss_hot stayed under the level at full drive, so a
+step of det_ref no longer moved it (loop_follows), and with the shift in the loop the
+start took over 30 ns to reach full power at ss_hot and ss_cold, later than the power,
+control and loop-step benches allow. A smaller fixed shift lost 3 dB at ss_cold, where the
+NOR needs the shift to switch fully. Not built; the wind-up stays an open item.

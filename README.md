@@ -38,8 +38,12 @@ on the extracted core, and the sequencer's from Icarus, from its routed netlist 
 the sequence bench, where its RTL runs in ngspice's d_cosim with the whole amplifier.
 
 Unless the run column says otherwise, each figure was made by the whole sign-off run
-`signoff run signoff/belpac.toml` inside one CI run of the final design (`bash .ci/run`
-from a clean clone with an empty HOME, on 8 cores). Both configurations end SIGNOFF PASS.
+`signoff run signoff/belpac.toml` inside one CI run (`bash .ci/run` from a clean clone with
+an empty HOME, on 8 cores). The rows marked "shift gate" come from the CI run of the design
+whose bias shift acts only with a carrier (commit "Turn the driver's bias shift on only
+while a carrier is seen"); the other rows come from the CI run of the design before it and
+were not all read again from the later run. Both configurations end SIGNOFF PASS in both
+runs.
 The only stretch rows missed are PAE at 38 % and rf_drive's highest point over the start.
 
 | Figure | Limit | Result | Where | Source | Run |
@@ -51,7 +55,7 @@ The only stretch rows missed are PAE at 38 % and rf_drive's highest point over t
 | PAE, driver included | 30 % or more (stretch 38 %) | 35.7 % | tt | extracted core | `signoff run` |
 | Drain efficiency | none | 42.8 to 46.2 % (45.2 % at tt) | ff_hot to ss_cold | extracted core | `signoff run` (power bench) |
 | Second and third harmonic at the load | none (the board needs a filter) | -17.3 and -38.6 dBc at worst (-19.2 and -42.3 at tt) | ff_cold and ss_hot | extracted core | `signoff run` (power bench) |
-| DC power, all supplies | 220 mW or less | 214.2 mW | tt | extracted core | `signoff run` |
+| DC power, all supplies | 220 mW or less | 214.0 mW (shift gate; 214.2 mW before) | tt | extracted core | `signoff run` |
 | Thin switch peak Vds, full power | 1.98 V or less | 1.35 V | ff_cold | extracted core | `signoff run` |
 | Cascode peak Vds, full power | 5.5 V or less | 3.54 V | ff_cold | extracted core | `signoff run` |
 | NOR RF input against either rail, full power | 1.98 V or less (own row; budget 1.88 V) | 1.861 V | ff_hot | extracted core | `signoff run` |
@@ -63,13 +67,16 @@ The only stretch rows missed are PAE at 38 % and rf_drive's highest point over t
 | A code's last window against the eight periods before it | 0.01 dB or less (own row) | 0.0039 dB | tt | extracted core | `signoff run` |
 | Settling after a code change, to 0.05 dB | none | 1.8 (tt) to 4.4 ns (ff_hot) | every corner | extracted core | `signoff run` (control bench) |
 | Off isolation, code 15 over code 0 | 35 dB or more | 77.7 dB | ss_hot | extracted core | `signoff run` |
-| Sidebands from 50 mVpp at 22.6752 MHz on vdd | -30 dBc or less | -33.40 dBc (-33.87 tt, -34.76 ss_hot, -41.10 ff_cold, -37.97 ff_hot) | ss_cold | extracted core | `signoff run` |
-| Sidebands from the same ripple on vdrain | -30 dBc budget (stretch row) | -32.33 dBc | ss_cold | extracted core | `signoff run` |
+| Sidebands from 50 mVpp at 22.6752 MHz on vdd | -30 dBc or less | shift gate: -31.58 dBc (-33.60 tt, -34.64 ss_hot, -41.21 ff_cold, -37.98 ff_hot); -33.40 dBc before | ss_cold | extracted core | `signoff run` |
+| Sidebands from the same ripple on vdrain | -30 dBc budget (stretch row) | shift gate: -31.23 dBc; -32.33 dBc before | ss_cold | extracted core | `signoff run` |
 | Self-test misreads, 6 mismatch samples | 0 | 0 | every corner | extracted core | `signoff run` |
 | Self-test margin, 6 mismatch samples | 40 mV or more | 49.5 mV | ss_hot | extracted core | `signoff run` |
 | Driver stability, least mu 0.1 to 10 GHz | 1 or more | 1.014 | ss_cold | extracted core | `signoff run` |
-| Driver stability, least mu 1.5 to 3.5 GHz in 5 MHz steps | 1.05 or more (own row) | 1.081 | ss_cold | extracted core | `signoff run` |
+| Driver stability, least mu 1.5 to 3.5 GHz in 5 MHz steps | 1.05 or more (own row) | shift gate: 1.071; 1.081 before | ss_cold | extracted core | `signoff run` |
 | Drain current, code 15 without carrier | 1 mA or less | 22 uA (0.14 uA at tt), the tapers' leakage | ff_hot | extracted core | `signoff run` |
+| Drain current, code 15 without carrier, det_ref at 0 V | 1 mA or less (own row) | shift gate: 22 uA, the tapers' leakage (336 mA before) | ff_hot | extracted core | `signoff run` (idle_noref bench) |
+| Same, det_ref rising 3 to 5 ns after the enables | 1 mA or less (own row) | shift gate: 0.161 mA, while det_ref settles | ss_cold | extracted core | `signoff run` (idle_lateref bench) |
+| Drain and cascode peaks as the carrier starts with det_ref at 0 V, and after it came late | 6.5 V and 5.5 V or less (own rows) | shift gate: 4.77 and 3.43 V; 4.88 and 3.53 V | ff_cold | extracted core | `signoff run` (idle_noref, idle_lateref) |
 | Drain peak as the carrier starts | 6.5 V or less | 4.90 V | ff_cold | extracted core | `signoff run` |
 | Thin switch peak Vds as the carrier starts | 1.98 V or less | 1.73 V | tt | extracted core | `signoff run` |
 | Cascode peak Vds as the carrier starts | 5.5 V or less | 3.55 V | ff_cold | extracted core | `signoff run` |
@@ -79,8 +86,8 @@ The only stretch rows missed are PAE at 38 % and rf_drive's highest point over t
 | Output power 41 ns after every supply, reference, enable and the carrier rise together | 17 dBm or more (own row) | 17.55 dBm | ss_hot | extracted core | `signoff run` (startup bench) |
 | NOR RF input once the peak loop has started | 1.98 V or less (own row) | 1.857 V | ff_hot | extracted core | `signoff run` (startup bench) |
 | rf_drive's highest point over the start | 1.98 V (stretch row) | 2.21 V (missed) | ff_cold | extracted core | `signoff run` (startup bench) |
-| Peak loop, overshoot after det_ref steps down 100 mV | 30 % or less (own row) | 27.4 % | ff_cold | extracted core | `signoff run` (loopstep bench) |
-| Peak loop, settling to 10 % of that step | 25 ns or less (own row) | 21.4 ns | ss_cold | extracted core | `signoff run` (loopstep bench) |
+| Peak loop, overshoot after det_ref steps down 100 mV | 30 % or less (own row) | shift gate: 26.9 %; 27.4 % before | ff_cold | extracted core | `signoff run` (loopstep bench) |
+| Peak loop, settling to 10 % of that step | 25 ns or less (own row) | shift gate: 20.6 ns; 21.4 ns before | ss_cold | extracted core | `signoff run` (loopstep bench) |
 | vcas, code 15 | none (the block description says near 2.5 V) | 1.90 (ff_hot) to 2.28 V (ss_cold), 2.11 V at tt | every corner | extracted core | `signoff run` (power bench) |
 | vcas ripple at full power | 50 mV budget | 49 to 88 mVpp | ss_hot to ff_cold | extracted core | `signoff run` (power bench) |
 | Model against transistors, largest error over codes 1 to 15 | 0.7 dB or less | 0.29 dB (code 3) | tt | model and extracted core | `signoff run` (model bench) |
@@ -91,8 +98,8 @@ The only stretch rows missed are PAE at 38 % and rf_drive's highest point over t
 | Setup and hold slack at 50 MHz, 5 % derate | 0 ns or more | 1.60 and 0.77 ns slow, 3.18 and 0.21 ns fast | ss_100C_1v60, ff_n40C_1v95 | routed netlist | `signoff run` (flow) |
 | Wrong bits of the pass vector, code 1011, sequencer acting | 0 | 0 (the vector reads 1011 at each corner) | every corner | extracted core with the RTL | `signoff run` (sequence bench) |
 | Held-off branch after branch 3 at the least test clock, 5 MHz | 40 mV or more | 73.5 mV (77.8 mV at ff_hot) | ss_hot | extracted core, nominal devices | `make minimum_clock` |
-| CI wall time | 30 minutes aimed | 22.5 minutes | | | `bash .ci/run` from a clean clone, empty HOME, 8 cores |
-| CPU time of the whole CI run | 180 CPU minutes | 132.1 CPU minutes | | | same run |
+| CI wall time | 30 minutes aimed | shift gate: 25.6 minutes (22.5 before) | | | `bash .ci/run` from a clean clone, empty HOME, 8 cores |
+| CPU time of the whole CI run | 180 CPU minutes | shift gate: 151.4 CPU minutes (132.1 before) | | | same run |
 
 The rows on the NOR input, the drain current without carrier, the stress as the carrier
 starts and over the code changes, the smallest step, the settled codes, the fine stability
