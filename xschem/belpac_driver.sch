@@ -59,11 +59,11 @@ C {devices/lab_pin.sym} 1100 -180 0 0 {name=l27 sig_type=std_logic lab=rf_drive}
 C {devices/lab_pin.sym} 1100 -120 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 -150 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {output bias, lower: same width and material as R4, so the ratio holds at every corner} 1140 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 350 0 0 {name=R6 W=1 L=9.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 350 0 0 {name=R6 W=1 L=12.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 320 0 0 {name=l101 sig_type=std_logic lab=det_ref}
 C {devices/lab_pin.sym} 0 380 0 0 {name=l102 sig_type=std_logic lab=level}
 C {devices/lab_pin.sym} -20 350 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {level divider, upper: with R7, 0.777 of det_ref (1.55 V). The peak follower reads about 0.28 V low, so the top of rf_drive sits near 1.80 to 1.87 V over the corners} 40 290 0 0 0.2 0.2 {}
+T {level divider, upper: with R7, 0.742 of det_ref (1.48 V), 4.5 % under the first level of 0.777. The top of rf_drive then sits near 1.74 to 1.78 V over the corners, which leaves room for det_ref 5 % high, and gives more power at ss_hot and more PAE at tt} 40 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 350 0 0 {name=R7 W=1 L=36 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 320 0 0 {name=l104 sig_type=std_logic lab=level}
 C {devices/lab_pin.sym} 200 380 0 0 {name=l105 sig_type=std_logic lab=vss}
@@ -75,10 +75,10 @@ C {devices/lab_pin.sym} 380 350 0 0 {name=l108 sig_type=std_logic lab=rf_drive}
 C {devices/lab_pin.sym} 420 380 0 0 {name=l109 sig_type=std_logic lab=peak}
 C {devices/lab_pin.sym} 420 350 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {peak follower: low Vt leaves the error pair room to work at 1.62 V} 440 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 350 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 350 0 0 {name=C4 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 320 0 0 {name=l111 sig_type=std_logic lab=peak}
 C {devices/lab_pin.sym} 600 380 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {peak hold, 0.2 pF} 640 290 0 0 0.2 0.2 {}
+T {peak hold, 0.1 pF: with the 20 kohm bleed it follows a falling top within 2 ns, which keeps the loop's phase margin} 640 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 350 0 0 {name=R8 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 320 0 0 {name=l113 sig_type=std_logic lab=peak}
 C {devices/lab_pin.sym} 800 380 0 0 {name=l114 sig_type=std_logic lab=vss}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 980 350 0 0 {name=l117 sig_type=std_logic lab=level}
 C {devices/lab_pin.sym} 1020 380 0 0 {name=l118 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1020 350 0 0 {name=l119 sig_type=std_logic lab=vss}
 T {replica follower: the same device and bleed as M3, so its Vgs cancels} 1040 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 350 0 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 350 0 0 {name=C5 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 320 0 0 {name=l120 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1200 380 0 0 {name=l121 sig_type=std_logic lab=vss}
 T {replica hold, matches C4} 1240 290 0 0 0.2 0.2 {}
@@ -128,11 +128,11 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l141 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l142 sig_type=std_logic lab=trim}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l143 sig_type=std_logic lab=vdd}
 T {mirror load, output side} 840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 600 0 0 {name=R11 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 600 0 0 {name=R11 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 570 0 0 {name=l144 sig_type=std_logic lab=trim}
 C {devices/lab_pin.sym} 1000 630 0 0 {name=l145 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l146 sig_type=std_logic lab=vss}
-T {compensation zero, about 20 kohm: damps the slow mode of the bias shift} 1040 540 0 0 0.2 0.2 {}
+T {compensation zero, about 13 kohm: damps the slow mode of the bias shift. 20 kohm overshot 27 to 35 % after a step of det_ref at ff_cold and fs cold high supply, 10 kohm settled too slowly at ss_hot} 1040 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=C6 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l147 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l148 sig_type=std_logic lab=vss}

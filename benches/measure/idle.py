@@ -18,6 +18,7 @@ def figures(columns):
     if np.count_nonzero(idle) < 10 or np.count_nonzero(start) < 10:
         raise wrdata.MeasureError("run too short for the idle and start windows")
     switch, cascode = power.peak_stress(columns, start)
+    drive = columns["v(xdut.rf_drive)"][start]
 
     # take the magnitude, because a leak of a few nA reads either way as the drain settles
     return {
@@ -25,13 +26,16 @@ def figures(columns):
         "start_drain_v": np.max(columns["v(xdut.arr_drain)"][start]),
         "start_vds_switch_v": switch,
         "start_vds_cascode_v": cascode,
+        # the NOR's thin RF input against each rail as the carrier starts
+        "start_drive_peak_v": np.max(drive),
+        "start_drive_low_v": np.max(columns["v(vdd)"][start] - drive),
     }
 
 
 def main():
     """Print the figures of one idle run."""
     print("idle: reading idle.txt")
-    names = ["time", "v(xdut.arr_drain)", "v(xdut.arr_vss)", "i(vdr)"] + power.unit_nodes()
+    names = ["time", "v(xdut.arr_drain)", "v(xdut.arr_vss)", "i(vdr)", "v(xdut.rf_drive)", "v(vdd)"] + power.unit_nodes()
     columns = wrdata.read(os.path.join(wrdata.run_dir(), "idle.txt"), names)
     for name, value in figures(columns).items():
         wrdata.emit(name, value)
