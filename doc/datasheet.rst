@@ -18,14 +18,15 @@ output (rf_drive) near 1.8 V against det_ref, so the NOR's thin RF input stays i
 rating. The coils and the class-E load network are off the core, as lumped elements with
 a Q of 15.
 
-The loop first lowers the NOR's RF bias by up to 0.13 V and then throttles the driver. A
+The loop holds the top at 0.742 of det_ref plus the follower's drop, 1.74 to 1.78 V over the
+corners. It first lowers the NOR's RF bias by up to 0.13 V and then throttles the driver. A
 carrier detector on rf_in turns that bias shift on only while a carrier is present, so
 without a carrier the NOR's bias stays where its divider puts it and no switch turns on,
 whatever det_ref does. Without det_ref (0 V, or not yet risen) the loop throttles the
-driver fully; the amplifier then still delivers some 18.7 dBm at tt once the carrier comes
-(a figure of the review's run on the design before the shift gate). The loop is not preset
-without a carrier: it winds up to full drive, so for the first 10 to 20 ns of each carrier
-start rf_drive's top overshoots (2.21 V at ff_cold in the start-up bench), which is an open
+driver fully; with a carrier the amplifier then still gives 18.66 dBm at tt (power bench
+with det_ref at 0 V). The loop is not preset without a carrier: it winds up to full drive,
+so for the first 10 to 20 ns of each carrier start rf_drive's top overshoots, to 2.43 V at
+ff_cold after a gap (idle bench) and 2.21 V at power-up (start-up bench), which is an open
 item.
 
 .. code-block:: text
@@ -77,11 +78,10 @@ Ports
    * - det_ref
      - in
      - 2.0 V
-     - Detector gate bias, and the reference of the driver's peak loop, which holds
-       rf_drive's top near 1.8 V and follows det_ref at about 0.95 V/V. Needed in normal
-       mode as well as in test mode. Its accuracy is not yet stated (an open item); at
-       2.1 V the top reached 1.956 V at ff_hot in the fourth review's run. Absent or late,
-       it leaves the switches off without a carrier (idle_noref and idle_lateref benches).
+     - Detector gate bias, and the reference of the driver's peak loop, whose top follows
+       det_ref at about 0.95 V/V. Needed in every mode, normal mode too, within 5 % (1.9
+       to 2.1 V). It may rise after vdd and the enables: until it does, and whenever it
+       is absent, the loop throttles the driver and no switch turns on without a carrier.
    * - vref
      - in
      - 2.08 V
@@ -263,9 +263,10 @@ Supply ripple
 
 A 50 mVpp tone at 22.6752 MHz on vdd moves the delay of the enable cells' NOR gates and
 of the driver, and turns into phase modulation of the carrier. The worse sideband is
--33.40 dBc at ss_cold on the extracted core (-33.87 dBc at tt), against the -30 dBc limit.
+-33.51 dBc at ss_cold on the extracted core (-38.52 dBc at tt), against the -30 dBc limit.
 The same tone on vdrain moves the taper inverters and the class-E drain, and gives
--32.33 dBc at ss_cold. For small ripple the sidebands scale with its amplitude, so to keep
+-31.67 dBc at ss_cold (whole run of the design as built; the plot is from the design before
+the loop's changes). For small ripple the sidebands scale with its amplitude, so to keep
 them at -30 dBc, hold ripple near this frequency under about 74 mVpp on vdd and 65 mVpp on
 vdrain at the macro. When both carry the same tone, keep the two fractions of these
 amounts under one together, because the two sidebands can add in phase.
@@ -307,18 +308,18 @@ Device stress
      - Bench
    * - Code 15 under carrier
      - 1.35 V (ff_cold)
-     - 3.54 V (ff_cold)
+     - 3.53 V (ff_cold)
      -
      - power
    * - Carrier starting, code 15
      - 1.73 V (tt)
-     - 3.55 V (ff_cold)
-     - 4.90 V (ff_cold)
+     - 3.56 V (ff_cold)
+     - 4.91 V (ff_cold)
      - idle
    * - Code changes under carrier (0, 15, 1, 15, 0, 15, 8, 7, 8)
      - 1.73 V (tt)
-     - 3.81 V (ff_cold)
-     - 5.19 V (ff_cold)
+     - 3.80 V (ff_cold)
+     - 5.18 V (ff_cold)
      - codestep
    * - Limit
      - 1.98 V (1.88 V with margin)
@@ -329,11 +330,76 @@ Device stress
 Each figure is the worst over every unit and every corner, on the extracted core. An
 off unit's thin switch carries the most, because its middle node rests at vcas less the
 cascode's threshold and the drain couples onto it. Over the fifteen crossings the thin
-switch reaches 1.76 V at fs_hot_high. The NOR's thin RF input sees at most 1.861 V
-against either rail at ff_hot under the full carrier (1.859 V at the crossings), inside
-its 1.98 V rating and the 1.88 V that keeps 100 mV of margin, because the driver's peak
-loop holds rf_drive's top. As the carrier starts, before the loop takes hold, rf_drive's
-top reaches 2.21 V at ff_cold (startup bench, a stretch row at 1.98 V that is not met).
+switch reaches 1.76 V at fs_hot_high (crossings of the design before the loop's level was
+lowered). The NOR's thin RF input sees at most 1.775 V against either rail at ff_hot under
+the full carrier, inside its 1.98 V rating and the 1.88 V that keeps 100 mV of margin,
+because the driver's peak loop holds rf_drive's top. As the carrier starts, before the loop
+takes hold, rf_drive's top reaches 2.21 V at ff_cold at power-up (startup bench, a stretch
+row) and 2.43 V at ff_cold when the carrier starts again after a gap (idle bench, own row
+start_drive_peak at 1.98 V, open). These figures come from the whole run in the CI run of
+the design as built.
+
+Drive loop and det_ref
+----------------------
+
+det_ref sets the drive loop's level: the top of rf_drive follows it at about 0.95 V/V. The
+power bench was run with det_ref at the ends of its stated 5 % (``signoff sim`` on a copy
+of the power deck with the source changed, extracted core, design as built):
+
+.. list-table::
+   :header-rows: 1
+
+   * - det_ref
+     - Corner
+     - NOR RF input
+     - Output power
+     - PAE
+   * - 2.1 V
+     - ff_hot
+     - 1.868 V
+     - 19.21 dBm
+     - 33.4 %
+   * - 2.1 V
+     - ff_cold
+     - 1.833 V
+     - 19.97 dBm
+     - 36.7 %
+   * - 2.1 V
+     - tt
+     - 1.835 V
+     - 18.89 dBm
+     - 35.7 %
+   * - 1.9 V
+     - tt
+     - 1.651 V
+     - 18.82 dBm
+     - 36.2 %
+   * - 1.9 V
+     - ss_hot
+     - 1.705 V
+     - 17.67 dBm
+     - 33.7 %
+   * - 1.9 V
+     - ss_cold
+     - 1.710 V
+     - 17.70 dBm
+     - 36.2 %
+   * - 0 V
+     - tt
+     -
+     - 18.66 dBm
+     - 37.1 %
+
+So det_ref 5 % high keeps the NOR's input under its 1.88 V budget, and 5 % low still gives
+full power at the slow corners. The level, 0.742 of det_ref, was lowered 4.5 % from the
+first 0.777: at ss_hot full power rose from 17.53 to 17.75 dBm and at tt PAE from 35.7 to
+36.0 % and DC power fell from 214.0 to 210.5 mW, while ss_cold fell from 18.09 to 17.90 dBm
+(power bench at each corner, trial runs before the whole run).
+
+Power-up order: vdd, vdrain and the bias first, then det_ref, the enables and the carrier
+in any order. With det_ref at 0 V or rising after the enables the drain draws at most
+0.16 mA with no carrier (idle_noref and idle_lateref benches, own rows at 1 mA), because
+the loop's bias shift acts only while the detector on rf_in sees a carrier.
 
 Self-test
 ---------
@@ -631,5 +697,6 @@ open in `signoff/pending`.
      - Already in every figure above, since the top netlist places it at the array's port
 
 Two stretch rows, which are printed and gate nothing, are not met either: PAE of 38 % at
-tt (35.7 %), and rf_drive's highest point over a carrier start at 1.98 V (2.21 V at
-ff_cold, before the peak loop takes hold).
+tt (36.0 %), and rf_drive's highest point over the start at power-up at 1.98 V (2.21 V at
+ff_cold, before the peak loop takes hold). The own row on rf_drive's peak as the carrier
+starts again after a gap, at 1.98 V, is open too: 2.43 V at ff_cold.

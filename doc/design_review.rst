@@ -357,28 +357,36 @@ extracted core. Z cases come from those runs. No limit was eased.
        start_vds_cascode_noref and their lateref twins, every corner
    * - Z2
      - Without a carrier the loop winds up to full drive, so each carrier start puts the
-       unregulated swing on the NOR's input: 2.21 V at ff_cold in the start-up bench.
+       unregulated swing on the NOR's input: 2.43 V at ff_cold as the carrier starts
+       again after a gap (idle bench), 2.21 V at power-up (start-up bench).
      - high
-     - Open. A soft start (trim held at vdd without a carrier, let go by a 20 ns ramp once
-       the detector sees one) met 1.78 V at ff_cold, but took over 30 ns to reach full
-       power at ss_hot and ss_cold, later than the benches' windows; see the failures
-       note.
-     - signoff/pending: carrier_start_drive_peak, startup_drive_peak
+     - Open. Four soft starts were tried (failures note "Soft starts that were too
+       slow at the slow corners"); each lowered the peak at ff_cold but reached full power
+       too late at ss_hot or ss_cold, or still overshot at power-up.
+     - own row start_drive_peak (1.98 V) and stretch row start_drive_budget (1.88 V) on
+       the idle bench, every corner and crossing; in signoff/pending with its figure
    * - Z3
-     - det_ref 5 % high puts 1.956 V on the NOR's input at ff_hot.
+     - det_ref 5 % high put 1.956 V on the NOR's input at ff_hot.
      - medium
-     - Open: det_ref's accuracy is not yet stated.
-     - signoff/pending: det_ref_accuracy_level
+     - The level is lowered to 0.742 of det_ref, and the datasheet states det_ref within
+       5 %, needed in every mode, with its power-up order. At 2.1 V the input now reads
+       1.868 V at ff_hot and 1.833 V at ff_cold.
+     - power bench at det_ref 1.9 and 2.1 V at ff_hot, ff_cold, tt, ss_hot and ss_cold,
+       recorded in the datasheet
    * - Z4
-     - The loop's level sits above the efficiency optimum.
+     - The loop's level sat above the efficiency optimum.
      - medium
-     - Open: no level was chosen from a recorded sweep. Lower levels were tried in the
-       soft-start designs only.
-     - signoff/pending: det_ref_accuracy_level
+     - Level 4.5 % lower: full power at ss_hot 17.53 to 17.75 dBm, PAE at tt 35.7 to
+       36.0 %, DC power at tt 214.0 to 210.5 mW; ss_cold 18.09 to 17.90 dBm. A sweep of
+       det_ref at 1.9, 1.95 and 2.0 V on a trial design gave the same trend.
+     - power bench at every corner
    * - Z5
-     - After a 100 mV step of det_ref the top overshoots 34.4 % at fs cold high supply.
+     - After a 100 mV step of det_ref the top overshot 34.4 % at fs cold high supply.
      - medium
-     - Open. A 10 kohm zero, a 0.65 pF integrator and 0.1 pF peak holds gave 8 to 15 %
-       at fs cold high supply in trial runs, but slowed the loop's settling at ss_cold
-       past the 25 ns row once combined with the shift gate, so they are not built.
-     - signoff/pending: loop_margin_crossings
+     - The compensation zero is 13 kohm (was 20) and the peak and replica holds 0.1 pF
+       (were 0.2). Trial runs gave 19.8 % at fs cold high supply and 23.7 ns settling at
+       ss_hot; 10 kohm with a 0.65 pF integrator gave 12 % but settled in 25.4 ns at
+       ss_hot, over the 25 ns row.
+     - loopstep bench at every corner (12.9 % at ff_cold, 23.7 ns at ss_hot in CI) and in
+       make crossings (19.8 % at fs cold high supply; settling 25.4 ns at fs_hot_low
+       misses its 25 ns row there)

@@ -179,6 +179,13 @@ per mV of vdd at ss_cold (0.122 against 0.103 ps/mV) and the phase part rises fr
 is 1.15 dB better. Over the fifteen crossings the worst sideband on vdd is -32.08 dBc
 (sf_cold_low) and on vdrain -31.38 dBc (ss_cold_split_reverse, ``make crossings``).
 
+The table above is the design before the drive loop's later changes. With the bias shift
+turned on only while a carrier is seen, the level lowered to 0.742 of det_ref and the new
+loop compensation, the whole run in CI gives -33.51 dBc on vdd and -31.67 dBc on vdrain at
+ss_cold (-40.43 and -37.47 dBc at ff_cold). The shift gate alone, at the first level, gave
+-31.58 dBc on vdd at ss_cold; its rf_drive moved 0.042 ps/mV there against 0.012 before,
+and the lower level brought the sideband back. That cause was not traced further.
+
 Before the peak loop, the same ripple on vdrain gave -32.36 dBc at ss_cold and -38.47 dBc
 at ff_cold (``ripple_vdrain`` at ss_cold and ff_cold), against a budget of -30 dBc.
 

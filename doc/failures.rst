@@ -335,14 +335,33 @@ with code 15. The shift now returns through a switch that a carrier detector on 
 drives, so it acts only while a carrier is seen; with det_ref at 0 V the idle drain is
 22 uA at ff_hot, the taper leakage of the normal idle case.
 
-Soft start that was too slow at the slow corners
-------------------------------------------------
+Soft starts that were too slow at the slow corners
+--------------------------------------------------
 
-To stop the loop winding up between carrier bursts, a trial held trim at vdd without a
-carrier and let go of it with a ramp once the detector saw one, with the shift fixed on
-while the carrier lasts. The start's peak on rf_drive fell to 1.78 V at ff_cold, but with
-the shift out of the loop the top at ss_hot stayed under the level at full drive, so a
-step of det_ref no longer moved it (loop_follows), and with the shift in the loop the
-start took over 30 ns to reach full power at ss_hot and ss_cold, later than the power,
-control and loop-step benches allow. A smaller fixed shift lost 3 dB at ss_cold, where the
-NOR needs the shift to switch fully. Not built; the wind-up stays an open item.
+To stop the loop winding up between carrier bursts, three trials held the driver throttled
+without a carrier and let go once the detector saw one. Holding trim at vdd and letting go
+with a 20 ns ramp cut the start's peak at ff_cold to 1.78 V; with the shift fixed on while
+the carrier lasts, the top at ss_hot stayed under the level at full drive, so a step of
+det_ref no longer moved it (loop_follows), and with the shift in the loop the start took
+over 30 ns to reach full power at ss_hot and ss_cold, later than the power, control and
+loop-step benches allow. A smaller fixed shift lost 3 dB at ss_cold, where the NOR needs
+the shift to switch fully. Holding the level at 0 V without a carrier and letting it rise
+through an RC gave 1.89 V at power-up but only 17.1 to 17.4 dBm at ss_hot inside the power
+bench's window; an RC on the level also filters a step of det_ref, which would hide the
+loop's margin from the loop-step bench. Presetting the integrator as well still overshot
+to 2.0 V at power-up, where the detector's output is not defined while vdd rises. A fourth
+trial, on the design as built, held the level at 0 V through a switch whose gate falls
+through an RC once a carrier is seen, so the level itself carries no filter: the peak as the
+carrier starts again fell to 1.63 V at ff_cold and 1.72 V at ff_hot (2.43 and 2.27 V as
+built), but power-up was unchanged (2.21 V), and at ss_cold the start took so long that the
+power bench read 16.74 dBm and the loop-step bench's window before the step had not
+settled. None is built; the wind-up stays an open item with its row.
+
+Loop overshoot at a crossing
+----------------------------
+
+With a 20 kohm zero and 0.2 pF peak and replica holds, the loop overshot 34.4 % after a
+100 mV step of det_ref at fs cold high supply, and 27 % at ff_cold. Halving the holds
+(their 4 ns decay on the 20 kohm bleed) and a smaller zero both lowered it. A 13 kohm zero and
+0.1 pF holds gave 19.8 % there in trial runs. On a soft-start trial, halving the tail
+current or doubling the integrator made it worse (43 % and 56 %).
