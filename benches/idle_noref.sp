@@ -42,7 +42,7 @@ ccmp_out cmp_out 0 5f
 
 .control
 set num_threads=1
-save v(xdut.arr_drain) v(xdut.arr_vss) i(vdr) v(xdut.rf_drive) v(vdd)
+save v(xdut.arr_drain) v(xdut.arr_vss) i(vdr) v(xdut.rf_drive)
 + v(xdut.xarr.mid1) v(xdut.xarr.mid2) v(xdut.xarr.mid3)
 + v(xdut.xarr.mid4) v(xdut.xarr.mid5) v(xdut.xarr.mid6)
 + v(xdut.xarr.mid7) v(xdut.xarr.mid8) v(xdut.xarr.mid9)
@@ -51,7 +51,7 @@ save v(xdut.arr_drain) v(xdut.arr_vss) i(vdr) v(xdut.rf_drive) v(vdd)
 tran 1p 25n 0 2p
 set wr_singlescale
 set wr_vecnames
-wrdata idle.txt v(xdut.arr_drain) v(xdut.arr_vss) i(vdr) v(xdut.rf_drive) v(vdd)
+wrdata idle.txt v(xdut.arr_drain) v(xdut.arr_vss) i(vdr) v(xdut.rf_drive)
 + v(xdut.xarr.mid1) v(xdut.xarr.mid2) v(xdut.xarr.mid3)
 + v(xdut.xarr.mid4) v(xdut.xarr.mid5) v(xdut.xarr.mid6)
 + v(xdut.xarr.mid7) v(xdut.xarr.mid8) v(xdut.xarr.mid9)

@@ -10,8 +10,8 @@ IDLE = (6e-9, 10e-9)
 START = (10e-9, 25e-9)
 
 
-def figures(columns):
-    """Return the idle bench figures from the saved columns."""
+def figures(columns, vdd):
+    """Return the idle bench figures from the saved columns and the corner's vdd."""
     time = columns["time"]
     idle = (time >= IDLE[0]) & (time <= IDLE[1])
     start = (time >= START[0]) & (time <= START[1])
@@ -28,16 +28,17 @@ def figures(columns):
         "start_vds_cascode_v": cascode,
         # the NOR's thin RF input against each rail as the carrier starts
         "start_drive_peak_v": np.max(drive),
-        "start_drive_low_v": np.max(columns["v(vdd)"][start] - drive),
+        "start_drive_low_v": vdd - np.min(drive),
     }
 
 
 def main():
     """Print the figures of one idle run."""
     print("idle: reading idle.txt")
-    names = ["time", "v(xdut.arr_drain)", "v(xdut.arr_vss)", "i(vdr)", "v(xdut.rf_drive)", "v(vdd)"] + power.unit_nodes()
+    vdd = power.supply_voltages()["vdd"]
+    names = ["time", "v(xdut.arr_drain)", "v(xdut.arr_vss)", "i(vdr)", "v(xdut.rf_drive)"] + power.unit_nodes()
     columns = wrdata.read(os.path.join(wrdata.run_dir(), "idle.txt"), names)
-    for name, value in figures(columns).items():
+    for name, value in figures(columns, vdd).items():
         wrdata.emit(name, value)
 
 
