@@ -365,3 +365,13 @@ With a 20 kohm zero and 0.2 pF peak and replica holds, the loop overshot 34.4 % 
 (their 4 ns decay on the 20 kohm bleed) and a smaller zero both lowered it. A 13 kohm zero and
 0.1 pF holds gave 19.8 % there in trial runs. On a soft-start trial, halving the tail
 current or doubling the integrator made it worse (43 % and 56 %).
+
+Carrier detector that did not see the carrier
+---------------------------------------------
+
+The detector's first cut biased its followers at half of vdd, with 2 um followers on
+20 kohm bleeds and 0.1 pF holds. The sense follower then rose only 0.13 to 0.18 V above
+the reference for 0.45 V of swing, and the comparator pair, whose gates sat near 0.45 V,
+had no current left, so the carrier node never rose. Biasing at 0.65 of vdd, 8 um
+followers on 40 kohm bleeds with 0.2 pF holds, a 2:1 pair at some 30 uA, gave 0.2 V of
+difference and a carrier node that turns within 2 ns at tt.
