@@ -48,7 +48,8 @@ save v(xdut.arr_drain) v(xdut.arr_vss) i(vdr) v(xdut.rf_drive)
 + v(xdut.xarr.mid7) v(xdut.xarr.mid8) v(xdut.xarr.mid9)
 + v(xdut.xarr.mid10) v(xdut.xarr.mid11) v(xdut.xarr.mid12)
 + v(xdut.xarr.mid13) v(xdut.xarr.mid14) v(xdut.xarr.mid15)
-tran 1p 25n 0 2p
+* 30 ns after the carrier: the start takes up to 22 ns at ss_cold, the detector's 3 ns included
+tran 1p 40n 0 2p
 set wr_singlescale
 set wr_vecnames
 wrdata idle.txt v(xdut.arr_drain) v(xdut.arr_vss) i(vdr) v(xdut.rf_drive)

@@ -42,7 +42,8 @@ ccmp_out cmp_out 0 5f
 .control
 set num_threads=1
 save v(out) v(xdut.rf_drive) v(xdut.xarr.nor1) v(xdut.xarr.taper1) v(xdut.xarr.gate1) v(xdut.arr_drain)
-tran 1p 56.2n 0 2p
+* the loop's start takes up to 29 ns at ss_hot, so the measure reads one ripple period from 30 ns
+tran 1p 74.2n 0 2p
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.txt v(out) v(xdut.rf_drive) v(xdut.xarr.nor1) v(xdut.xarr.taper1) v(xdut.xarr.gate1) v(xdut.arr_drain)

@@ -18,7 +18,7 @@ def columns(idle_amps=-0.0002, on_amps=-0.1, drain_peak=5.5, worst_unit=7, drive
     rf_drive swings about its bias once the carrier starts, 0.3 V higher for one period from
     drive_kick_at when that is given.
     """
-    time = np.linspace(0, 25e-9, 25000)
+    time = np.linspace(0, 40e-9, 40000)
     started = time >= 10e-9
     phase = 2 * math.pi * power.CARRIER * time
     swing = np.where(started, np.sin(phase), 0.0)
@@ -68,6 +68,13 @@ def test_short_run_fails():
         idle.figures({name: values[keep] for name, values in data.items()}, VDD)
 
 
+def test_run_cut_before_the_start_is_over_fails():
+    data = columns()
+    keep = data["time"] < 25e-9
+    with pytest.raises(MeasureError):
+        idle.figures({name: values[keep] for name, values in data.items()}, VDD)
+
+
 def test_drive_peak_at_the_start():
     result = idle.figures(columns(drive_bias=1.0, drive_swing=0.8), VDD)
     assert result["start_drive_peak_v"] == pytest.approx(1.8, abs=0.005)
@@ -81,7 +88,7 @@ def test_drive_peak_against_vdd_takes_the_low_side():
     assert result["start_drive_low_v"] == pytest.approx(2.1, abs=0.005)
 
 
-@pytest.mark.parametrize("at", [11e-9, 22e-9])
+@pytest.mark.parametrize("at", [11e-9, 22e-9, 36e-9])
 def test_drive_overshoot_anywhere_in_the_start_is_caught(at):
     result = idle.figures(columns(drive_kick_at=at), VDD)
     assert result["start_drive_peak_v"] == pytest.approx(2.1, abs=0.01)

@@ -10,7 +10,7 @@ from measure import ripple
 
 def columns(gate_delay=2e-12, out_delay=3e-12):
     """Return ripple-bench columns whose nodes carry known delay modulation."""
-    time = np.linspace(0, 56.2e-9, 200000)
+    time = np.linspace(0, 74.2e-9, 260000)
     modulation = np.sin(2 * math.pi * ripple.RIPPLE * time)
 
     def carrier(delay):

@@ -113,9 +113,9 @@ C {devices/lab_pin.sym} 220 600 0 0 {name=l132 sig_type=std_logic lab=vss}
 T {error pair, replica side} 240 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=R10 W=1 L=8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 570 0 0 {name=l133 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 400 630 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 630 0 0 {name=l134 sig_type=std_logic lab=tailsw}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l135 sig_type=std_logic lab=vss}
-T {pair tail, about 2.7 kohm} 440 540 0 0 0.2 0.2 {}
+T {pair tail, about 2.7 kohm. It returns through M22, so the pair draws nothing and cannot wind the integrator down while run is low} 440 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M7 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l136 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l137 sig_type=std_logic lab=mirror}
@@ -160,12 +160,12 @@ C {devices/lab_pin.sym} 600 880 0 0 {name=l161 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 850 0 0 {name=l162 sig_type=std_logic lab=vss}
 T {throttle degeneration, about 0.5 kohm: sets the loop gain} 640 790 0 0 0.2 0.2 {}
 T {carrier detector: rf_in against its own bias, so it sees the carrier whatever the throttle does} -400 1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1100 0 0 {name=R14 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1100 0 0 {name=R14 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1070 0 0 {name=l201 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 1130 0 0 {name=l202 sig_type=std_logic lab=dbias}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l203 sig_type=std_logic lab=vss}
-T {detector bias, upper: with R15, 0.65 of vdd, which keeps the comparator pair in saturation} 40 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1100 0 0 {name=R15 W=1 L=75 model=res_high_po spiceprefix=X mult=1}
+T {detector bias, upper: with R15, 0.78 of vdd. At 0.65 of vdd the followers sat so low that the comparator's tail had 0.04 V and 4 uA at ss_cold, and the carrier node took 7 ns to turn; now about 3 ns} 40 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1100 0 0 {name=R15 W=1 L=105 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1070 0 0 {name=l204 sig_type=std_logic lab=dbias}
 C {devices/lab_pin.sym} 200 1130 0 0 {name=l205 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 1100 0 0 {name=l206 sig_type=std_logic lab=vss}
@@ -250,21 +250,67 @@ C {devices/lab_pin.sym} 1180 1350 0 0 {name=l254 sig_type=std_logic lab=carrier}
 C {devices/lab_pin.sym} 1220 1380 0 0 {name=l255 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 1350 0 0 {name=l256 sig_type=std_logic lab=vss}
 T {hold inverter, pull-down} 1240 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1350 0 0 {name=M19 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1350 0 0 {name=M19 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1320 0 0 {name=l257 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 1350 0 0 {name=l258 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1420 1380 0 0 {name=l259 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 1420 1380 0 0 {name=l259 sig_type=std_logic lab=nor_mid}
 C {devices/lab_pin.sym} 1420 1350 0 0 {name=l260 sig_type=std_logic lab=vdd}
-T {run inverter, pull-up} 1440 1290 0 0 0.2 0.2 {}
+T {run NOR, pull-up on hold: 4 um, as two in series must still lift run within 1 ns at ss_cold} 1440 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1350 0 0 {name=M20 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1320 0 0 {name=l261 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 1580 1350 0 0 {name=l262 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1620 1380 0 0 {name=l263 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 1350 0 0 {name=l264 sig_type=std_logic lab=vss}
-T {run inverter, pull-down} 1640 1290 0 0 0.2 0.2 {}
+T {run NOR, pull-down on hold} 1640 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1350 0 0 {name=M21 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1320 0 0 {name=l265 sig_type=std_logic lab=gated}
 C {devices/lab_pin.sym} 1780 1350 0 0 {name=l266 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 1820 1380 0 0 {name=l267 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 1350 0 0 {name=l268 sig_type=std_logic lab=vss}
 T {shift gate: the same size as M9, so the shift keeps its 0.13 V with a carrier, and without one the NOR's bias stays where R4 and R5 put it} 1840 1290 0 0 0.2 0.2 {}
+T {loop start: without a carrier, and until the power-on delay has run, the driver waits fully throttled with the integrator preset, so no carrier start meets a wound-up loop} -400 1560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1650 0 0 {name=M26 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1620 0 0 {name=l401 sig_type=std_logic lab=nor_mid}
+C {devices/lab_pin.sym} -20 1650 0 0 {name=l402 sig_type=std_logic lab=porn}
+C {devices/lab_pin.sym} 20 1680 0 0 {name=l403 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 20 1650 0 0 {name=l404 sig_type=std_logic lab=vdd}
+T {run NOR, pull-up on porn, in series with M19} 40 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1650 0 0 {name=M27 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1620 0 0 {name=l405 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 180 1650 0 0 {name=l406 sig_type=std_logic lab=porn}
+C {devices/lab_pin.sym} 220 1680 0 0 {name=l407 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 1650 0 0 {name=l408 sig_type=std_logic lab=vss}
+T {run NOR, pull-down on porn: run is low while the power-on delay runs} 240 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1650 0 0 {name=R20 W=1 L=120 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1620 0 0 {name=l409 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 1680 0 0 {name=l410 sig_type=std_logic lab=por}
+C {devices/lab_pin.sym} 380 1650 0 0 {name=l411 sig_type=std_logic lab=vss}
+T {power-on delay, about 39 kohm} 440 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1650 0 0 {name=C10 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1620 0 0 {name=l412 sig_type=std_logic lab=por}
+C {devices/lab_pin.sym} 600 1680 0 0 {name=l413 sig_type=std_logic lab=vss}
+T {power-on delay, 0.2 pF: por crosses half of vdd some 5 ns after vdd is up, when the preset is complete} 640 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1650 0 0 {name=M24 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1620 0 0 {name=l414 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 1650 0 0 {name=l415 sig_type=std_logic lab=por}
+C {devices/lab_pin.sym} 820 1680 0 0 {name=l416 sig_type=std_logic lab=porn}
+C {devices/lab_pin.sym} 820 1650 0 0 {name=l417 sig_type=std_logic lab=vdd}
+T {power-on inverter, pull-up: porn follows vdd as it rises} 840 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1650 0 0 {name=M25 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1620 0 0 {name=l418 sig_type=std_logic lab=porn}
+C {devices/lab_pin.sym} 980 1650 0 0 {name=l419 sig_type=std_logic lab=por}
+C {devices/lab_pin.sym} 1020 1680 0 0 {name=l420 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 1650 0 0 {name=l421 sig_type=std_logic lab=vss}
+T {power-on inverter, pull-down} 1040 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1650 0 0 {name=M22 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1620 0 0 {name=l422 sig_type=std_logic lab=tailsw}
+C {devices/lab_pin.sym} 1180 1650 0 0 {name=l423 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 1220 1680 0 0 {name=l424 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1650 0 0 {name=l425 sig_type=std_logic lab=vss}
+T {tail switch: about 0.15 kohm on, small beside R10} 1240 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1650 0 0 {name=M23 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1620 0 0 {name=l426 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 1650 0 0 {name=l427 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 1420 1680 0 0 {name=l428 sig_type=std_logic lab=zero}
+C {devices/lab_pin.sym} 1420 1650 0 0 {name=l429 sig_type=std_logic lab=vdd}
+T {integrator preset: holds C6 at vdd, where M10 throttles fully, while run is low. It pulls on C6 itself, because through R11 it lagged the 5 ns rise of vdd. A preset at 1.6 V gave 2.18 V at the restart at ff_cold} 1440 1590 0 0 0.2 0.2 {}

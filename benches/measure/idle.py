@@ -7,7 +7,8 @@ import numpy as np
 from measure import power, wrdata
 
 IDLE = (6e-9, 10e-9)
-START = (10e-9, 25e-9)
+# the carrier's start, to the end of the run, which must cover the loop's whole start
+START = (10e-9, 40e-9)
 
 
 def figures(columns, vdd):
@@ -17,6 +18,8 @@ def figures(columns, vdd):
     start = (time >= START[0]) & (time <= START[1])
     if np.count_nonzero(idle) < 10 or np.count_nonzero(start) < 10:
         raise wrdata.MeasureError("run too short for the idle and start windows")
+    if time[-1] < START[1] - 1e-12:
+        raise wrdata.MeasureError(f"run ends at {time[-1]:g} s, before the start window's end")
     switch, cascode = power.peak_stress(columns, start)
     drive = columns["v(xdut.rf_drive)"][start]
 

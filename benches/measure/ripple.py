@@ -8,7 +8,9 @@ from measure import drivepath, spectrum, wrdata
 CARRIER = 2267.52e6
 RIPPLE = 22.6752e6
 RIPPLE_PEAK = 0.025
-START = 12e-9
+# one ripple period from 30 ns: the loop's start, from its throttled preset, settles within
+# 10 mV by 29 ns at ss_hot and fs_hot_low in the power bench
+START = 30e-9
 EDGE_PERIODS = 20
 
 # drive path of unit 1, at the row's centre, from the driver to the load

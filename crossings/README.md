@@ -59,6 +59,7 @@ as its rows in `signoff/belpac.toml` and the specification.
 | Driver | stability | driver_stability, driver_stability_fine |
 | Driver's peak loop, enable cells and switch array | power, idle | pout_full, vds_switch, vds_cascode, nor_input_stress, idle_drain, start_drain, start_vds_switch, start_vds_cascode, start_drive_peak, start_drive_low |
 | Driver's peak loop | loopstep | loop_overshoot, loop_settle, loop_follows |
+| Driver's loop start at power-up | startup | startup_drive_peak |
 | Bias stack | idle | idle_drain, start_drain, start_vds_switch, start_vds_cascode |
 | Detector and comparator | selftest | selftest_reads, selftest_margin |
 | Power control | control | control_range, monotonic, off_isolation, min_step, control_settled |
@@ -70,5 +71,5 @@ add about 80 CPU minutes to the run.
 
 The benches and limits are copies, so when you change a bench or a row in
 `signoff/belpac.toml` you must make the same change in `crossings/belpac_crossings.toml`. The
-start-up bench and the idle benches with det_ref absent or late are not run at the
-crossings.
+start-up bench runs here for its drive peak alone; its power and the idle benches with det_ref
+absent or late are not run at the crossings.
