@@ -1,4 +1,4 @@
-belpac swing loop step: det_ref steps down by 100 mV at 35 ns under full power
+belpac swing loop step: det_ref steps down by 100 mV at 60 ns under full power
 
 .include ../spice/belpac_passives.spice
 .include ../spice/belpac_switch_array.spice
@@ -14,7 +14,7 @@ vdr vdrain 0 {vdrain}
 vb vbias 0 {vbias}
 ibias vbias ibias 20u
 * the swing reference steps with a 100 ps edge
-vdet_ref det_ref 0 pwl(0 2.0 35n 2.0 35.1n 1.9)
+vdet_ref det_ref 0 pwl(0 2.0 60n 2.0 60.1n 1.9)
 vvref vref 0 2.08
 
 * carrier, 0 dBm available from 50 ohm
@@ -47,7 +47,7 @@ ccmp_out cmp_out 0 5f
 .control
 set num_threads=1
 save v(xdut.rf_drive)
-tran 1p 70n 0 2p
+tran 1p 95n 0 2p
 set wr_singlescale
 set wr_vecnames
 wrdata loopstep.txt v(xdut.rf_drive)

@@ -11,7 +11,7 @@ from measure.wrdata import MeasureError
 PERIOD = 1 / loopstep.CARRIER
 
 
-def drive(top_of_time, stop=70e-9):
+def drive(top_of_time, stop=95e-9):
     """Return a carrier of 1 V mean whose top follows top_of_time."""
     time = np.linspace(0, stop, int(stop / PERIOD) * 200)
     top = top_of_time(time)
@@ -20,7 +20,8 @@ def drive(top_of_time, stop=70e-9):
 
 def test_first_order_step_has_no_overshoot():
     # top falls by 80 mV with a 2 ns time constant: settles to 10 % in 2 ns * ln 10 = 4.6 ns
-    time, values = drive(lambda t: np.where(t < 35e-9, 1.85, 1.85 - 0.08 * (1 - np.exp(-(t - 35e-9) / 2e-9))))
+    step_at = loopstep.STEP_AT
+    time, values = drive(lambda t: np.where(t < step_at, 1.85, 1.85 - 0.08 * (1 - np.exp(-(t - step_at) / 2e-9))))
     result = loopstep.step_figures(time, values)
     assert result["step_mv"] == pytest.approx(-80, abs=0.5)
     assert result["overshoot_pct"] == pytest.approx(0, abs=0.5)

@@ -314,3 +314,21 @@ C {devices/lab_pin.sym} 1380 1650 0 0 {name=l427 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 1420 1680 0 0 {name=l428 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 1420 1650 0 0 {name=l429 sig_type=std_logic lab=vdd}
 T {integrator preset: holds C6 at vdd, where M10 throttles fully, while run is low. It pulls on C6 itself, because through R11 it lagged the 5 ns rise of vdd. A preset at 1.6 V gave 2.18 V at the restart at ff_cold} 1440 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=M28 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1870 0 0 {name=l431 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 1900 0 0 {name=l432 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 20 1930 0 0 {name=l433 sig_type=std_logic lab=stop}
+C {devices/lab_pin.sym} 20 1900 0 0 {name=l434 sig_type=std_logic lab=vdd}
+T {stop inverter, pull-up: stop is high while run is low} 40 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1900 0 0 {name=M29 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1870 0 0 {name=l435 sig_type=std_logic lab=stop}
+C {devices/lab_pin.sym} 180 1900 0 0 {name=l436 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 220 1930 0 0 {name=l437 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 1900 0 0 {name=l438 sig_type=std_logic lab=vss}
+T {stop inverter, pull-down} 240 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1900 0 0 {name=M30 W=14 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1870 0 0 {name=l439 sig_type=std_logic lab=gbias}
+C {devices/lab_pin.sym} 380 1900 0 0 {name=l440 sig_type=std_logic lab=stop}
+C {devices/lab_pin.sym} 420 1930 0 0 {name=l441 sig_type=std_logic lab=throttle}
+C {devices/lab_pin.sym} 420 1900 0 0 {name=l442 sig_type=std_logic lab=vss}
+T {waiting throttle, beside M10 and off while the loop runs: without it the top reached 1.90 V at sf hot high supply in the 3 ns before the detector turns, where the shift is still off. 14 um gives 1.85 V there; 40 um gave 1.80 V but 1.82 V at ff_cold, where its release kicks the loop} 440 1840 0 0 0.2 0.2 {}

@@ -7,9 +7,11 @@ import numpy as np
 from measure import wrdata
 
 CARRIER = 2267.52e6
-STEP_AT = 35e-9
-BEFORE = (25e-9, 35e-9)
-FINAL = (60e-9, 70e-9)
+# the step comes once the loop's start has settled: from its throttled preset the top still
+# creeps by some 10 mV until 60 ns at fs_hot_low and sf_hot_high
+STEP_AT = 60e-9
+BEFORE = (50e-9, 60e-9)
+FINAL = (85e-9, 95e-9)
 SETTLE_BAND = 0.1
 LEAST_STEP = 1e-3
 
