@@ -33,6 +33,11 @@ cblock port2_block rf_drive 1
 vhold hold 0 dc 0
 rhold hold xdrv.trim 1e12
 
+* hold for the loop's run signal: at the operating point there is no carrier, so without it
+* the loop would wait throttled, with its pair off, the bias shift off and M30 on
+vrunhold runhold 0 dc 0
+rrunhold runhold xdrv.run 1e12
+
 * every branch enabled
 ven en_drv 0 {vdd}
 ren en_drv en 200
@@ -46,13 +51,17 @@ rload out 0 50
 .control
 set num_threads=1
 
-* run the carrier until the swing loop settles, then hold its control node there
-* Without the carrier the loop sits at its rail, so the S-parameters are taken at the loop's carrier state.
+* run the carrier until the swing loop settles, then hold its control node and run there
+* Without the carrier the loop waits throttled, so the S-parameters are taken at the loop's carrier state.
 tran 2p 30n 0 2p
 meas tran trim_hold avg v(xdrv.trim) from=25n to=30n
+meas tran run_hold avg v(xdrv.run) from=25n to=30n
 echo "trim_hold_v = $&trim_hold"
+echo "run_hold_v = $&run_hold"
 alter vhold dc = $&trim_hold
 alter rhold = 1e-3
+alter vrunhold dc = $&run_hold
+alter rrunhold = 1e-3
 alter rport2 = 1e-3
 sp dec 40 100meg 10g
 

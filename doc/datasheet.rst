@@ -24,10 +24,12 @@ carrier detector on rf_in turns that bias shift on only while a carrier is prese
 without a carrier the NOR's bias stays where its divider puts it and no switch turns on,
 whatever det_ref does. Without det_ref (0 V, or not yet risen) the loop throttles the
 driver fully; with a carrier the amplifier then still gives 18.66 dBm at tt (power bench
-with det_ref at 0 V). The loop is not preset without a carrier: it winds up to full drive,
-so for the first 10 to 20 ns of each carrier start rf_drive's top overshoots, to 2.43 V at
-ff_cold after a gap (idle bench) and 2.21 V at power-up (start-up bench), which is an open
-item.
+with det_ref at 0 V). Without a carrier, and until a power-on delay of about 5 ns after vdd
+is up has run, the loop waits throttled: its error pair is off and its integrator is held at
+vdd, where the throttle is fully on. Once the detector sees a carrier (about 3 ns at
+ss_cold), the loop eases the throttle until the top reaches its level, so no carrier start
+meets a wound-up loop. The start costs time at the slow corners, which need no throttle:
+the top settles within 10 mV by 29 ns at ss_hot and 12.8 ns at tt (power bench).
 
 .. code-block:: text
 
@@ -333,11 +335,11 @@ cascode's threshold and the drain couples onto it. Over the fifteen crossings th
 switch reaches 1.76 V at fs_hot_high (crossings of the design before the loop's level was
 lowered). The NOR's thin RF input sees at most 1.775 V against either rail at ff_hot under
 the full carrier, inside its 1.98 V rating and the 1.88 V that keeps 100 mV of margin,
-because the driver's peak loop holds rf_drive's top. As the carrier starts, before the loop
-takes hold, rf_drive's top reaches 2.21 V at ff_cold at power-up (startup bench, a stretch
-row) and 2.43 V at ff_cold when the carrier starts again after a gap (idle bench, own row
-start_drive_peak at 1.98 V, open). These figures come from the whole run in the CI run of
-the design as built.
+because the driver's peak loop holds rf_drive's top. As the carrier starts, rf_drive's top
+reaches at most 1.85 V at ff_cold at power-up (startup bench, row startup_drive_peak) and
+1.79 V at tt when the carrier starts again after a gap (idle bench, row start_drive_peak),
+because the loop starts from its throttled preset. These figures come from the whole run in
+the CI run of the design as built.
 
 Drive loop and det_ref
 ----------------------
@@ -397,7 +399,8 @@ first 0.777: at ss_hot full power rose from 17.53 to 17.75 dBm and at tt PAE fro
 (power bench at each corner, trial runs before the whole run).
 
 Power-up order: vdd, vdrain and the bias first, then det_ref, the enables and the carrier
-in any order. With det_ref at 0 V or rising after the enables the drain draws at most
+in any order. The loop's power-on delay (39 kohm and 0.2 pF) holds it throttled while vdd
+rises; the start-up bench raises every supply in 5 ns, and slower ramps were not run. With det_ref at 0 V or rising after the enables the drain draws at most
 0.16 mA with no carrier (idle_noref and idle_lateref benches, own rows at 1 mA), because
 the loop's bias shift acts only while the detector on rf_in sees a carrier.
 
@@ -696,7 +699,5 @@ open in `signoff/pending`.
      - 0.106 ohm
      - Already in every figure above, since the top netlist places it at the array's port
 
-Two stretch rows, which are printed and gate nothing, are not met either: PAE of 38 % at
-tt (36.0 %), and rf_drive's highest point over the start at power-up at 1.98 V (2.21 V at
-ff_cold, before the peak loop takes hold). The own row on rf_drive's peak as the carrier
-starts again after a gap, at 1.98 V, is open too: 2.43 V at ff_cold.
+One stretch row, which is printed and gates nothing, is not met either: PAE of 38 % at tt
+(36.0 %).

@@ -360,11 +360,20 @@ extracted core. Z cases come from those runs. No limit was eased.
        unregulated swing on the NOR's input: 2.43 V at ff_cold as the carrier starts
        again after a gap (idle bench), 2.21 V at power-up (start-up bench).
      - high
-     - Open. Four soft starts were tried (failures note "Soft starts that were too
-       slow at the slow corners"); each lowered the peak at ff_cold but reached full power
-       too late at ss_hot or ss_cold, or still overshot at power-up.
-     - own row start_drive_peak (1.98 V) and stretch row start_drive_budget (1.88 V) on
-       the idle bench, every corner and crossing; in signoff/pending with its figure
+     - Without a carrier, and until a power-on delay has run after vdd rises, the loop
+       waits throttled: the error pair's tail is switched off, a PMOS holds the
+       integrator's capacitor at vdd (full throttle), and a second throttle (M30) helps
+       while the bias shift is still off. Once the detector sees a carrier the loop eases
+       from there. The detector's bias went to 0.78 of vdd so that it turns in about 3 ns
+       at ss_cold. The start then takes up to 29 ns at ss_hot (failures notes "Loop start
+       from a throttled preset" and "Ripple bench read during the loop's start"), so the
+       ripple benches read from 30 ns, the idle benches to 40 ns, and the loop-step bench
+       steps at 60 ns.
+     - own rows start_drive_peak (1.98 V, budget row 1.88 V) on the idle bench and
+       startup_drive_peak (now gating, budget row 1.88 V) on the start-up bench, every
+       corner; both in make crossings. In CI the top reaches 1.79 V at tt as the carrier starts
+       again (2.43 V before) and 1.85 V at ff_cold at power-up (2.21 V before); over the fifteen
+       crossings, in trial runs of the same netlists, 1.85 and 1.86 V at worst
    * - Z3
      - det_ref 5 % high put 1.956 V on the NOR's input at ff_hot.
      - medium

@@ -355,7 +355,8 @@ through an RC once a carrier is seen, so the level itself carries no filter: the
 carrier starts again fell to 1.63 V at ff_cold and 1.72 V at ff_hot (2.43 and 2.27 V as
 built), but power-up was unchanged (2.21 V), and at ss_cold the start took so long that the
 power bench read 16.74 dBm and the loop-step bench's window before the step had not
-settled. None is built; the wind-up stays an open item with its row.
+settled. None of these four was built; the note "Loop start from a throttled preset" gives
+the fix that was.
 
 Loop overshoot at a crossing
 ----------------------------
@@ -375,3 +376,67 @@ the reference for 0.45 V of swing, and the comparator pair, whose gates sat near
 had no current left, so the carrier node never rose. Biasing at 0.65 of vdd, 8 um
 followers on 40 kohm bleeds with 0.2 pF holds, a 2:1 pair at some 30 uA, gave 0.2 V of
 difference and a carrier node that turns within 2 ns at tt.
+
+Loop start from a throttled preset
+----------------------------------
+
+The fix for the wind-up holds the loop in a throttled state while no carrier is seen: the
+error pair's tail returns through a switch that is off, so the pair cannot wind the
+integrator down, and a PMOS holds the integrator's capacitor at vdd, where the throttle
+is fully on. Once the detector sees a carrier, the loop eases the throttle from there.
+Four steps failed on the way, each in a trial on copies of the benches:
+
+* The preset pulled trim through the 13 kohm zero with a 1 um PMOS. The restart after a
+  gap fell to 1.74 V at ff_cold, but at power-up the capacitor lagged the 5 ns rise of vdd
+  and the peak stayed at 2.21 V. An 8 and a 16 um PMOS on the capacitor itself did no
+  better, because run sat near half of vdd while vdd rose: the comparator's output floated
+  up with vdd, and the run inverter read it as a carrier. A power-on delay (39 kohm and
+  0.2 pF) now holds run low through a NOR until vdd is up, and the power-up peak fell to
+  1.77 V at ff_cold.
+* The detector took 7 ns to turn at ss_cold, because its followers, biased at 0.65 of
+  vdd, left the comparator's tail 0.04 V and about 4 uA. At 0.78 of vdd it turns in about
+  3 ns.
+* A preset to a fixed voltage, to shorten the start at the slow corners, gave 2.34, 2.28
+  and 2.18 V at ff_cold for 1.3, 1.45 and 1.6 V, since the throttle there needs 1.75 V;
+  1.3 V still left the vdd sidebands at -31.2 dBc at ss_hot in the ripple bench's window
+  from 12 ns. A throttle beside M10, held on without a carrier and let go through an
+  8 ns RC while the integrator stayed wound down, gave 2.13 V at ff_cold and 17.47 dBm at
+  ss_hot. A faster integrator (0.24 or 0.29 pF with a larger zero) overshot 30.8 and
+  35.6 % after the loop-step at fs cold high supply.
+
+* With the preset alone, make crossings gave 1.90 V at sf hot high supply as the carrier
+  started again: in the 3 ns before the detector turns, the bias shift is still off and the
+  full throttle of M10 did not hold the top there. A second throttle, M30, on only while run
+  is low, gives 1.85 V there at 14 um. At 40 um it gave 1.80 V, but 1.82 V at ff_cold,
+  where its release kicks the loop.
+
+The cost is time at the slow corners, where the loop eases from a full throttle that they
+do not need: rf_drive's top settles within 10 mV in the power bench by 29 ns at ss_hot and
+fs_hot_low (12.8 ns at tt, 10.6 ns at ff_cold). The design as it was had needed 32 ns at
+ss_cold and up to 25.6 ns elsewhere, from the other side, with an overshoot.
+
+Ripple bench read during the loop's start
+-----------------------------------------
+
+The ripple benches read one ripple period from 12 ns, but the loop had not settled there:
+in the power bench, rf_drive's top came within 10 mV of its end only at 32 ns at ss_cold
+and 25.6 ns at ss_cold_high on the design before the preset. With the preset the window
+from 12 ns read -23.2 dBc for vdd at ss_cold; from 30 ns it reads -32.7 dBc, and the two
+vdrain crossings that had missed the -30 dBc budget (-28.81 dBc at ss_cold_high and
+-27.49 dBc at ss_cold_split_reverse) read -35.7 and -33.0 dBc in trial runs. The start was
+being counted as ripple. The window now starts at 30 ns, and the idle benches read the
+carrier's start to 40 ns, which covers its 22 ns at ss_cold. The later window also shows a
+miss that the early one hid: the vdd sidebands at sf_cold_low read -29.71 dBc against
+-30 dBc (make crossings), and the design before the preset reads -29.28 dBc there in the
+same window (-35.13 dBc from 12 ns). It stays open.
+
+Loop step read during the loop's start
+--------------------------------------
+
+The loop-step bench stepped det_ref at 35 ns and took the level before it from 25 to 35 ns.
+With the preset, the top still creeps up by some 10 mV there at fs_hot_low and sf_hot_high,
+and make crossings read the top's step as -34.1 and -31.1 mV against the -40 mV row. The
+step is now at 60 ns: fs_hot_low reads -46.7 mV. sf_hot_high still reads -34.4 mV, and so
+does the design before the preset with the step at 60 ns (-34.8 mV): there the throttle
+runs out (trim at 1.90 V with vdd at 1.98 V), and its -40.16 mV had come from a step during
+its start. That crossing stays open.

@@ -1,11 +1,15 @@
 // belpac real-number model
 
 module belpac_model #(
-    // Defaults are the tt figures of the model bench (signoff sim signoff/belpac.toml model --corner tt).
+    // Defaults are the tt figures of the model bench (signoff sim signoff/belpac.toml model --corner tt),
+    // on the design with the loop's throttled preset.
 
     // switch unit at the carrier, unit run
-    parameter real RON_UNIT_OHM = 23.50,
-    parameter real ISAT_UNIT_A = 23.40e-3,
+    parameter real RON_UNIT_OHM = 21.58,
+    parameter real ISAT_UNIT_A = 25.61e-3,
+    // carrier fundamental of the unit's current pulse per ISAT, from the same run: a half
+    // sine would give pi/4 (0.785), a flat-topped pulse 2/pi (0.637)
+    parameter real PULSE_FUNDAMENTAL_PER_ISAT = 0.663,
 
     // drain node at the carrier with every branch off, drain_ac run
     parameter real DRAIN_IMPEDANCE_OHM = 21.29,
@@ -16,8 +20,8 @@ module belpac_model #(
     parameter real VDRAIN_V = 1.8,
 
     // supply currents, driver_off and driver_on runs: each unit's NOR on vdd, its taper on vdrain
-    parameter real DRIVER_CURRENT_A = 3.73e-3,
-    parameter real GATE_CURRENT_A = 0.176e-3,
+    parameter real DRIVER_CURRENT_A = 2.72e-3,
+    parameter real GATE_CURRENT_A = 0.170e-3,
     parameter real CHAIN_CURRENT_A = 1.17e-3,
     parameter real BIAS_CURRENT_A = 20.0e-6
 ) (
@@ -28,10 +32,6 @@ module belpac_model #(
     output real        vdrain_current_a,
     output real        vbias_current_a
 );
-
-    // A unit's current pulse is close to a half sine, whose fundamental is pi/4 of its
-    // mean over the half period (the unit's ISAT).
-    localparam real PULSE_FUNDAMENTAL = 0.7854;
 
     // Drain fundamental per volt of drain supply with a lossless switch. An ideal class-E
     // stage gives about 1.64, and this one 1.27 (full code at tt, less the switch loss),
@@ -63,7 +63,7 @@ module belpac_model #(
 
     // Current limit of the drain fundamental, for at least one unit on
     function automatic real current_limit(input real units);
-        return units * ISAT_UNIT_A * PULSE_FUNDAMENTAL * DRAIN_IMPEDANCE_OHM;
+        return units * ISAT_UNIT_A * PULSE_FUNDAMENTAL_PER_ISAT * DRAIN_IMPEDANCE_OHM;
     endfunction
 
     function automatic real drain_amplitude(input real units);

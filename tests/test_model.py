@@ -208,6 +208,23 @@ def test_unit_from_half_period_currents():
     assert characterise.duty(run, 2 * decks.PERIOD, 1.8) == pytest.approx(0.5, abs=0.02)
 
 
+@pytest.mark.parametrize("shape, ratio", [("half sine", math.pi / 4), ("flat", 2 / math.pi)])
+def test_pulse_fundamental_per_isat(shape, ratio):
+    # a 30 mA pulse for half of every period, flat or a half sine, into the source
+    phase = lambda time: np.sin(2 * math.pi * decks.CARRIER * time)
+    pulse = {"flat": lambda time: np.where(phase(time) > 0, -0.030, 0.0),
+             "half sine": lambda time: np.where(phase(time) > 0, -0.030 * phase(time), 0.0)}[shape]
+    run = carrier_run({"i(vdrain_high)": pulse})
+    # the flat pulse reads 1.5 % high, as the resampling softens its edges
+    assert characterise.pulse_fundamental(run, 2 * decks.PERIOD) == pytest.approx(ratio, rel=0.02)
+
+
+def test_pulse_fundamental_without_current_fails():
+    run = carrier_run({"i(vdrain_high)": lambda time: 0 * time})
+    with pytest.raises(MeasureError):
+        characterise.pulse_fundamental(run, 2 * decks.PERIOD)
+
+
 def test_unit_with_current_out_of_its_drain_fails():
     run = carrier_run({"i(vdrain_low)": lambda time: 0.01 + 0 * time,
                        "i(vdrain_high)": lambda time: 0.03 + 0 * time})

@@ -84,6 +84,7 @@ def characterise_blocks(folder, header, netlist, vdd, vdrain):
     parameters = {
         "RON_UNIT_OHM": ron,
         "ISAT_UNIT_A": isat,
+        "PULSE_FUNDAMENTAL_PER_ISAT": characterise.pulse_fundamental(unit, decks.UNIT_SETTLE),
         "DRAIN_IMPEDANCE_OHM": impedance,
         "DRAIN_RESISTANCE_OHM": resistance,
         "OUTPUT_PER_DRAIN": transfer,

@@ -20,6 +20,19 @@ def window_mean(columns, name, start, periods=WINDOW_PERIODS):
     return spectrum.mean(columns["time"], columns[name], CARRIER, start, periods)
 
 
+def pulse_fundamental(columns, start):
+    """Return the carrier fundamental of the unit's current, held at the drain supply, per its ISAT.
+
+    ISAT is the current's mean over the half period in which the switch should conduct. A
+    half-sine pulse gives pi/4, a flat-topped one 2/pi.
+    """
+    duration = WINDOW_PERIODS * PERIOD
+    isat = -window_mean(columns, "i(vdrain_high)", start) / ON_SHARE
+    if not isat > 0:
+        raise MeasureError("the unit conducts no current")
+    return abs(spectrum.tone(columns["time"], columns["i(vdrain_high)"], CARRIER, start, duration)) / isat
+
+
 def drive(columns, start):
     """Return the bias, the carrier swing and the vdd current of a driver run."""
     duration = WINDOW_PERIODS * PERIOD

@@ -16,7 +16,8 @@ CONTROL_DECK = os.path.join(ROOT, "benches", "control.sp")
 LOW_DRAIN_V = 0.1
 
 # characterisation windows, in whole carrier periods after a settling time
-DRIVER_SETTLE = 3e-9
+# the driver is read once its loop has eased from its throttled preset, as in the power bench
+DRIVER_SETTLE = 26e-9
 UNIT_SETTLE = 1.2e-9
 WINDOW_PERIODS = 4
 
