@@ -440,3 +440,28 @@ step is now at 60 ns: fs_hot_low reads -46.7 mV. sf_hot_high still reads -34.4 m
 does the design before the preset with the step at 60 ns (-34.8 mV): there the throttle
 runs out (trim at 1.90 V with vdd at 1.98 V), and its -40.16 mV had come from a step during
 its start. That crossing stays open.
+
+Model agreement that rested on the driver's start
+-------------------------------------------------
+
+The model bench read rf_drive's bias and swing 3 ns into its driver run, before the loop had
+taken hold. With the throttled preset that moment is the waiting state, and the model
+missed the transistors by 11.9 dB at tt (CI of the preset). Read at 26 ns, once the loop
+has eased, as the power bench does, the drive is 0.88 V with 0.82 V of swing, and the
+model was still 0.96 dB high at code 1, where the unit's current limit sets the output: its
+fundamental was taken as pi/4 of ISAT, as for a half-sine pulse, while the unit run's own
+current gives 0.663 (a flat-topped pulse gives 0.637). Driving the unit with branch 0 alone,
+or with the recorded rf_drive in place of a sine, moved ISAT by under 2 % and did not help.
+With the fundamental taken from the unit run the model is within 0.42 dB at tt. Its earlier
+0.12 dB came from a drive read during the start of the design before the preset.
+
+Stability bench at the waiting state
+------------------------------------
+
+The stability bench holds the loop's trim at its value under the carrier and then takes
+S-parameters at the operating point, which has no carrier. With the preset, run is low
+there, so the pair, the bias shift and M30 were in their waiting state, and the planted
+fault (the gate termination at 1.45 kohm) no longer took mu under 1 at any corner (CI of
+the waiting throttle). The bench now holds run at its carrier value too: the fault gives
+mu 0.974 at ss_hot, and the clean driver 1.020 there (1.019 before the preset, when the
+bias shift was off at the operating point).

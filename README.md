@@ -15,7 +15,8 @@ the thick device takes the drain swing of about three times the drain supply. Ea
 runs from vdd and its two taper inverters from the drain supply, through a core pin of
 their own, so that ripple on vdd moves the switch's edges less. A peak loop in the driver
 holds the top of its output (rf_drive) against det_ref, which keeps the NOR's thin RF input
-inside its rating at every corner.
+inside its rating at every corner. Without a carrier, and for some 5 ns after vdd rises, the
+loop waits with the driver fully throttled, so every carrier start eases up from there.
 
 ```
  det_ref ───────────────┐
@@ -39,59 +40,57 @@ the sequence bench, where its RTL runs in ngspice's d_cosim with the whole ampli
 
 Unless the run column says otherwise, each figure was made by the whole sign-off run
 `signoff run signoff/belpac.toml` inside one CI run of the design as built (`bash .ci/run`
-from a clean clone of the commit "Lower the drive loop's level to 0.742 of det_ref ...",
-with an empty HOME, on 8 cores). signoff/belpac_switch_array.toml ends SIGNOFF PASS;
-signoff/belpac.toml ends SIGNOFF OPEN, its one failing row (start_drive_peak, rf_drive's
-peak as the carrier starts again) being in signoff/pending with its figure.
-The stretch rows missed are PAE at 38 % and rf_drive's highest point over the start and over a carrier restart (budget 1.88 V).
+from a clean clone of the commit "Hold run at its carrier value in the stability bench, read
+the model's driver once its loop has started, ...", with an empty HOME, on 8 cores). Both
+configurations end SIGNOFF PASS. The one stretch row missed is PAE at 38 %.
 
 | Figure | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
 | Output power, code 15 (main function) | 17 dBm or more | 18.85 dBm | tt | extracted core | `signoff run`, and `make power` |
-| Output power, code 15, worst corner | 17 dBm or more | 17.75 dBm | ss_hot (19.97 at ff_cold) | extracted core | `signoff run` |
-| Output power, code 15, drawn array's own row (core_pout) | 17 dBm or more | 17.75 dBm | ss_hot (19.97 at ff_cold) | extracted core | `signoff run signoff/belpac_switch_array.toml` |
+| Output power, code 15, worst corner | 17 dBm or more | 17.71 dBm | ss_hot (19.97 at ff_cold) | extracted core | `signoff run` |
+| Output power, code 15, drawn array's own row (core_pout) | 17 dBm or more | 17.71 dBm | ss_hot (19.97 at ff_cold) | extracted core | `signoff run signoff/belpac_switch_array.toml` |
 | Output power, code 15, worst corner, with the drawn gate resistance | 17.7 dBm budget | 17.89 dBm (17.97 dBm without) | ss_hot | schematic, design before the loop's changes | `make gate_cost` |
 | PAE, driver included | 30 % or more (stretch 38 %) | 36.0 % | tt | extracted core | `signoff run` |
-| Drain efficiency | none | 42.7 to 46.9 % (45.7 % at tt) | ff_hot to ss_cold | extracted core | `signoff run` (power bench) |
-| Second and third harmonic at the load | none (the board needs a filter) | -17.3 and -39.5 dBc at worst (-19.6 and -41.9 at tt) | ff_cold and ss_cold | extracted core | `signoff run` (power bench) |
-| DC power, all supplies | 220 mW or less | 210.5 mW | tt | extracted core | `signoff run` |
+| Drain efficiency | none | 42.7 to 47.0 % (45.7 % at tt) | ff_hot to ss_cold | extracted core | `signoff run` (power bench) |
+| Second and third harmonic at the load | none (the board needs a filter) | -17.3 and -39.0 dBc at worst (-19.6 and -41.9 at tt) | ff_cold and ss_cold | extracted core | `signoff run` (power bench) |
+| DC power, all supplies | 220 mW or less | 210.4 mW | tt | extracted core | `signoff run` |
 | Thin switch peak Vds, full power | 1.98 V or less | 1.35 V | ff_cold | extracted core | `signoff run` |
 | Cascode peak Vds, full power | 5.5 V or less | 3.53 V | ff_cold | extracted core | `signoff run` |
-| NOR RF input against either rail, full power | 1.98 V or less (own row; budget 1.88 V) | 1.775 V | ff_hot | extracted core | `signoff run` |
-| rf_drive's low peak, where the NOR switches with the least margin | 0.1 V or less (budget) | -0.067 V | ss_cold | extracted core | `signoff run` |
+| NOR RF input against either rail, full power | 1.98 V or less (own row; budget 1.88 V) | 1.774 V | ff_hot | extracted core | `signoff run` |
+| rf_drive's low peak, where the NOR switches with the least margin | 0.1 V or less (budget) | -0.052 V | ss_cold | extracted core | `signoff run` |
 | Control range, code 15 over code 1 | 12 dB or more | 13.06 dB | ff_cold | extracted core | `signoff run` |
 | Codes that do not rise | 0 | 0 | every corner | extracted core | `signoff run` |
 | Smallest step between adjacent codes (always 14 to 15) | 0.03 dB or more (own row) | 0.078 dB | ff_cold | extracted core | `signoff run` |
 | Same, 6 mismatch samples | 0.03 dB or more | 0.111 to 0.121 dB | ss_cold | extracted core, design before the loop's changes | `signoff sim signoff/belpac.toml control --corner ss_cold --samples 6 -j 2` |
 | A code's last window against the eight periods before it | 0.01 dB or less (own row) | 0.0041 dB | tt | extracted core | `signoff run` |
 | Settling after a code change, to 0.05 dB | none | 1.8 (tt) to 4.4 ns (ff_hot) | every corner | extracted core | `signoff run` (control bench) |
-| Off isolation, code 15 over code 0 | 35 dB or more | 78.3 dB | ss_hot | extracted core | `signoff run` |
-| Sidebands from 50 mVpp at 22.6752 MHz on vdd | -30 dBc or less | -33.51 dBc (-38.52 tt, -34.52 ss_hot, -40.43 ff_cold, -40.64 ff_hot) | ss_cold | extracted core | `signoff run` |
-| Sidebands from the same ripple on vdrain | -30 dBc budget (stretch row) | -31.67 dBc | ss_cold | extracted core | `signoff run` |
+| Off isolation, code 15 over code 0 | 35 dB or more | 78.4 dB | ss_hot | extracted core | `signoff run` |
+| Sidebands from 50 mVpp at 22.6752 MHz on vdd, one ripple period from 30 ns | -30 dBc or less | -32.49 dBc (-36.69 tt, -35.96 ss_hot, -42.25 ff_cold, -41.37 ff_hot) | ss_cold | extracted core | `signoff run` |
+| Sidebands from the same ripple on vdrain | -30 dBc budget (stretch row) | -32.65 dBc | ss_cold | extracted core | `signoff run` |
 | Self-test misreads, 6 mismatch samples | 0 | 0 | every corner | extracted core | `signoff run` |
-| Self-test margin, 6 mismatch samples | 40 mV or more | 52.8 mV | ss_hot | extracted core | `signoff run` |
-| Driver stability, least mu 0.1 to 10 GHz | 1 or more | 1.017 | ss_cold | extracted core | `signoff run` |
-| Driver stability, least mu 1.5 to 3.5 GHz in 5 MHz steps | 1.05 or more (own row) | 1.092 | ss_cold | extracted core | `signoff run` |
+| Self-test margin, 6 mismatch samples | 40 mV or more | 51.7 mV | ss_hot | extracted core | `signoff run` |
+| Driver stability, least mu 0.1 to 10 GHz, trim and run held at their carrier values | 1 or more | 1.020 | ss_cold and ss_hot | extracted core | `signoff run` |
+| Driver stability, least mu 1.5 to 3.5 GHz in 5 MHz steps | 1.05 or more (own row) | 1.108 | ss_cold | extracted core | `signoff run` |
 | Drain current, code 15 without carrier | 1 mA or less | 22 uA (0.14 uA at tt), the tapers' leakage | ff_hot | extracted core | `signoff run` |
 | Drain current, code 15 without carrier, det_ref at 0 V | 1 mA or less (own row) | 22 uA, the tapers' leakage (336 mA before the shift gate) | ff_hot | extracted core | `signoff run` (idle_noref bench) |
 | Same, det_ref rising 3 to 5 ns after the enables | 1 mA or less (own row) | 0.161 mA, while det_ref settles | ss_cold | extracted core | `signoff run` (idle_lateref bench) |
-| Drain and cascode peaks as the carrier starts with det_ref at 0 V, and after it came late | 6.5 V and 5.5 V or less (own rows) | 4.77 and 3.43 V; 4.86 and 3.51 V | ff_cold | extracted core | `signoff run` (idle_noref, idle_lateref) |
-| Drain peak as the carrier starts | 6.5 V or less | 4.91 V | ff_cold | extracted core | `signoff run` |
-| Thin switch peak Vds as the carrier starts | 1.98 V or less | 1.73 V | tt | extracted core | `signoff run` |
-| Cascode peak Vds as the carrier starts | 5.5 V or less | 3.56 V | ff_cold | extracted core | `signoff run` |
-| rf_drive's highest point as the carrier starts again after a gap | 1.98 V or less (own row; budget 1.88 V) | 2.43 V (missed, open item) | ff_cold (1.92 V at ss_hot) | extracted core | `signoff run` (idle bench) |
-| vdd less rf_drive's lowest point as the carrier starts again | 1.98 V or less (own row) | 1.88 V | ff_cold | extracted core | `signoff run` (idle bench) |
-| Thin switch peak Vds over every code change | 1.88 V or less (100 mV margin) | 1.73 V | tt | extracted core | `signoff run` |
-| Cascode peak Vds over every code change | 5.5 V or less | 3.80 V | ff_cold | extracted core | `signoff run` |
-| Drain peak over every code change | 6.5 V or less | 5.18 V | ff_cold | extracted core | `signoff run` |
-| Output power 41 ns after every supply, reference, enable and the carrier rise together | 17 dBm or more (own row) | 17.77 dBm | ss_hot | extracted core | `signoff run` (startup bench) |
+| Drain and cascode peaks as the carrier starts with det_ref at 0 V, and after it came late | 6.5 V and 5.5 V or less (own rows) | 4.80 and 3.46 V; 4.88 and 3.53 V | ff_cold | extracted core | `signoff run` (idle_noref, idle_lateref) |
+| Drain peak as the carrier starts | 6.5 V or less | 4.88 V | ff_cold | extracted core | `signoff run` |
+| Thin switch peak Vds as the carrier starts | 1.98 V or less | 1.72 V | tt | extracted core | `signoff run` |
+| Cascode peak Vds as the carrier starts | 5.5 V or less | 3.53 V | ff_cold | extracted core | `signoff run` |
+| rf_drive's highest point as the carrier starts again after a gap | 1.98 V or less (own row; budget 1.88 V) | 1.79 V (2.43 V before the throttled preset) | tt (1.78 V at ff_cold) | extracted core | `signoff run` (idle bench) |
+| vdd less rf_drive's lowest point as the carrier starts again | 1.98 V or less (own row) | 1.69 V | ff_hot | extracted core | `signoff run` (idle bench) |
+| Thin switch peak Vds over every code change | 1.88 V or less (100 mV margin) | 1.72 V | tt | extracted core | `signoff run` |
+| Cascode peak Vds over every code change | 5.5 V or less | 3.73 V | ff_cold | extracted core | `signoff run` |
+| Drain peak over every code change | 6.5 V or less | 5.10 V | ff_cold | extracted core | `signoff run` |
+| Output power 41 ns after every supply, reference, enable and the carrier rise together | 17 dBm or more (own row) | 17.75 dBm | ss_hot | extracted core | `signoff run` (startup bench) |
 | NOR RF input once the peak loop has started | 1.98 V or less (own row) | 1.774 V | ff_hot | extracted core | `signoff run` (startup bench) |
-| rf_drive's highest point over the start | 1.98 V (stretch row) | 2.21 V (missed) | ff_cold | extracted core | `signoff run` (startup bench) |
-| Peak loop, overshoot after det_ref steps down 100 mV | 30 % or less (own row) | 12.9 % (27.4 % before the loop's changes) | ff_cold | extracted core | `signoff run` (loopstep bench) |
-| Peak loop, settling to 10 % of that step | 25 ns or less (own row) | 23.7 ns | ss_hot | extracted core | `signoff run` (loopstep bench) |
+| rf_drive's highest point over the power-up | 1.98 V or less (own row; budget 1.88 V) | 1.85 V (2.21 V before the throttled preset) | ff_cold | extracted core | `signoff run` (startup bench) |
+| Peak loop, overshoot after det_ref steps down 100 mV at 60 ns | 30 % or less (own row) | 12.8 % (27.4 % before the loop's changes) | ff_cold | extracted core | `signoff run` (loopstep bench) |
+| Peak loop, settling to 10 % of that step | 25 ns or less (own row) | 23.4 ns | ss_hot | extracted core | `signoff run` (loopstep bench) |
 | vcas, code 15 | none (the block description says near 2.5 V) | 1.90 (ff_hot) to 2.28 V (ss_cold), 2.11 V at tt | every corner | extracted core | `signoff run` (power bench) |
 | vcas ripple at full power | 50 mV budget | 51 to 88 mVpp | ss_hot to ff_cold | extracted core | `signoff run` (power bench) |
-| Model against transistors, largest error over codes 1 to 15 | 0.7 dB or less | 0.12 dB | tt | model and extracted core | `signoff run` (model bench) |
+| Model against transistors, largest error over codes 1 to 15 | 0.7 dB or less | 0.42 dB (code 1) | tt | model and extracted core | `signoff run` (model bench) |
 | Model against transistors, other corners | none (only tt is compared by the specification) | 0.46 to 1.18 dB | ff_cold to ff_hot | model and extracted core, design before the loop's changes | `make model_corners` |
 | Failed checks of the sequencer bench | 0 | 0 | | RTL in Icarus, with the model | `signoff run` (seqbench) |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus | `signoff run` (seqbench) |
@@ -99,8 +98,8 @@ The stretch rows missed are PAE at 38 % and rf_drive's highest point over the st
 | Setup and hold slack at 50 MHz, 5 % derate | 0 ns or more | 1.60 and 0.77 ns slow, 3.18 and 0.21 ns fast | ss_100C_1v60, ff_n40C_1v95 | routed netlist | `signoff run` (flow) |
 | Wrong bits of the pass vector, code 1011, sequencer acting | 0 | 0 (the vector reads 1011 at each corner) | every corner | extracted core with the RTL | `signoff run` (sequence bench) |
 | Held-off branch after branch 3 at the least test clock, 5 MHz | 40 mV or more | 73.5 mV (77.8 mV at ff_hot) | ss_hot | extracted core, nominal devices, design before the loop's changes | `make minimum_clock` |
-| CI wall time | 30 minutes aimed | 23.5 minutes | | | `bash .ci/run` from a clean clone, empty HOME, 8 cores |
-| CPU time of the whole CI run | 180 CPU minutes | 140.3 CPU minutes | | | same run |
+| CI wall time | 30 minutes aimed | 23.4 minutes | | | `bash .ci/run` from a clean clone, empty HOME, 8 cores |
+| CPU time of the whole CI run | 180 CPU minutes | 145.2 CPU minutes | | | same run |
 
 The rows on the NOR input, the drain current without carrier (with det_ref present, absent
 and late), the stress and rf_drive's peak as the carrier
@@ -243,59 +242,75 @@ a period of some microseconds, has not been checked by a run.
 
 ## Crossings
 
-`make crossings CROSSING_JOBS=6` ran every block's shortest bench once at fifteen crossings
-of process, temperature and supplies on the design as built, without mismatch samples
-(`crossings/README.md` lists them), now with the loop-step bench and the idle bench's
-rf_drive peak as the carrier starts again. The first twelve are the crossings that the
-specification's ranges allow, and the last three put vdd and vdrain at opposite ends of
-their ranges. Like the sign-off run, they simulate the extracted switch array with the
-other blocks as schematics. Of 405 figures, 13 miss their rows, in 50.9 minutes on eight
-cores (the machine also ran two other benches at a time for part of it):
+`make crossings CROSSING_JOBS=8` ran every block's shortest bench once at fifteen crossings
+of process, temperature and supplies, without mismatch samples (`crossings/README.md` lists
+them), on the commit "Hold the drive loop throttled, ..." (the throttled preset, before the
+waiting throttle M30 and before the loop-step bench stepped at 60 ns). The first twelve are
+the crossings that the specification's ranges allow, and the last three put vdd and vdrain
+at opposite ends of their ranges. Like the sign-off run, they simulate the extracted switch
+array with the other blocks as schematics. Of 420 figures, 4 miss their rows, in 54.2
+minutes on eight cores:
 
-- start_drive_peak at ten crossings, up to 2.50 V at ff_rc_high: the loop's wind-up, the
-  open item in `signoff/pending`.
-- The sidebands from ripple on vdrain at ss_cold_high (-28.81 dBc) and
-  ss_cold_split_reverse (-27.49 dBc), both with vdd at 1.98 V at ss and -20 C, against the
-  -30 dBc budget (a stretch row in signoff/belpac.toml; the specification sets no limit on
-  vdrain). The design before the loop's changes gave -33.50 and -31.38 dBc there. Not
-  traced yet.
-- The loop's settling at fs_hot_low, 25.42 ns against 25 ns.
+- The vdd sidebands at sf_cold_low, -29.71 dBc against -30 dBc. The design before the
+  preset gives -29.28 dBc there in the same window from 30 ns; its -35.13 dBc came from the
+  window at 12 ns, during its start. Open in `signoff/pending`.
+- The loop's settling at fs_hot_low, 34.68 ns against 25 ns (25.42 ns before): an
+  overdamped step there, whose slow tail crosses the 10 % band late. Open.
+- The loop following det_ref at sf_hot_high (-31.06 mV) and fs_hot_low (-34.12 mV) against
+  -40 mV: the step at 35 ns came during the start. With the step at 60 ns, below, only
+  sf_hot_high stays open, where the throttle runs out.
 
-The loop's overshoot is at most 19.8 % (fs_cold_high, 34.4 % before the loop's changes),
-and it follows a step of det_ref by 40.2 mV at the least (sf_hot_high, row at 40 mV). The
-NOR's input under the full carrier is at most 1.788 V (sf_hot_high), the sidebands on vdd
--31.87 dBc (ss_cold_split_reverse), full power 17.56 dBm (ss_rc_low). The idle drain
-current is in mA.
+The vdrain sidebands that missed at ss_cold_high and ss_cold_split_reverse before now read
+-35.72 and -32.96 dBc: the window from 12 ns had counted the loop's start as ripple. The
+NOR's input under the full carrier is at most 1.776 V (sf_hot_high), full power at least
+17.63 dBm (ss_rc_low). The idle drain current is in mA.
+
+Rerun on the design as built, with the waiting throttle: the loop-step bench at the fifteen
+crossings (`signoff sim crossings/belpac_crossings.toml loopstep --corner C --samples 0`,
+step at 60 ns), and, in trial runs of `signoff sim` on copies of the idle and start-up decks
+with the same driver netlist, rf_drive's peak at every carrier start.
+
+| Row | Limit | Worst over the fifteen crossings | Where |
+| --- | --- | --- | --- |
+| start_drive_peak (idle) | max 1.98 V, budget 1.88 V | 1.850 V | sf_hot_high (1.904 V without M30) |
+| start_drive_low (idle) | max 1.98 V | 1.731 V | sf_hot_high |
+| startup_drive_peak | max 1.98 V, budget 1.88 V | 1.855 V | fs_cold_high |
+| loop_overshoot | max 30 % | 20.6 % | fs_cold_high |
+| loop_settle | max 25 ns | 34.82 ns (missed) | fs_hot_low |
+| loop_follows | max -40 mV | -34.41 mV (missed; -46.67 mV at fs_hot_low) | sf_hot_high |
+
+Crossings of the commit "Hold the drive loop throttled, ...":
 
 | Row | Limit | ss_cold_high | ff_hot_low | sf_cold_low | sf_cold_high | sf_hot_low | sf_hot_high | fs_cold_low | fs_cold_high | fs_hot_low | fs_hot_high | ff_rc_high | ss_rc_low | ff_cold_split | ss_cold_split | ss_cold_split_reverse |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| driver_stability | min 1 | 1.013 | 1.036 | 1.025 | 1.028 | 1.03 | 1.031 | 1.031 | 1.033 | 1.034 | 1.032 | 1.027 | 1.029 | 1.038 | 1.012 | 1.013 |
-| driver_stability_fine | min 1.05 | 1.057 | 1.219 | 1.151 | 1.147 | 1.161 | 1.145 | 1.174 | 1.165 | 1.217 | 1.231 | 1.126 | 1.169 | 1.189 | 1.067 | 1.057 |
-| pout_full | min 17 dBm | 19.33 | 18.03 | 18.21 | 19.56 | 18.05 | 19.15 | 18.38 | 19.63 | 17.91 | 19.12 | 19.81 | 17.56 | 19.08 | 18.48 | 18.54 |
-| vds_switch | max 1.98 V | 1.321 | 1.164 | 1.237 | 1.291 | 1.134 | 1.176 | 1.319 | 1.371 | 1.209 | 1.265 | 1.334 | 1.164 | 1.325 | 1.291 | 1.304 |
-| vds_cascode | max 5.5 V | 3.091 | 2.721 | 2.648 | 3.264 | 2.778 | 3.311 | 2.638 | 3.299 | 2.625 | 3.3 | 3.391 | 2.493 | 3.234 | 2.729 | 2.842 |
-| nor_input_stress | max 1.98 V | 1.735 | 1.775 | 1.755 | 1.741 | 1.769 | 1.788 | 1.759 | 1.71 | 1.751 | 1.743 | 1.768 | 1.774 | 1.739 | 1.752 | 1.735 |
-| idle_drain | max 1 mA | 5.48e-05 | 0.01379 | 1.037e-06 | 6.391e-05 | 0.0003573 | 0.0004379 | 0.000159 | 0.0003108 | 0.001296 | 0.004398 | 0.0002488 | 4.18e-05 | 0.0002428 | 1.12e-06 | 5.487e-05 |
-| start_drain | max 6.5 V | 4.77 | 3.96 | 3.917 | 4.979 | 3.889 | 4.668 | 3.925 | 4.964 | 3.779 | 4.486 | 4.866 | 3.55 | 4.548 | 3.988 | 4.387 |
-| start_vds_switch | max 1.98 V | 1.724 | 1.613 | 1.646 | 1.661 | 1.582 | 1.597 | 1.733 | 1.749 | 1.731 | 1.758 | 1.687 | 1.703 | 1.671 | 1.721 | 1.708 |
-| start_vds_cascode | max 5.5 V | 3.419 | 2.791 | 2.677 | 3.65 | 2.756 | 3.475 | 2.607 | 3.568 | 2.574 | 3.234 | 3.517 | 2.392 | 3.225 | 2.698 | 3.066 |
+| driver_stability | min 1 | 1.013 | 1.036 | 1.025 | 1.028 | 1.03 | 1.031 | 1.03 | 1.033 | 1.034 | 1.032 | 1.027 | 1.029 | 1.038 | 1.012 | 1.014 |
+| driver_stability_fine | min 1.05 | 1.057 | 1.219 | 1.151 | 1.147 | 1.162 | 1.145 | 1.174 | 1.165 | 1.217 | 1.231 | 1.126 | 1.169 | 1.19 | 1.068 | 1.059 |
+| pout_full | min 17 dBm | 19.32 | 18.03 | 18.18 | 19.55 | 18.02 | 19.15 | 18.34 | 19.63 | 17.94 | 19.12 | 19.81 | 17.63 | 19.08 | 18.34 | 18.54 |
+| vds_switch | max 1.98 V | 1.321 | 1.164 | 1.235 | 1.291 | 1.133 | 1.176 | 1.316 | 1.371 | 1.214 | 1.265 | 1.334 | 1.169 | 1.325 | 1.288 | 1.304 |
+| vds_cascode | max 5.5 V | 3.088 | 2.729 | 2.628 | 3.26 | 2.771 | 3.31 | 2.604 | 3.299 | 2.648 | 3.3 | 3.39 | 2.554 | 3.234 | 2.685 | 2.839 |
+| nor_input_stress | max 1.98 V | 1.728 | 1.773 | 1.739 | 1.735 | 1.757 | 1.776 | 1.72 | 1.707 | 1.724 | 1.74 | 1.741 | 1.767 | 1.738 | 1.707 | 1.728 |
+| idle_drain | max 1 mA | 5.338e-05 | 0.01382 | 9.599e-07 | 6.228e-05 | 0.0003609 | 0.0004458 | 0.0001554 | 0.0003028 | 0.00138 | 0.004438 | 0.0002409 | 3.835e-05 | 0.0002376 | 9.507e-07 | 5.345e-05 |
+| start_drain | max 6.5 V | 4.405 | 3.919 | 3.862 | 4.55 | 3.897 | 4.486 | 3.918 | 4.671 | 3.855 | 4.556 | 4.722 | 3.75 | 4.558 | 3.965 | 4.135 |
+| start_vds_switch | max 1.98 V | 1.716 | 1.61 | 1.636 | 1.657 | 1.572 | 1.594 | 1.724 | 1.751 | 1.725 | 1.752 | 1.685 | 1.694 | 1.671 | 1.717 | 1.703 |
+| start_vds_cascode | max 5.5 V | 3.083 | 2.752 | 2.626 | 3.258 | 2.763 | 3.308 | 2.601 | 3.298 | 2.643 | 3.298 | 3.387 | 2.579 | 3.233 | 2.676 | 2.834 |
 | selftest_reads | max 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| selftest_margin | min 40 mV | 75.42 | 58.24 | 76.29 | 77.25 | 60.57 | 68.96 | 76.24 | 76.82 | 64.63 | 75.52 | 76.12 | 51.34 | 79.18 | 74.86 | 75.42 |
+| selftest_margin | min 40 mV | 75.42 | 58.24 | 76.29 | 77.25 | 60.57 | 68.96 | 76.24 | 76.82 | 64.62 | 75.52 | 76.12 | 51.33 | 79.18 | 74.86 | 75.42 |
 | control_range | min 12 dB | 14.15 | 16.21 | 14.08 | 13.99 | 16.54 | 17.01 | 13.86 | 13.59 | 15.98 | 16.46 | 12.96 | 16.22 | 12.78 | 14.77 | 14.2 |
 | monotonic | max 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| off_isolation | min 35 dB | 82.24 | 81.16 | 80.77 | 83.68 | 80.23 | 82.62 | 80.31 | 83.64 | 79.43 | 82.55 | 81.93 | 80.93 | 84.52 | 79.45 | 81.36 |
-| min_step | min 0.03 dB | 0.1005 | 0.1343 | 0.106 | 0.08949 | 0.1462 | 0.1386 | 0.1066 | 0.09143 | 0.1324 | 0.1374 | 0.07829 | 0.1336 | 0.08156 | 0.1184 | 0.1042 |
-| control_settled | max 0.01 dB | 0.0008942 | 0.0006046 | 0.001193 | 0.001157 | 0.001263 | 0.006711 | 0.001268 | 0.0002863 | 0.004656 | 0.0003737 | 0.0003841 | 0.001364 | 0.0001317 | 0.003968 | 0.0006647 |
-| step_vds_switch | max 1.88 V | 1.724 | 1.613 | 1.646 | 1.661 | 1.582 | 1.597 | 1.732 | 1.755 | 1.73 | 1.759 | 1.687 | 1.703 | 1.673 | 1.723 | 1.708 |
-| step_vds_cascode | max 5.5 V | 3.477 | 2.936 | 2.893 | 3.667 | 2.986 | 3.582 | 2.875 | 3.557 | 2.845 | 3.466 | 3.72 | 2.625 | 3.414 | 2.938 | 3.134 |
-| step_drain | max 6.5 V | 4.833 | 4.118 | 4.153 | 4.999 | 4.138 | 4.784 | 4.215 | 4.953 | 4.069 | 4.735 | 5.088 | 3.8 | 4.755 | 4.249 | 4.46 |
-| ripple_sidebands | max -30 dBc | -31.96 | -36.96 | -35.13 | -34.75 | -34.52 | -40.03 | -33.87 | -35.26 | -34.87 | -39.41 | -36.44 | -33.15 | -40.19 | -33.12 | -31.87 |
-| ripple_vdrain_sidebands | max -30 dBc | -28.81 MISS | -36.3 | -31.82 | -32.02 | -34.99 | -36.69 | -32.14 | -32.45 | -35.49 | -36.76 | -33.17 | -33.09 | -35.38 | -33.73 | -27.49 MISS |
-| start_drive_peak | max 1.98 V | 2.478 MISS | 1.883 | 2.04 MISS | 2.493 MISS | 1.944 | 2.355 MISS | 1.979 | 2.45 MISS | 1.883 | 2.315 MISS | 2.503 MISS | 1.864 | 2.43 MISS | 2 MISS | 2.477 MISS |
-| start_drive_low | max 1.98 V | 1.969 | 1.548 | 1.661 | 1.943 | 1.638 | 1.892 | 1.641 | 1.916 | 1.582 | 1.872 | 1.945 | 1.51 | 1.879 | 1.669 | 1.967 |
-| loop_overshoot | max 30 % | 12.03 | 1.995 | 2.733 | 0.3194 | 2.331 | 0.5874 | 1.407 | 19.83 | 8.205 | 9.102 | 0.3955 | 2.545 | 12.82 | 1.58 | 12.42 |
-| loop_settle | max 25 ns | 12.63 | 17.92 | 9.983 | 12.63 | 20.57 | 13.95 | 20.57 | 12.63 | 25.42 MISS | 6.896 | 13.07 | 17.48 | 9.542 | 20.13 | 12.63 |
-| loop_follows | max -40 mV | -90.55 | -73.74 | -97.74 | -52.28 | -81.73 | -40.16 | -115.9 | -93.02 | -61.13 | -90.52 | -71.91 | -69.02 | -92.8 | -117.4 | -90.87 |
+| off_isolation | min 35 dB | 82.21 | 81.17 | 80.77 | 83.65 | 80.24 | 82.62 | 80.3 | 83.6 | 79.47 | 82.54 | 81.91 | 80.94 | 84.49 | 79.45 | 81.32 |
+| min_step | min 0.03 dB | 0.1006 | 0.1343 | 0.106 | 0.0895 | 0.1463 | 0.1386 | 0.1066 | 0.09142 | 0.1323 | 0.1374 | 0.0783 | 0.1336 | 0.08156 | 0.1184 | 0.1042 |
+| control_settled | max 0.01 dB | 0.0008894 | 0.0006502 | 0.00124 | 0.001132 | 0.001296 | 0.006714 | 0.001301 | 0.000291 | 0.004682 | 0.0003662 | 0.0003744 | 0.001484 | 0.0001355 | 0.003804 | 0.000648 |
+| step_vds_switch | max 1.88 V | 1.722 | 1.609 | 1.642 | 1.657 | 1.58 | 1.597 | 1.73 | 1.747 | 1.72 | 1.757 | 1.688 | 1.701 | 1.67 | 1.715 | 1.699 |
+| step_vds_cascode | max 5.5 V | 3.279 | 2.871 | 2.76 | 3.358 | 2.909 | 3.477 | 2.805 | 3.408 | 2.815 | 3.502 | 3.587 | 2.676 | 3.34 | 2.733 | 2.96 |
+| step_drain | max 6.5 V | 4.618 | 4.048 | 4.008 | 4.66 | 4.055 | 4.669 | 4.139 | 4.792 | 4.037 | 4.774 | 4.942 | 3.855 | 4.675 | 4.027 | 4.273 |
+| ripple_sidebands | max -30 dBc | -41.62 | -36.95 | -29.71 MISS | -39.26 | -36.29 | -40.32 | -32.73 | -41.44 | -36.19 | -41.51 | -40.9 | -32.58 | -42 | -32.05 | -41.84 |
+| ripple_vdrain_sidebands | max -30 dBc | -35.72 | -36.87 | -33.01 | -36.2 | -36.22 | -37.76 | -35.22 | -37.79 | -37.64 | -38.72 | -38.09 | -35.22 | -36.22 | -35.88 | -32.96 |
+| start_drive_peak | max 1.98 V | 1.696 | 1.769 | 1.739 | 1.838 | 1.749 | 1.904 | 1.718 | 1.775 | 1.715 | 1.74 | 1.777 | 1.751 | 1.739 | 1.704 | 1.696 |
+| start_drive_low | max 1.98 V | 1.725 | 1.58 | 1.64 | 1.688 | 1.648 | 1.73 | 1.635 | 1.69 | 1.621 | 1.706 | 1.738 | 1.585 | 1.637 | 1.667 | 1.724 |
+| startup_drive_peak | max 1.98 V | 1.765 | 1.774 | 1.767 | 1.778 | 1.761 | 1.824 | 1.727 | 1.828 | 1.734 | 1.784 | 1.716 | 1.769 | 1.77 | 1.709 | 1.765 |
+| loop_overshoot | max 30 % | 13.55 | 2.41 | 2.948 | 0.3681 | 2.384 | 0.737 | 1.134 | 20.21 | 10.35 | 9.354 | 0.4735 | 3.784 | 12.73 | 0.9392 | 13.96 |
+| loop_settle | max 25 ns | 13.07 | 18.8 | 10.42 | 13.07 | 21.01 | 14.83 | 20.13 | 13.07 | 34.68 MISS | 6.896 | 13.95 | 20.57 | 9.542 | 19.69 | 13.07 |
+| loop_follows | max -40 mV | -87.43 | -66.62 | -87.17 | -49.16 | -63.88 | -31.06 MISS | -83.32 | -91.12 | -34.12 MISS | -89.3 | -54 | -46.32 | -93.25 | -80.34 | -87.74 |
 
 ## Getting started
 
@@ -305,10 +320,9 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK (sky130A with
 sky130_fd_sc_hd) under `$PDK_ROOT`, and the sign-off command `signoff`, which is the
 project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. A
 run in which everything that fails is listed in `signoff/pending` ends SIGNOFF OPEN. Both
-configurations ended SIGNOFF PASS before the drive loop's carrier-start row was added;
-now signoff/belpac_switch_array.toml ends SIGNOFF PASS and signoff/belpac.toml ends SIGNOFF
-OPEN, because that row (start_drive_peak, 2.43 V at ff_cold) is not met and stands in
-`signoff/pending` with the design's own budgets and the stretch rows that are not met.
+configurations end SIGNOFF PASS; `signoff/pending` holds the later work of the
+specification, the design's own budgets, the stretch row that is not met and the rows
+missed at the crossings.
 
 Two commands do all the set-up and work on a fresh machine:
 
