@@ -81,7 +81,15 @@ def test_lossless_reflection_fails():
         stability.least_mu(columns)
 
 
+def held_run(monkeypatch, tmp_path):
+    """Set up a run folder whose log holds the loop's state as the bench held it."""
+    (tmp_path / "run.log").write_text("trim_hold_v = 1.79277\nrun_hold_v = 1.8\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+
 def test_main_prints_the_figure(monkeypatch, tmp_path, capsys):
+    held_run(monkeypatch, tmp_path)
     source = os.path.join(CASES, "stability_unilateral.txt")
     (tmp_path / "stability.txt").write_text(open(source).read())
     fine = os.path.join(CASES, "stability_fine_unilateral.txt")
@@ -95,6 +103,7 @@ def test_main_prints_the_figure(monkeypatch, tmp_path, capsys):
 
 
 def test_main_without_fine_sweep_fails(monkeypatch, tmp_path):
+    held_run(monkeypatch, tmp_path)
     source = os.path.join(CASES, "stability_unilateral.txt")
     (tmp_path / "stability.txt").write_text(open(source).read())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -146,3 +155,33 @@ def test_fine_sweep_too_coarse_or_short_fails(frequency):
     # 10 MHz steps, a band that misses either end, a reversed sweep and a single point
     with pytest.raises(MeasureError):
         stability.least_mu_fine(fine_columns(frequency))
+
+
+LOG = "trim_hold = 1.79\ntrim_hold_v = 1.79277\nrun_hold_v = 1.8\n"
+
+
+def test_held_state_read_from_the_log():
+    held = stability.held_state(LOG, 1.8)
+    assert held == {"trim_hold_v": pytest.approx(1.79277), "run_hold_v": pytest.approx(1.8)}
+
+
+@pytest.mark.parametrize("log", [LOG.replace("run_hold_v = 1.8\n", ""),
+                                 LOG.replace("trim_hold_v = 1.79277", "trim_hold_v = "),
+                                 LOG.replace("run_hold_v = 1.8", "run_hold_v = 1.8x")])
+def test_missing_or_garbled_hold_fails(log):
+    with pytest.raises(MeasureError):
+        stability.held_state(log, 1.8)
+
+
+def test_run_low_under_the_carrier_fails():
+    with pytest.raises(MeasureError):
+        stability.held_state(LOG.replace("run_hold_v = 1.8", "run_hold_v = 0.05"), 1.8)
+
+
+def test_main_without_run_log_fails(monkeypatch, tmp_path):
+    held_run(monkeypatch, tmp_path)
+    (tmp_path / "run.log").unlink()
+    for name in ("stability_unilateral.txt", "stability_fine_unilateral.txt"):
+        (tmp_path / name.replace("_unilateral", "")).write_text(open(os.path.join(CASES, name)).read())
+    with pytest.raises(MeasureError):
+        stability.main()

@@ -1,6 +1,7 @@
 """Least Edwards-Sinsky stability factor of the driver."""
 
 import os
+import re
 
 import numpy as np
 
@@ -52,8 +53,35 @@ def least_mu_fine(columns, low=FINE_LOW, high=FINE_HIGH, step=FINE_STEP):
     return least_mu(columns, low, high)
 
 
+def held_state(log, vdd):
+    """Return trim and run as the bench held them for the S-parameters, read from its run log.
+
+    A hold that was not applied (a failed measure leaves no value) or a run signal that was
+    low under the carrier would put the S-parameters at the loop's waiting state.
+    """
+    held = {}
+    for name in ("trim_hold_v", "run_hold_v"):
+        found = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", log, re.M)
+        if not found:
+            raise wrdata.MeasureError(f"{name} is not in the run log, so the loop's state was not held")
+        held[name] = float(found.group(1))
+    if held["run_hold_v"] < 0.5 * vdd:
+        raise wrdata.MeasureError(f"run was {held['run_hold_v']:g} V under the carrier, so the detector saw none")
+    return held
+
+
 def main():
     """Print the least mu of the coarse and the fine sweep of one stability run."""
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise wrdata.MeasureError(f"corner supply not set: {error}") from None
+    try:
+        with open(os.path.join(wrdata.run_dir(), "run.log"), errors="replace") as handle:
+            log = handle.read()
+    except OSError as error:
+        raise wrdata.MeasureError(f"no run log: {error}") from None
+    held_state(log, vdd)
     for name, least, figure in (("stability.txt", least_mu, "mu_min"),
                                 ("stability_fine.txt", least_mu_fine, "mu_fine_min")):
         path = os.path.join(wrdata.run_dir(), name)
