@@ -305,7 +305,7 @@ T {power-on inverter, pull-down} 1040 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1650 0 0 {name=M22 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1620 0 0 {name=l422 sig_type=std_logic lab=tailsw}
 C {devices/lab_pin.sym} 1180 1650 0 0 {name=l423 sig_type=std_logic lab=run}
-C {devices/lab_pin.sym} 1220 1680 0 0 {name=l424 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1680 0 0 {name=l424 sig_type=std_logic lab=tailrun}
 C {devices/lab_pin.sym} 1220 1650 0 0 {name=l425 sig_type=std_logic lab=vss}
 T {tail switch: about 0.15 kohm on, small beside R10} 1240 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 1650 0 0 {name=M23 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -332,3 +332,63 @@ C {devices/lab_pin.sym} 380 1900 0 0 {name=l440 sig_type=std_logic lab=stop}
 C {devices/lab_pin.sym} 420 1930 0 0 {name=l441 sig_type=std_logic lab=throttle}
 C {devices/lab_pin.sym} 420 1900 0 0 {name=l442 sig_type=std_logic lab=vss}
 T {waiting throttle, beside M10 and off while the loop runs: without it the top reached 1.90 V at sf hot high supply in the 3 ns before the detector turns, where the shift is still off. 14 um gives 1.85 V there; 40 um gave 1.80 V but 1.82 V at ff_cold, where its release kicks the loop} 440 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2150 0 0 {name=M31 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2120 0 0 {name=l443 sig_type=std_logic lab=tailrun}
+C {devices/lab_pin.sym} -20 2150 0 0 {name=l444 sig_type=std_logic lab=seen}
+C {devices/lab_pin.sym} 20 2180 0 0 {name=l445 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2150 0 0 {name=l446 sig_type=std_logic lab=vss}
+T {freeze switch, in series with M22: opens the pair's tail within a carrier period or two of the carrier's loss, so trim returns to C6 and the loop holds through a short gap} 40 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2150 0 0 {name=C11 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 2120 0 0 {name=l447 sig_type=std_logic lab=ksense}
+C {devices/lab_pin.sym} 200 2180 0 0 {name=l448 sig_type=std_logic lab=rf_in}
+T {coupling, 30 fF: keeps the missing-pulse detector's load on rf_in small} 240 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 2150 0 0 {name=R22 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 2180 0 0 {name=l449 sig_type=std_logic lab=ksense}
+C {devices/lab_pin.sym} 400 2120 0 0 {name=l450 sig_type=std_logic lab=kbias}
+C {devices/lab_pin.sym} 380 2150 0 0 {name=l451 sig_type=std_logic lab=vss}
+T {bias feed, about 19 kohm: its corner with C11 sits far under the carrier} 440 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2150 0 0 {name=M32 W=20 L=0.15 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 2120 0 0 {name=l452 sig_type=std_logic lab=kbias}
+C {devices/lab_pin.sym} 580 2150 0 0 {name=l453 sig_type=std_logic lab=kbias}
+C {devices/lab_pin.sym} 620 2180 0 0 {name=l454 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 2150 0 0 {name=l455 sig_type=std_logic lab=vss}
+T {replica of M33 at five times its width: sets M33's idle current at a fifth of the reference, so the threshold follows from a ratio, not from Vt} 640 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 2150 0 0 {name=R21 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 2180 0 0 {name=l456 sig_type=std_logic lab=kbias}
+C {devices/lab_pin.sym} 800 2120 0 0 {name=l457 sig_type=std_logic lab=kmid}
+C {devices/lab_pin.sym} 780 2150 0 0 {name=l458 sig_type=std_logic lab=vss}
+T {reference, about 19 kohm between the two diodes} 840 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2150 0 0 {name=M35 W=3 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2120 0 0 {name=l459 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 2150 0 0 {name=l460 sig_type=std_logic lab=kmid}
+C {devices/lab_pin.sym} 1020 2180 0 0 {name=l461 sig_type=std_logic lab=kmid}
+C {devices/lab_pin.sym} 1020 2150 0 0 {name=l462 sig_type=std_logic lab=vdd}
+T {reference mirror, diode} 1040 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2150 0 0 {name=M34 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2120 0 0 {name=l463 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 2150 0 0 {name=l464 sig_type=std_logic lab=kmid}
+C {devices/lab_pin.sym} 1220 2180 0 0 {name=l465 sig_type=std_logic lab=miss}
+C {devices/lab_pin.sym} 1220 2150 0 0 {name=l466 sig_type=std_logic lab=vdd}
+T {recharge of miss, 4/3 of the reference} 1240 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 2150 0 0 {name=M33 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2120 0 0 {name=l467 sig_type=std_logic lab=miss}
+C {devices/lab_pin.sym} 1380 2150 0 0 {name=l468 sig_type=std_logic lab=ksense}
+C {devices/lab_pin.sym} 1420 2180 0 0 {name=l469 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 2150 0 0 {name=l470 sig_type=std_logic lab=vss}
+T {missing-pulse switch: empties miss at every carrier peak} 1440 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2150 0 0 {name=M36 W=0.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2120 0 0 {name=l471 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 2150 0 0 {name=l472 sig_type=std_logic lab=miss}
+C {devices/lab_pin.sym} 1620 2180 0 0 {name=l473 sig_type=std_logic lab=seen}
+C {devices/lab_pin.sym} 1620 2150 0 0 {name=l474 sig_type=std_logic lab=vdd}
+T {seen pull-up, weak: the loop runs again only once the peak hold has recharged} 1640 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2150 0 0 {name=M37 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2120 0 0 {name=l475 sig_type=std_logic lab=seen}
+C {devices/lab_pin.sym} 1780 2150 0 0 {name=l476 sig_type=std_logic lab=miss}
+C {devices/lab_pin.sym} 1820 2180 0 0 {name=l477 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 2150 0 0 {name=l478 sig_type=std_logic lab=vss}
+T {seen pull-down, strong: trips low, so the freeze is fast} 1840 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2150 0 0 {name=C12 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 2120 0 0 {name=l479 sig_type=std_logic lab=kbias}
+C {devices/lab_pin.sym} 2000 2180 0 0 {name=l480 sig_type=std_logic lab=vss}
+T {0.2 pF: holds kbias against the carrier that R22 feeds back} 2040 2090 0 0 0.2 0.2 {}
