@@ -9,19 +9,21 @@ vdd vdd 0 {vdd}
 vdr vdrain 0 {vdrain}
 vb vbias 0 {vbias}
 ibias vbias ibias 20u
-vdet_ref det_ref 0 2.0
+.param det_ref_v=2.0
+vdet_ref det_ref 0 {det_ref_v}
 vvref vref 0 2.08
 
 * carrier, 0 dBm available from 50 ohm, gated off six times with 200 ps edges
-.param edge=200p
-vsine sine 0 sin(0 0.632 2267.52e6)
+* Run falls some 8 ns into a gap, so the three long gaps get the start's recovery time.
+.param edge=200p carrier_dbm=0
+vsine sine 0 sin(0 {0.632*pwr(10, carrier_dbm/20)} 2267.52e6)
 vgate gate 0 pwl(0 1
-+ 40n 1 {40n+edge} 0 42n 0 {42n+edge} 1
-+ 62n 1 {62n+edge} 0 66n 0 {66n+edge} 1
-+ 86n 1 {86n+edge} 0 92n 0 {92n+edge} 1
-+ 112n 1 {112n+edge} 0 120n 0 {120n+edge} 1
-+ 140n 1 {140n+edge} 0 150n 0 {150n+edge} 1
-+ 170n 1 {170n+edge} 0 182n 0 {182n+edge} 1)
++ 30n 1 {30n+edge} 0 32n 0 {32n+edge} 1
++ 44n 1 {44n+edge} 0 48n 0 {48n+edge} 1
++ 60n 1 {60n+edge} 0 66n 0 {66n+edge} 1
++ 78n 1 {78n+edge} 0 86n 0 {86n+edge} 1
++ 104n 1 {104n+edge} 0 114n 0 {114n+edge} 1
++ 132n 1 {132n+edge} 0 144n 0 {144n+edge} 1)
 bcarrier src 0 v=v(sine)*v(gate)
 rsource src rf_src 50
 xmatch rf_src rf_in 0 belpac_input_match
@@ -50,10 +52,10 @@ ccmp_out cmp_out 0 5f
 
 .control
 set num_threads=1
-save v(xdut.rf_drive) v(gate) v(xdut.xdrv.trim) v(xdut.xdrv.run) v(xdut.xdrv.peak)
-tran 1p 200n 0 2p
+save v(xdut.rf_drive) v(gate)
+tran 1p 162n 0 2p
 set wr_singlescale
 set wr_vecnames
-wrdata gap.txt v(xdut.rf_drive) v(gate) v(xdut.xdrv.trim) v(xdut.xdrv.run) v(xdut.xdrv.peak)
+wrdata gap.txt v(xdut.rf_drive) v(gate)
 .endc
 .end

@@ -148,12 +148,12 @@ C {devices/lab_pin.sym} 180 850 0 0 {name=l153 sig_type=std_logic lab=trim}
 C {devices/lab_pin.sym} 220 880 0 0 {name=l154 sig_type=std_logic lab=gated}
 C {devices/lab_pin.sym} 220 850 0 0 {name=l155 sig_type=std_logic lab=vss}
 T {bias shift switch: low Vt, so it acts before M10 and the slow corners keep their full swing. Its source returns through M21, so the shift acts only while a carrier is seen} 240 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 850 0 0 {name=M10 W=40 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 850 0 0 {name=M10 W=80 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 820 0 0 {name=l156 sig_type=std_logic lab=gbias}
 C {devices/lab_pin.sym} 380 850 0 0 {name=l157 sig_type=std_logic lab=trim}
 C {devices/lab_pin.sym} 420 880 0 0 {name=l158 sig_type=std_logic lab=throttle}
 C {devices/lab_pin.sym} 420 850 0 0 {name=l159 sig_type=std_logic lab=vss}
-T {driver throttle: thick Vt, so it acts only after the shift is used up} 440 790 0 0 0.2 0.2 {}
+T {driver throttle: thick Vt, so it acts only after the shift is used up. 80 um holds the top at +3 dBm of input, where 40 um ran out at 1.87 V at ff_hot} 440 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 850 0 0 {name=R13 W=1 L=1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 820 0 0 {name=l160 sig_type=std_logic lab=throttle}
 C {devices/lab_pin.sym} 600 880 0 0 {name=l161 sig_type=std_logic lab=vss}
@@ -326,12 +326,12 @@ C {devices/lab_pin.sym} 180 1900 0 0 {name=l436 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 220 1930 0 0 {name=l437 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 1900 0 0 {name=l438 sig_type=std_logic lab=vss}
 T {stop inverter, pull-down} 240 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1900 0 0 {name=M30 W=14 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1900 0 0 {name=M30 W=40 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1870 0 0 {name=l439 sig_type=std_logic lab=gbias}
 C {devices/lab_pin.sym} 380 1900 0 0 {name=l440 sig_type=std_logic lab=stop}
 C {devices/lab_pin.sym} 420 1930 0 0 {name=l441 sig_type=std_logic lab=throttle}
 C {devices/lab_pin.sym} 420 1900 0 0 {name=l442 sig_type=std_logic lab=vss}
-T {waiting throttle, beside M10 and off while the loop runs: without it the top reached 1.90 V at sf hot high supply in the 3 ns before the detector turns, where the shift is still off. 14 um gives 1.85 V there; 40 um gave 1.80 V but 1.82 V at ff_cold, where its release kicks the loop} 440 1840 0 0 0.2 0.2 {}
+T {waiting throttle, beside M10 and off while the loop runs: it holds the top in the 3 ns before the detector turns, where the shift is still off. 40 um keeps a +3 dBm start at 1.87 V at ff_hot, where 14 um gave 1.89 V with M10 at 80 um} 440 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2150 0 0 {name=M31 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2120 0 0 {name=l443 sig_type=std_logic lab=tailrun}
 C {devices/lab_pin.sym} -20 2150 0 0 {name=l444 sig_type=std_logic lab=seen}
@@ -392,3 +392,27 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2150 0 0 {name=C12 model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 2000 2120 0 0 {name=l479 sig_type=std_logic lab=kbias}
 C {devices/lab_pin.sym} 2000 2180 0 0 {name=l480 sig_type=std_logic lab=vss}
 T {0.2 pF: holds kbias against the carrier that R22 feeds back} 2040 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M40 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l483 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l484 sig_type=std_logic lab=seen}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l485 sig_type=std_logic lab=lost}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=l486 sig_type=std_logic lab=vdd}
+T {lost inverter, pull-up} 40 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2400 0 0 {name=M41 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2370 0 0 {name=l487 sig_type=std_logic lab=lost}
+C {devices/lab_pin.sym} 180 2400 0 0 {name=l488 sig_type=std_logic lab=seen}
+C {devices/lab_pin.sym} 220 2430 0 0 {name=l489 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 2400 0 0 {name=l490 sig_type=std_logic lab=vss}
+T {lost inverter, pull-down} 240 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2400 0 0 {name=M38 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2370 0 0 {name=l491 sig_type=std_logic lab=trim}
+C {devices/lab_pin.sym} 380 2400 0 0 {name=l492 sig_type=std_logic lab=seen}
+C {devices/lab_pin.sym} 420 2430 0 0 {name=l493 sig_type=std_logic lab=zero}
+C {devices/lab_pin.sym} 420 2400 0 0 {name=l494 sig_type=std_logic lab=vdd}
+T {bypass of R11 while the carrier is lost, with M39: trim returns to C6 within a few hundred ps rather than through the 13 kohm zero, so it holds its value under the carrier} 440 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=M39 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2370 0 0 {name=l495 sig_type=std_logic lab=zero}
+C {devices/lab_pin.sym} 580 2400 0 0 {name=l496 sig_type=std_logic lab=lost}
+C {devices/lab_pin.sym} 620 2430 0 0 {name=l497 sig_type=std_logic lab=trim}
+C {devices/lab_pin.sym} 620 2400 0 0 {name=l498 sig_type=std_logic lab=vss}
+T {bypass, n side: passes the low trim of the slow corners} 640 2340 0 0 0.2 0.2 {}

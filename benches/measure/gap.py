@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import wrdata
 
-SETTLE = 30e-9
+SETTLE = 20e-9
 THRESHOLD = 0.5
 
 
