@@ -465,3 +465,56 @@ fault (the gate termination at 1.45 kohm) no longer took mu under 1 at any corne
 the waiting throttle). The bench now holds run at its carrier value too: the fault gives
 mu 0.974 at ss_hot, and the clean driver 1.020 there (1.019 before the preset, when the
 bias shift was off at the operating point).
+
+Carrier detector threshold moving with temperature
+--------------------------------------------------
+
+run's comparator took its threshold from a 2:1 width ratio, an offset that grows with
+temperature, while the sense follower rectifies less when hot. Under a slow ramp of the
+input level (threshold bench, corrected to zero ramp rate) run turned on at -5.2 dBm
+available at ff_hot and -7.3 dBm at tt, against -7 dBm at most. The comparator is now a
+matched pair, and the threshold is a 1 kohm step in the bias divider that lifts the
+reference follower's gate by 3/130 of vdd. A 0.2 pF MIM on dbias keeps the carrier that
+R16 returns out of the reference follower, which had rectified it and raised cref along
+with cin. The turn-on now lies between -7.2 dBm (ff_hot) and -9.8 dBm (ss_cold).
+
+run held high by the loop's windup
+----------------------------------
+
+With the sense bias at 20 kohm, run stayed high for more than 15 ns after a 0 dBm carrier
+stopped. While the loop winds up without a carrier, rf_in's bias rises by some 20 mV/ns,
+and through C7 that current lifted dsense by about 90 mV, which the comparator read as a
+carrier. R16 is now 5 kohm, which still leaves the coupling's corner near 250 MHz.
+
+Hysteresis feedback on a low-gain comparator
+--------------------------------------------
+
+A small PMOS from vdd into the carrier node, switched on by hold, was tried for a snap
+action. The mirror comparator has a gain of only about 25 there, so even 2 to 8 uA of
+feedback gave 40 to 60 mV of hysteresis at the sense hold, and run's turn-off fell to
+-15 dBm at tt, under seen's turn-on. It was removed. run still has 2.0 to 4.0 dB of
+hysteresis in available power, because the driver's input draws less of the source's
+power while the loop waits throttled: at the same level rf_in swings 2 to 2.8 dB more
+once run has released the throttle.
+
+Missing-pulse detector above run's turn-off
+-------------------------------------------
+
+With M32 at five fingers, seen turned on at -8.1 dBm at tt and -4.8 dBm at ff_hot, above
+run's turn-off at every corner, so a loop that had started could stay frozen under a
+steady carrier. M32 is now two fingers, which puts seen's turn-on at -12.0 dBm at tt. One
+finger gave -18.8 dBm at ss_cold, but left miss at 0.73 V without a carrier, too close
+to M37's trip point. Two fingers still leave seen's turn-on 1.1 dB above run's turn-off at
+ff_hot and 1.4 dB above it at ss_hot. Closing that needs either less hysteresis than the
+driver's input already gives or a seen path that is more sensitive when hot, and neither is
+reached through M32 alone.
+
+seen held high at ss_cold after the carrier stops
+-------------------------------------------------
+
+At ss_cold, after a 0 dBm carrier stops, seen stays high for 23 ns (14.5 ns with M32 at
+five fingers), past run's fall at 11.7 ns, so the loop is not frozen through a short gap
+there. The loop winds up while seen is high, and the rise of rf_in's bias reaches M33's
+gate through C11, which keeps miss low. Two fingers also slow the freeze elsewhere: seen
+falls 2.2 ns after the carrier at tt (1.2 ns with five) and 3.3 ns at ss_hot. This is not
+fixed, because the cure lies in the missing-pulse detector's own devices.

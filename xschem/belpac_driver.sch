@@ -160,25 +160,34 @@ C {devices/lab_pin.sym} 600 880 0 0 {name=l161 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 850 0 0 {name=l162 sig_type=std_logic lab=vss}
 T {throttle degeneration, about 0.5 kohm: sets the loop gain} 640 790 0 0 0.2 0.2 {}
 T {carrier detector: rf_in against its own bias, so it sees the carrier whatever the throttle does} -400 1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1100 0 0 {name=R14 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1100 0 0 {name=R14 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1070 0 0 {name=l201 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 1130 0 0 {name=l202 sig_type=std_logic lab=dbias}
+C {devices/lab_pin.sym} 0 1130 0 0 {name=l202 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l203 sig_type=std_logic lab=vss}
-T {detector bias, upper: with R15, 0.78 of vdd. At 0.65 of vdd the followers sat so low that the comparator's tail had 0.04 V and 4 uA at ss_cold, and the carrier node took 7 ns to turn; now about 3 ns} 40 1040 0 0 0.2 0.2 {}
+T {detector bias, upper: with R23 and R15, dbias sits at 0.81 of vdd. At 0.65 of vdd the followers sat so low that the comparator's tail had 0.04 V and 4 uA at ss_cold, and the carrier node took 7 ns to turn} 40 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1100 0 0 {name=R15 W=1 L=105 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1070 0 0 {name=l204 sig_type=std_logic lab=dbias}
 C {devices/lab_pin.sym} 200 1130 0 0 {name=l205 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 1100 0 0 {name=l206 sig_type=std_logic lab=vss}
 T {detector bias, lower} 240 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R23 W=1 L=3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l281 sig_type=std_logic lab=dref}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l282 sig_type=std_logic lab=dbias}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l283 sig_type=std_logic lab=vss}
+T {threshold step, 1 kohm: the reference follower's gate sits 3/130 of vdd (42 mV at 1.8 V) above the sense follower's, so the comparator reads no carrier until the sense hold has risen by that much. A resistor ratio sets it, so mismatch moves it by only a few mV. With 3/130 run turns on at -7.2 dBm available at ff_hot and -9.8 dBm at ss_cold} 40 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1200 0 0 {name=C13 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 1170 0 0 {name=l284 sig_type=std_logic lab=dbias}
+C {devices/lab_pin.sym} 200 1230 0 0 {name=l285 sig_type=std_logic lab=vss}
+T {bias decoupling, 0.2 pF: keeps the carrier that R16 returns off dbias and dref, where the reference follower rectified it and raised cref with the sense side} 240 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1100 0 0 {name=C7 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1070 0 0 {name=l207 sig_type=std_logic lab=dsense}
 C {devices/lab_pin.sym} 400 1130 0 0 {name=l208 sig_type=std_logic lab=rf_in}
 T {coupling, 0.13 pF: passes about 0.9 of rf_in's swing and loads rf_in far less than M1} 440 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1100 0 0 {name=R16 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1100 0 0 {name=R16 W=1 L=15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1070 0 0 {name=l209 sig_type=std_logic lab=dbias}
 C {devices/lab_pin.sym} 600 1130 0 0 {name=l210 sig_type=std_logic lab=dsense}
 C {devices/lab_pin.sym} 580 1100 0 0 {name=l211 sig_type=std_logic lab=vss}
-T {sense bias, 20 kohm: the coupling's corner lies near 60 MHz} 640 1040 0 0 0.2 0.2 {}
+T {sense bias, 5 kohm: the coupling's corner lies near 250 MHz, far under the carrier. 20 kohm let the slow rise of rf_in's bias after a carrier loss, while the loop winds up, lift dsense by some 90 mV and hold run high} 640 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1100 0 0 {name=M11 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 1070 0 0 {name=l212 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 1100 0 0 {name=l213 sig_type=std_logic lab=dsense}
@@ -188,51 +197,51 @@ T {sense follower: the same device and bleed as M12, so only the carrier's swing
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1100 0 0 {name=C8 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1070 0 0 {name=l216 sig_type=std_logic lab=cin}
 C {devices/lab_pin.sym} 1000 1130 0 0 {name=l217 sig_type=std_logic lab=vss}
-T {sense hold, 0.2 pF: with R17 it decays in 8 ns once the carrier stops} 1040 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1100 0 0 {name=R17 W=1 L=120 model=res_high_po spiceprefix=X mult=1}
+T {sense hold, 0.2 pF: with R17 run falls 6 ns (tt) after a 0 dBm carrier stops} 1040 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1100 0 0 {name=R17 W=1 L=170 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1070 0 0 {name=l218 sig_type=std_logic lab=cin}
 C {devices/lab_pin.sym} 1200 1130 0 0 {name=l219 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 1100 0 0 {name=l220 sig_type=std_logic lab=vss}
-T {sense bleed, 40 kohm} 1240 1040 0 0 0.2 0.2 {}
+T {sense bleed, about 57 kohm: with the faster comparator it sets run's decay near 6 ns at tt} 1240 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1100 0 0 {name=M12 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1070 0 0 {name=l221 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1380 1100 0 0 {name=l222 sig_type=std_logic lab=dbias}
+C {devices/lab_pin.sym} 1380 1100 0 0 {name=l222 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1420 1130 0 0 {name=l223 sig_type=std_logic lab=cref}
 C {devices/lab_pin.sym} 1420 1100 0 0 {name=l224 sig_type=std_logic lab=vss}
-T {reference follower} 1440 1040 0 0 0.2 0.2 {}
+T {reference follower, on the threshold step above dbias} 1440 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1100 0 0 {name=C9 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1070 0 0 {name=l225 sig_type=std_logic lab=cref}
 C {devices/lab_pin.sym} 1600 1130 0 0 {name=l226 sig_type=std_logic lab=vss}
 T {reference hold, matches C8} 1640 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 1100 0 0 {name=R18 W=1 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 1100 0 0 {name=R18 W=1 L=170 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 1070 0 0 {name=l227 sig_type=std_logic lab=cref}
 C {devices/lab_pin.sym} 1800 1130 0 0 {name=l228 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1780 1100 0 0 {name=l229 sig_type=std_logic lab=vss}
 T {reference bleed, matches R17} 1840 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1350 0 0 {name=M13 W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1350 0 0 {name=M13 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1320 0 0 {name=l230 sig_type=std_logic lab=cmir}
 C {devices/lab_pin.sym} -20 1350 0 0 {name=l231 sig_type=std_logic lab=cin}
 C {devices/lab_pin.sym} 20 1380 0 0 {name=l232 sig_type=std_logic lab=ctail}
 C {devices/lab_pin.sym} 20 1350 0 0 {name=l233 sig_type=std_logic lab=vss}
-T {comparator, sense side: half of M14's width, so the comparator reads no carrier until cin lies some 40 mV above cref. At 0 dBm the followers differ by about 0.2 V} 40 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1350 0 0 {name=M14 W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {comparator, sense side: the same as M14. A 2:1 width ratio set the threshold before, but its offset grew with temperature while the followers rectify less when hot, and the turn-on moved from -8 dBm at ss_cold to -5 dBm at ff_hot} 40 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1350 0 0 {name=M14 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 1320 0 0 {name=l234 sig_type=std_logic lab=carrier}
 C {devices/lab_pin.sym} 180 1350 0 0 {name=l235 sig_type=std_logic lab=cref}
 C {devices/lab_pin.sym} 220 1380 0 0 {name=l236 sig_type=std_logic lab=ctail}
 C {devices/lab_pin.sym} 220 1350 0 0 {name=l237 sig_type=std_logic lab=vss}
 T {comparator, reference side} 240 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1350 0 0 {name=R19 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1350 0 0 {name=R19 W=1 L=8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1320 0 0 {name=l238 sig_type=std_logic lab=ctail}
 C {devices/lab_pin.sym} 400 1380 0 0 {name=l239 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 1350 0 0 {name=l240 sig_type=std_logic lab=vss}
-T {comparator tail, 10 kohm: some 30 uA, which turns the carrier node within 2 ns at tt} 440 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1350 0 0 {name=M15 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {comparator tail, about 2.7 kohm: with 10 kohm the carrier node crawled through the hold inverter's trip point for several ns at ss_cold} 440 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1350 0 0 {name=M15 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1320 0 0 {name=l241 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 1350 0 0 {name=l242 sig_type=std_logic lab=cmir}
 C {devices/lab_pin.sym} 620 1380 0 0 {name=l243 sig_type=std_logic lab=cmir}
 C {devices/lab_pin.sym} 620 1350 0 0 {name=l244 sig_type=std_logic lab=vdd}
-T {comparator mirror, diode side} 640 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1350 0 0 {name=M16 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {comparator mirror, diode side: sized for the larger tail} 640 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1350 0 0 {name=M16 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1320 0 0 {name=l245 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 1350 0 0 {name=l246 sig_type=std_logic lab=cmir}
 C {devices/lab_pin.sym} 820 1380 0 0 {name=l247 sig_type=std_logic lab=carrier}
@@ -347,12 +356,12 @@ C {devices/lab_pin.sym} 400 2180 0 0 {name=l449 sig_type=std_logic lab=ksense}
 C {devices/lab_pin.sym} 400 2120 0 0 {name=l450 sig_type=std_logic lab=kbias}
 C {devices/lab_pin.sym} 380 2150 0 0 {name=l451 sig_type=std_logic lab=vss}
 T {bias feed, about 19 kohm: its corner with C11 sits far under the carrier} 440 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2150 0 0 {name=M32 W=20 L=0.15 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2150 0 0 {name=M32 W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 2120 0 0 {name=l452 sig_type=std_logic lab=kbias}
 C {devices/lab_pin.sym} 580 2150 0 0 {name=l453 sig_type=std_logic lab=kbias}
 C {devices/lab_pin.sym} 620 2180 0 0 {name=l454 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 2150 0 0 {name=l455 sig_type=std_logic lab=vss}
-T {replica of M33 at five times its width: sets M33's idle current at a fifth of the reference, so the threshold follows from a ratio, not from Vt} 640 2090 0 0 0.2 0.2 {}
+T {replica of M33 at twice its width: sets M33's idle current at half the reference, so the threshold follows from a ratio, not from Vt. Five fingers put seen's turn-on at -8 dBm at tt, above run's turn-off. One finger left miss at 0.73 V without a carrier, too close to M37's trip} 640 2090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 2150 0 0 {name=R21 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 2180 0 0 {name=l456 sig_type=std_logic lab=kbias}
 C {devices/lab_pin.sym} 800 2120 0 0 {name=l457 sig_type=std_logic lab=kmid}
