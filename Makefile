@@ -94,7 +94,7 @@ pending:
 test: deps unit pending signoff
 
 # runs outside CI, each recorded in the README
-.PHONY: window crossings gate_cost vcas_cost nor_trip layout_picture flow model_corners datasheet minimum_clock code_settling driver_returns
+.PHONY: window crossings gate_cost vcas_cost nor_trip layout_picture flow model_corners datasheet minimum_clock code_settling driver_returns bench_times
 
 # run one bench at the corner that bounds it
 # A missed row makes signoff sim exit non-zero, so each run goes on to the next.
@@ -193,3 +193,8 @@ driver_returns: deps all
 	        --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/signoff/driver_returns.$$move \
 	        | grep '^stability_returns\|^row' | sed "s/^/$$move: /" | tee -a build/driver_returns.log || true; \
 	done
+
+# print the CPU minutes of each bench of the last whole run of a configuration
+BENCH_TIMES_CONFIG ?= belpac
+bench_times:
+	python3 doc/bench_times.py build/signoff/$(BENCH_TIMES_CONFIG)

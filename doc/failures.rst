@@ -465,3 +465,17 @@ fault (the gate termination at 1.45 kohm) no longer took mu under 1 at any corne
 the waiting throttle). The bench now holds run at its carrier value too: the fault gives
 mu 0.974 at ss_hot, and the clean driver 1.020 there (1.019 before the preset, when the
 bias shift was off at the operating point).
+
+Run times that counted the wait for a core
+------------------------------------------
+
+signoff writes a run's command file (run.log.cmd or command.log.cmd) when the run is queued,
+before it has a core, and `signoff sim -j 1` keeps two runs in flight on its one core. Read
+from the command file, the power bench of such a run at tt read 232 s, though ngspice ran
+for 50 s: its post script then waited for the control bench. `doc/bench_times.py` reads times from the
+command file, so take its table from a run in which no run waited: `signoff sim` with `-j 2`
+or more starts each run as it queues it. In a whole `signoff run` the other checks share
+the cores, so a run there can wait too. The run's log is created when ngspice starts, and
+`stat -c %W` on it gives that moment where the file system keeps birth times. Note also that
+the model bench runs its 16-code transient beside its characterisation runs, so it uses two
+cores for part of its time and its table entry reads low.

@@ -348,6 +348,7 @@ clean build. These targets run once, outside CI, and their figures are recorded 
 | `make flow` | The sequencer through the stock OpenROAD flow, with its slack at both corners |
 | `make model_corners` | The model bench at ss_hot, ss_cold, ff_cold and ff_hot, figures in `build/model/` |
 | `make datasheet` | The benches that the datasheet plots, on the extracted core and the schematic, then its plots and tables (after a whole sign-off run and `make model_corners`) |
+| `make bench_times` | The run count, seconds per run and CPU minutes of each bench of the last whole run of `signoff/belpac.toml` (`BENCH_TIMES_CONFIG=belpac_switch_array` for the other one) |
 
 ## Ports
 
