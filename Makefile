@@ -71,13 +71,11 @@ deps:
 
 # run the power bench at tt and list the rows it misses
 # signoff sim exits 1 for a missed row as well as for a failed run, so the run is judged by its figures.
+# --corner tt also judges the rows whose corners name another corner, so those are listed apart.
 power: deps all
 	@signoff sim signoff/belpac.toml power --corner tt | tee build/power.log || true
 	@grep -q '^power tt: pout_dbm=' build/power.log || { echo "power: the bench did not run"; exit 1; }
-	@if grep -q ', missed' build/power.log; then \
-	    echo "power: rows missed at tt (open items are listed in signoff/pending):"; \
-	    grep ', missed' build/power.log | sed 's/^row /  /'; \
-	else echo "power: every row met at tt"; fi
+	@python3 signoff/missed_rows.py signoff/belpac.toml build/power.log tt
 
 unit: deps
 	python3 -m pytest -q

@@ -328,7 +328,7 @@ Two commands do all the set-up and work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make power` | Installs the Python packages, builds the netlists, the layout and its extraction, runs the power bench at tt (the main job) and lists the rows that it misses there. It fails only when the bench does not run. |
+| `make power` | Installs the Python packages, builds the netlists, the layout and its extraction, runs the power bench at tt (the main job) and lists the rows that apply at tt and are missed there. Rows whose `corners` name only other corners are listed apart with those corners, because `signoff sim --corner tt` judges them at tt too. It fails only when the bench does not run. |
 | `make test` | Installs the Python packages, builds everything from source, runs the unit tests, prints `signoff/pending` and runs `signoff run` whole on each configuration in `signoff/` |
 
 CI runs `.ci/run`, which installs make where it is missing and calls `make test` from a
