@@ -68,7 +68,10 @@ xload drain vdrain out 0 belpac_load_network
 rload out 0 50
 ccmp_out cmp_out 0 5f
 
-.tran 2p {start(5)+1n} 0 10p
+* The step is held to 20 ps, which takes about a third off the run. Against 10 ps an enabled branch
+* reads up to 1.3 % lower, so the margin falls by 0.7 to 0.95 mV over six samples at ss_hot and
+* ff_hot, where the LSB sets it. The held-off step and every decision are unchanged.
+.tran 2p {start(5)+1n} 0 20p
 
 .control
 set num_threads=1
