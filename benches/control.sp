@@ -22,8 +22,10 @@ xmatch rf_src rf_in 0 belpac_input_match
 * to settle at ss_cold (probed in this deck); measured from 26 ns, code 1 still fell 0.003 dB a ns.
 * Each code is held 22 ns, because each code change moves the driver's load and the loop
 * trims again (loop_settle). The measure prints how far each code still moves over its last
-* 16 carrier periods. The step is held to 5 ps: at 10 ps the codes read about 0.02 dB under
-* a 2 ps step at tt, and the steps between codes agree within 0.002 dB.
+* 16 carrier periods. The step is held to 8 ps, which takes a third off the run: against 5 ps
+* the codes read 0.005 to 0.011 dB lower at ss_hot and ff_hot, and the range, the steps between
+* codes and the settling agree within 0.005 dB. At 10 ps the codes read about 0.02 dB under a
+* 2 ps step at tt. The model bench takes its 16-code run from this line.
 .param logic_rise=100p code_time=22n first_code=34n
 ven0 en0_drv 0 pulse(0 {vdd} {first_code+code_time} {logic_rise} {logic_rise} {code_time-logic_rise} {2*code_time})
 ven1 en1_drv 0 pulse(0 {vdd} {first_code+2*code_time} {logic_rise} {logic_rise} {2*code_time-logic_rise} {4*code_time})
@@ -48,7 +50,7 @@ ccmp_out cmp_out 0 5f
 .control
 set num_threads=1
 save v(out) i(vdd) i(vdr) i(vb)
-tran 1p 386.2n 0 5p
+tran 1p 386.2n 0 8p
 set wr_singlescale
 set wr_vecnames
 wrdata control.txt v(out) i(vdd) i(vdr) i(vb)
