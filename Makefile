@@ -71,13 +71,11 @@ deps:
 
 # run the power bench at tt and list the rows it misses
 # signoff sim exits 1 for a missed row as well as for a failed run, so the run is judged by its figures.
+# --corner tt also judges the rows whose corners name another corner, so those are listed apart.
 power: deps all
 	@signoff sim signoff/belpac.toml power --corner tt | tee build/power.log || true
 	@grep -q '^power tt: pout_dbm=' build/power.log || { echo "power: the bench did not run"; exit 1; }
-	@if grep -q ', missed' build/power.log; then \
-	    echo "power: rows missed at tt (open items are listed in signoff/pending):"; \
-	    grep ', missed' build/power.log | sed 's/^row /  /'; \
-	else echo "power: every row met at tt"; fi
+	@python3 signoff/missed_rows.py signoff/belpac.toml build/power.log tt
 
 unit: deps
 	python3 -m pytest -q
@@ -94,7 +92,7 @@ pending:
 test: deps unit pending signoff
 
 # runs outside CI, each recorded in the README
-.PHONY: window crossings gate_cost vcas_cost nor_trip layout_picture flow model_corners datasheet minimum_clock code_settling driver_returns
+.PHONY: window crossings gate_cost vcas_cost nor_trip layout_picture flow model_corners datasheet minimum_clock code_settling driver_returns bench_times
 
 # run one bench at the corner that bounds it
 # A missed row makes signoff sim exit non-zero, so each run goes on to the next.
@@ -193,3 +191,8 @@ driver_returns: deps all
 	        --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/signoff/driver_returns.$$move \
 	        | grep '^stability_returns\|^row' | sed "s/^/$$move: /" | tee -a build/driver_returns.log || true; \
 	done
+
+# print the CPU minutes of each bench of the last whole run of a configuration
+BENCH_TIMES_CONFIG ?= belpac
+bench_times:
+	python3 doc/bench_times.py build/signoff/$(BENCH_TIMES_CONFIG)

@@ -518,3 +518,17 @@ there. The loop winds up while seen is high, and the rise of rf_in's bias reache
 gate through C11, which keeps miss low. Two fingers also slow the freeze elsewhere: seen
 falls 2.2 ns after the carrier at tt (1.2 ns with five) and 3.3 ns at ss_hot. This is not
 fixed, because the cure lies in the missing-pulse detector's own devices.
+
+Run times that counted the wait for a core
+------------------------------------------
+
+signoff writes a run's command file (run.log.cmd or command.log.cmd) when the run is queued,
+before it has a core, and `signoff sim -j 1` keeps two runs in flight on its one core. Read
+from the command file, the power bench of such a run at tt read 232 s, though ngspice ran
+for 50 s: its post script then waited for the control bench. `doc/bench_times.py` reads times from the
+command file, so take its table from a run in which no run waited: `signoff sim` with `-j 2`
+or more starts each run as it queues it. In a whole `signoff run` the other checks share
+the cores, so a run there can wait too. The run's log is created when ngspice starts, and
+`stat -c %W` on it gives that moment where the file system keeps birth times. Note also that
+the model bench runs its 16-code transient beside its characterisation runs, so it uses two
+cores for part of its time and its table entry reads low.
