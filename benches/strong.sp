@@ -42,7 +42,7 @@ ccmp_out cmp_out 0 5f
 
 .control
 set num_threads=1
-save v(out) v(xdut.rf_drive) v(xdut.arr_drain) v(xdut.arr_vss) v(xdut.xdrv.trim) v(xdut.xdrv.gbias) v(xdut.xdrv.run) v(xdut.xdrv.zero)
+save v(out) v(xdut.rf_drive) v(xdut.arr_drain) v(xdut.arr_vss)
 + v(xdut.xarr.mid1) v(xdut.xarr.mid2) v(xdut.xarr.mid3)
 + v(xdut.xarr.mid4) v(xdut.xarr.mid5) v(xdut.xarr.mid6)
 + v(xdut.xarr.mid7) v(xdut.xarr.mid8) v(xdut.xarr.mid9)
@@ -51,7 +51,7 @@ save v(out) v(xdut.rf_drive) v(xdut.arr_drain) v(xdut.arr_vss) v(xdut.xdrv.trim)
 tran 1p 70n 0 2p
 set wr_singlescale
 set wr_vecnames
-wrdata range.txt v(out) v(xdut.rf_drive) v(xdut.arr_drain) v(xdut.arr_vss) v(xdut.xdrv.trim) v(xdut.xdrv.gbias) v(xdut.xdrv.run) v(xdut.xdrv.zero)
+wrdata range.txt v(out) v(xdut.rf_drive) v(xdut.arr_drain) v(xdut.arr_vss)
 + v(xdut.xarr.mid1) v(xdut.xarr.mid2) v(xdut.xarr.mid3)
 + v(xdut.xarr.mid4) v(xdut.xarr.mid5) v(xdut.xarr.mid6)
 + v(xdut.xarr.mid7) v(xdut.xarr.mid8) v(xdut.xarr.mid9)

@@ -52,6 +52,7 @@ def test_known_thresholds_after_the_lag_correction():
     assert result["seen_off_dbm"] == pytest.approx(-13.0, abs=0.03)
     assert result["run_hysteresis_db"] == pytest.approx(3.0, abs=0.05)
     assert result["seen_margin_db"] == pytest.approx(1.0, abs=0.05)
+    assert result["seen_lead_db"] == pytest.approx(4.0, abs=0.05)
 
 
 def test_lag_is_the_slow_ramp_times_the_longest_delay():
@@ -74,6 +75,7 @@ def test_start_and_decay_are_not_swapped():
 def test_seen_above_run_gives_a_negative_margin():
     result = threshold.figures(columns(seen=(-7.0, -9.0, 0.5e-9, 1e-9)), VDD)
     assert result["seen_margin_db"] == pytest.approx(-4.0, abs=0.05)
+    assert result["seen_lead_db"] == pytest.approx(-1.0, abs=0.05)
 
 
 @pytest.mark.parametrize("run_fall, seen_fall, longest", [(5e-9, 1e-9, 5e-9), (1e-9, 6e-9, 6e-9)])

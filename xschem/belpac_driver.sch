@@ -128,15 +128,15 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l141 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l142 sig_type=std_logic lab=trim}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l143 sig_type=std_logic lab=vdd}
 T {mirror load, output side} 840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 600 0 0 {name=R11 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 600 0 0 {name=R11 W=1 L=31 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 570 0 0 {name=l144 sig_type=std_logic lab=trim}
 C {devices/lab_pin.sym} 1000 630 0 0 {name=l145 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l146 sig_type=std_logic lab=vss}
-T {compensation zero, about 13 kohm: damps the slow mode of the bias shift. 20 kohm overshot 27 to 35 % after a step of det_ref at ff_cold and fs cold high supply, 10 kohm settled too slowly at ss_hot} 1040 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=C6 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+T {compensation zero, about 10 kohm: damps the slow mode of the bias shift. With the 50 um throttle, 13 kohm on 0.45 pF overshot 31 % after the loop step at ff_cold, and 9 kohm settled in 25.1 ns at ss_hot} 1040 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=C6 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l147 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {integrator, 0.45 pF} 1240 540 0 0 0.2 0.2 {}
+T {integrator, 0.55 pF: with the zero, it sets the overshoot at ff_cold (26 % at 0.55 pF and 9 kohm, 20 % at 0.65 pF and 9 kohm, which settled in 25.1 ns at ss_hot)} 1240 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 850 0 0 {name=R12 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 820 0 0 {name=l149 sig_type=std_logic lab=rf_drive}
 C {devices/lab_pin.sym} 0 880 0 0 {name=l150 sig_type=std_logic lab=shift}
@@ -148,12 +148,12 @@ C {devices/lab_pin.sym} 180 850 0 0 {name=l153 sig_type=std_logic lab=trim}
 C {devices/lab_pin.sym} 220 880 0 0 {name=l154 sig_type=std_logic lab=gated}
 C {devices/lab_pin.sym} 220 850 0 0 {name=l155 sig_type=std_logic lab=vss}
 T {bias shift switch: low Vt, so it acts before M10 and the slow corners keep their full swing. Its source returns through M21, so the shift acts only while a carrier is seen} 240 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 850 0 0 {name=M10 W=80 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 850 0 0 {name=M10 W=50 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 820 0 0 {name=l156 sig_type=std_logic lab=gbias}
 C {devices/lab_pin.sym} 380 850 0 0 {name=l157 sig_type=std_logic lab=trim}
 C {devices/lab_pin.sym} 420 880 0 0 {name=l158 sig_type=std_logic lab=throttle}
 C {devices/lab_pin.sym} 420 850 0 0 {name=l159 sig_type=std_logic lab=vss}
-T {driver throttle: thick Vt, so it acts only after the shift is used up. 80 um holds the top at +3 dBm of input, where 40 um ran out at 1.87 V at ff_hot} 440 790 0 0 0.2 0.2 {}
+T {driver throttle: thick Vt, so it acts only after the shift is used up. 50 um holds the top at 1.82 V with +3 dBm of input at ff_cold, where 40 um ran out at 1.88 V. 80 um overshot 40 % after the loop step at ff_cold} 440 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 850 0 0 {name=R13 W=1 L=1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 820 0 0 {name=l160 sig_type=std_logic lab=throttle}
 C {devices/lab_pin.sym} 600 880 0 0 {name=l161 sig_type=std_logic lab=vss}
@@ -170,11 +170,11 @@ C {devices/lab_pin.sym} 200 1070 0 0 {name=l204 sig_type=std_logic lab=dbias}
 C {devices/lab_pin.sym} 200 1130 0 0 {name=l205 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 1100 0 0 {name=l206 sig_type=std_logic lab=vss}
 T {detector bias, lower} 240 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R23 W=1 L=3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R23 W=1 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l281 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l282 sig_type=std_logic lab=dbias}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l283 sig_type=std_logic lab=vss}
-T {threshold step, 1 kohm: the reference follower's gate sits 3/130 of vdd (42 mV at 1.8 V) above the sense follower's, so the comparator reads no carrier until the sense hold has risen by that much. A resistor ratio sets it, so mismatch moves it by only a few mV. With 3/130 run turns on at -7.2 dBm available at ff_hot and -9.8 dBm at ss_cold} 40 1180 0 0 0.2 0.2 {}
+T {threshold step, 0.8 kohm: the reference follower's gate sits 2.5/130 of vdd (35 mV at 1.8 V) above the sense follower's, so the comparator reads no carrier until the sense hold has risen by that much. A resistor ratio sets it, so mismatch moves it by only a few mV. 3/130 gave -7.0 dBm at ff_hot once the wider throttle had changed the waiting driver's input} 40 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1200 0 0 {name=C13 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1170 0 0 {name=l284 sig_type=std_logic lab=dbias}
 C {devices/lab_pin.sym} 200 1230 0 0 {name=l285 sig_type=std_logic lab=vss}
@@ -347,15 +347,15 @@ C {devices/lab_pin.sym} -20 2150 0 0 {name=l444 sig_type=std_logic lab=seen}
 C {devices/lab_pin.sym} 20 2180 0 0 {name=l445 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 2150 0 0 {name=l446 sig_type=std_logic lab=vss}
 T {freeze switch, in series with M22: opens the pair's tail within a carrier period or two of the carrier's loss, so trim returns to C6 and the loop holds through a short gap} 40 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2150 0 0 {name=C11 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2150 0 0 {name=C11 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 2120 0 0 {name=l447 sig_type=std_logic lab=ksense}
 C {devices/lab_pin.sym} 200 2180 0 0 {name=l448 sig_type=std_logic lab=rf_in}
-T {coupling, 30 fF: keeps the missing-pulse detector's load on rf_in small} 240 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 2150 0 0 {name=R22 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+T {coupling, 70 fF: passes 0.9 of rf_in's swing to M33, and loads rf_in far less than M1} 240 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 2150 0 0 {name=R22 W=1 L=15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 2180 0 0 {name=l449 sig_type=std_logic lab=ksense}
 C {devices/lab_pin.sym} 400 2120 0 0 {name=l450 sig_type=std_logic lab=kbias}
 C {devices/lab_pin.sym} 380 2150 0 0 {name=l451 sig_type=std_logic lab=vss}
-T {bias feed, about 19 kohm: its corner with C11 sits far under the carrier} 440 2090 0 0 0.2 0.2 {}
+T {bias feed, about 5 kohm: passes 0.94 of the carrier, and keeps the slow rise of rf_in's bias after a carrier loss off M33, which at 19 kohm held seen high for 23 ns at ss_cold} 440 2090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2150 0 0 {name=M32 W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 2120 0 0 {name=l452 sig_type=std_logic lab=kbias}
 C {devices/lab_pin.sym} 580 2150 0 0 {name=l453 sig_type=std_logic lab=kbias}

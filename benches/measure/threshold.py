@@ -127,6 +127,7 @@ def figures(columns, vdd):
             lags.append(abs(second - result[f"{name}_{label}_dbm"]))
     result["run_hysteresis_db"] = result["run_on_dbm"] - result["run_off_dbm"]
     result["seen_margin_db"] = result["run_off_dbm"] - result["seen_on_dbm"]
+    result["seen_lead_db"] = result["run_on_dbm"] - result["seen_on_dbm"]
     result["run_extra_edges"] = edges - 4
     result["lag_db"] = max(lags)
     return result
