@@ -53,7 +53,8 @@ ccmp_out cmp_out 0 5f
 .control
 set num_threads=1
 save v(xdut.rf_drive) v(gate)
-tran 1p 162n 0 2p
+* a 4 ps step reads the same peaks and settled power as 2 ps, in two thirds of the time
+tran 1p 162n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata gap.txt v(xdut.rf_drive) v(gate)

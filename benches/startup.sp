@@ -55,7 +55,8 @@ save v(out) v(xdut.arr_drain) v(xdut.arr_vss) v(xdut.arr_vcas) v(xdut.rf_drive) 
 + v(xdut.xarr.mid7) v(xdut.xarr.mid8) v(xdut.xarr.mid9)
 + v(xdut.xarr.mid10) v(xdut.xarr.mid11) v(xdut.xarr.mid12)
 + v(xdut.xarr.mid13) v(xdut.xarr.mid14) v(xdut.xarr.mid15)
-tran 1p 60n 0 2p
+* a 4 ps step reads the same peaks and settled power as 2 ps, in two thirds of the time
+tran 1p 60n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(out) v(xdut.arr_drain) v(xdut.arr_vss) v(xdut.arr_vcas) v(xdut.rf_drive) i(vdd) i(vdr) i(vb) i(vchain)

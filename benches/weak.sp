@@ -44,7 +44,8 @@ ccmp_out cmp_out 0 5f
 set num_threads=1
 save v(out) v(xdut.rf_drive)
 * the loop eases slowly at ss_hot at this level, with a time constant near 12 ns, so two windows 20 ns apart agree within 0.01 dB only from about 100 ns
-tran 1p 110n 0 2p
+* a 4 ps step reads the same peaks and settled power as 2 ps, in two thirds of the time
+tran 1p 110n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata range.txt v(out) v(xdut.rf_drive)

@@ -399,3 +399,92 @@ extracted core. Z cases come from those runs. No limit was eased.
      - loopstep bench at every corner (12.9 % at ff_cold, 23.7 ns at ss_hot in CI) and in
        make crossings (19.8 % at fs cold high supply; settling 25.4 ns at fs_hot_low
        misses its 25 ns row there)
+
+Fifth round
+-----------
+
+After the loop's start and its carrier detector, the benches were run with carrier gaps, the
+carrier's level at both ends of an input range, and below the detector's threshold. Q1 to Q6
+come from those runs, Q7 to Q11 from a reading of the plan's fixes. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - Gaps of 2 to 12 ns at ff_cold took rf_drive's top to 2.08 V, because run stays high
+       through a gap shorter than its decay while the pair winds trim down.
+     - high
+     - A missing-pulse detector on rf_in (seen) opens the pair's tail within about a
+       nanosecond of the carrier's loss, and M38/M39 short the zero meanwhile, so trim holds
+       C6's value. run's 8 ns path keeps the preset for long gaps. It does not act at
+       ss_cold, where the loop winds up to 1.84 V after a 12 ns gap (open).
+     - gap bench, own rows gap_drive_peak (1.98 V) and gap_drive_budget (1.88 V) at ff_cold
+       and ff_hot
+   * - Q2
+     - At +3 dBm the throttle ran out: 1.869 V steady and 1.965 V at the start at ff_hot.
+     - high
+     - M10 is 50 um (was 40) and M30 40 um (was 14), with the zero at 10 kohm and the
+       integrator at 0.55 pF to keep the phase margin.
+     - strong bench, own rows strong_drive_peak, strong_top, strong_settled and the stress at
+       ff_cold and ff_hot
+   * - Q3
+     - At -3 dBm full power fell slowly at ss_hot as the loop removed the shift.
+     - medium
+     - None needed: the NOR still switches (low peak 0.02 V at ss_hot) and full power
+       settles at 17.56 dBm. The bench reads it once settled.
+     - weak bench, own rows weak_pout (17 dBm) and weak_settled at ss_hot and ss_cold
+   * - Q4
+     - run's detector was a cliff near -7.8 dBm at tt with no hysteresis.
+     - medium
+     - A matched comparator with a resistor step for its threshold. The driver's own input
+       gives 2 to 4 dB of hysteresis, because it draws less of the source's power while it
+       waits throttled.
+     - threshold bench, own rows detector_turn_on, detector_hysteresis and freeze_under_run
+       at ff_hot, detector_idle at every corner
+   * - Q5
+     - The vdd sidebands read -29.7 dBc at sf cold low supply in every settled window.
+     - high
+     - Not fixed. Runs with one of the driver's vdd paths on a quiet copy of the supply at
+       that crossing gave -28.97 dBc (gate bias feed), -31.77 dBc (rf_drive's divider) and
+       -34.02 dBc (the tank coil's return), so the drain's return to vdd carries most of it.
+     - listed in signoff/pending
+   * - Q6
+     - make power reported nor_drive_low, a row of ss_cold, as missed at tt.
+     - low
+     - make power lists the rows missed at tt apart from the rows of other corners.
+     - tests/test_missed_rows.py
+   * - Q7
+     - Rows at the range's ends would be read before the loop settles.
+     - medium
+     - The strong and weak benches print full power in the last window and 20 ns before it,
+       and own rows hold the difference at 0.01 dB.
+     - strong_settled, weak_settled
+   * - Q8
+     - The self-test margin was feared to fall under 40 mV at -3 dBm.
+     - none
+     - None. Not rerun at -3 dBm after these changes.
+     - open
+   * - Q9
+     - The phase budget did not deliver the sideband aim.
+     - medium
+     - As Q5.
+     - as Q5
+   * - Q10
+     - A bound on C6, a stop or a slew bound on trim, or a carrier-lost signal from the peak
+       follower would not cure Q1.
+     - high
+     - The loss is taken from rf_in itself, as Q1.
+     - as Q1
+   * - Q11
+     - The range's rows and the fifth branch would take CI past 180 CPU minutes.
+     - medium
+     - The self-test and control benches take a 20 and an 8 ps step (about 21 CPU minutes
+       less), and the range's rows sit at the corners that bind. The README keeps a CPU
+       table per bench.
+     - .ci/run, recorded in the README

@@ -532,3 +532,54 @@ the cores, so a run there can wait too. The run's log is created when ngspice st
 `stat -c %W` on it gives that moment where the file system keeps birth times. Note also that
 the model bench runs its 16-code transient beside its characterisation runs, so it uses two
 cores for part of its time and its table entry reads low.
+
+Loop winding up in a short carrier gap
+--------------------------------------
+
+run's hold decays in some 8 ns, so in a shorter gap run stays high while rf_drive carries no
+swing, the error pair pulls trim down through the 13 kohm zero within about a nanosecond,
+and the returning carrier overshoots. The gap bench at ff_cold read 1.966, 2.053, 2.082,
+2.006, 1.880 and 1.769 V for gaps of 2 to 12 ns. A missing-pulse detector on rf_in (M33
+empties miss at every carrier peak, M34 refills it) now opens the pair's tail through M31
+within about a nanosecond of the carrier's loss. Its first cut refilled miss at 0.35 V/ns,
+mostly into M36's 2 um gate, and froze the loop only after 2.5 to 3 ns. A 19 kohm recharge
+reference, a 0.5/1 pull-up and 0.2 pF on kbias gave about 1 V/ns and 1.974 V at worst.
+
+Freeze released through the zero
+--------------------------------
+
+Once the tail opened, trim still had to return to C6 through R11, with a time constant
+near 1.3 ns, so it was still low when the carrier came back (1.852 V after the 2 ns gap at
+ff_cold). A 50 fF MIM on seen, to hold the freeze longer after the carrier returned, slowed
+the freeze itself, because M37 turns on gradually as miss ramps, and gave 1.864 V. It was
+removed. M38 and M39 now short R11 while the carrier is lost, so trim snaps back to C6:
+1.822 V at ff_cold and 1.815 V at ff_hot.
+
+Throttle that ran out at +3 dBm
+-------------------------------
+
+With +3 dBm of input the throttle ran out: the top settled at 1.869 V at ff_hot and reached
+1.965 V as the carrier started, in the 2 ns before run rose, where the shift is still off.
+M10 at 80 um with M30 at 40 um gave 1.79 and 1.87 V, but overshot 40 % after the loop step
+at ff_cold, because the larger gate on trim adds a pole behind the zero. A longer R13
+removed the overshoot but left the step at -33.8 mV (the throttle ran out again), and a
+slow release of M30 changed nothing. M10 at 50 um, the zero at 10 kohm and the integrator at
+0.55 pF give 20.7 % at ff_cold, 24.7 ns settling at ss_hot and 1.82 V at +3 dBm at ff_cold.
+
+Weak drive read before the loop had settled
+-------------------------------------------
+
+At -3 dBm at ss_hot the loop lifts rf_drive's top from 1.70 to 1.72 V over some 60 ns, with
+a time constant near 12 ns, and full power falls from 17.70 to 17.56 dBm. The weak bench
+first stopped at 90 ns, where its two windows 20 ns apart still differed by 0.015 dB. It
+now runs to 110 ns.
+
+Missing-pulse detector that does not see the loss at ss_cold
+------------------------------------------------------------
+
+R22 at 5 kohm (was 19 kohm), and trials at 2 kohm and with M32 at three fingers, did not
+let seen fall within 12 ns of the carrier's loss at ss_cold. There, miss climbs at only
+0.05 V/ns once the carrier stops, so the recharge current barely exceeds M33's idle current,
+and three fingers put seen's turn-on above run's at ff_hot. At ss_cold the loop therefore
+winds up through a gap as before the freeze, to 1.84 V after a 12 ns gap (gap bench, trial
+run). It stays open.
