@@ -2,11 +2,11 @@ belpac datasheet
 ================
 
 belpac is an S-band class-E power amplifier macro on SKY130 for the downlink of a
-low-orbit data-collection transponder. It takes a 0 dBm constant-envelope carrier at
-2267.52 MHz from 50 ohm and delivers at least 17 dBm into 50 ohm at every corner. A 4-bit
-code turns four binary-weighted branches (1, 2, 4 and 8 identical units) on or off, and a
-test detector with a clocked comparator, run by the test-mode sequencer, lets a production
-tester check each branch alone.
+low-orbit data-collection transponder. It takes a constant-envelope carrier at 2267.52 MHz
+from 50 ohm, -3 to +3 dBm available (0 dBm nominal), and delivers at least 17 dBm into 50
+ohm at every corner. A 4-bit code turns four binary-weighted branches (1, 2, 4 and 8
+identical units) on or off, and a test detector with a clocked comparator, run by the
+test-mode sequencer, lets a production tester check each branch alone.
 
 Each unit is a cascode class-E switch: a g5v0d10v5 common-gate device stacked on an
 nfet_01v8 common-source switch, whose gate is driven by a NOR gate and two tapered
@@ -28,7 +28,8 @@ with det_ref at 0 V). Without a carrier, and until a power-on delay of about 5 n
 is up has run, the loop waits throttled: its error pair is off and its integrator is held at
 vdd, where the throttle is fully on. Once the detector sees a carrier (about 3 ns at
 ss_cold), the loop eases the throttle until the top reaches its level, so no carrier start
-meets a wound-up loop. The start costs time at the slow corners, which need no throttle:
+meets a wound-up loop. Through a short gap in the carrier a second, faster detector holds
+the loop where it was (Carrier level and gaps, below). The start costs time at the slow corners, which need no throttle:
 the top settles within 10 mV by 29 ns at ss_hot and 12.8 ns at tt (power bench).
 
 .. code-block:: text
@@ -59,7 +60,7 @@ Ports
      - Function
    * - rf_in
      - in
-     - 0 dBm, 50 ohm
+     - -3 to +3 dBm available from 50 ohm
      - Carrier, through the lumped input match to the driver gate
    * - drv_tank
      - inout
@@ -171,17 +172,18 @@ Operating range
    * - Temperature
      - -20 C
      - 85 C
-   * - Carrier
-     - 2267.52 MHz, 0 dBm from 50 ohm
-     -
+   * - Carrier, available from 50 ohm at 2267.52 MHz
+     - -3 dBm
+     - +3 dBm
 
 The signed-off corners are tt (27 C, 1.8/1.8/3.3 V for vdd, vdrain and vbias), ss_hot and
 ss_cold (85 C and -20 C, 1.62/1.71/3.0 V, resistors and capacitors high), and ff_cold and
 ff_hot (-20 C and 85 C, 1.98/1.89/3.6 V, resistors and capacitors low). Fifteen
 crossings of these ranges (skewed process at both temperature and supply ends, the
 passives against the transistors, and vdd and vdrain at opposite ends) were run once on
-the extracted core, and every figure met its limit there (`make crossings`, recorded in
-the README).
+the extracted core (`make crossings`, recorded in the README). Three figures miss there:
+the vdd sidebands at sf cold low supply (-29.97 dBc) and the loop's settling and following
+at fs hot low supply (34.8 ns and -37.4 mV after a 100 mV step of det_ref).
 
 At tt and code 15 the supplies carry 5.4 mA from vdd, 113.4 mA from vdrain (the drain
 and the enable cells' tapers) and 20 uA from vbias (extracted core, the model bench's
@@ -397,6 +399,75 @@ full power at the slow corners. The level, 0.742 of det_ref, was lowered 4.5 % f
 first 0.777: at ss_hot full power rose from 17.53 to 17.75 dBm and at tt PAE from 35.7 to
 36.0 % and DC power fell from 214.0 to 210.5 mW, while ss_cold fell from 18.09 to 17.90 dBm
 (power bench at each corner, trial runs before the whole run).
+
+Carrier level and gaps
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every row holds with the carrier anywhere from -3 to +3 dBm available from 50 ohm (0 dBm
+nominal). At +3 dBm the loop holds rf_drive's top at 1.82 V at ff_hot, and the top reaches
+1.86 V at most as the carrier starts (strong bench). At -3 dBm full power settles at
+17.53 dBm at ss_hot and 17.88 dBm at ss_cold, where the NOR still switches fully (weak bench,
+read where two windows 20 ns apart agree within 0.01 dB).
+
+A carrier detector on rf_in starts the loop (run). Below its threshold the loop waits with
+the driver throttled and the bias shift off, so no switch turns on and the output is
+nothing. Its thresholds, in available power, were read with the input ramped slowly up and
+down around them (threshold bench, the driver alone with its input match and the enable
+cells as load, corrected to zero ramp rate):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - run turns on
+     - run turns off
+     - Hysteresis
+     - Freeze detector turns on
+   * - tt
+     - -8.90 dBm
+     - -11.95 dBm
+     - 3.04 dB
+     - -12.69 dBm
+   * - ss_hot
+     - -10.02 dBm
+     - -13.11 dBm
+     - 3.09 dB
+     - -11.98 dBm
+   * - ss_cold
+     - -10.30 dBm
+     - -14.33 dBm
+     - 4.04 dB
+     - -14.56 dBm
+   * - ff_cold
+     - -7.75 dBm
+     - -11.03 dBm
+     - 3.28 dB
+     - -12.55 dBm
+   * - ff_hot
+     - -7.52 dBm
+     - -9.60 dBm
+     - 2.09 dB
+     - -9.02 dBm
+
+The hysteresis comes from the driver's own input, which draws less of the source's power
+while the loop waits throttled. Over 6 mismatch samples at ff_hot the turn-on spread with a
+sigma of 0.7 dB, so keep the carrier's low end at -3 dBm or above.
+
+The loop also holds through a short gap in the carrier. A second, faster detector on rf_in
+(missing-pulse) opens the loop's error pair within about a nanosecond of the carrier's loss
+and holds the integrator's value until the carrier returns, and a gap longer than run's
+decay (4 ns at ff, 11 to 12 ns at ss) goes through the throttled start. Gaps of 2 to 12 ns
+keep rf_drive's top at 1.84 V at ff_cold and 1.82 V at ff_hot (gap bench). The same deck
+gives 1.87 V at ff_cold with +3 dBm of input, 1.81 V at fs cold high supply, and 1.91 V at
+ff_hot with det_ref 5 % high (2.1 V), which is under the 1.98 V rating but over the 1.88 V
+budget (`signoff sim` runs of the gap deck with `--at carrier_dbm=3` and `--at det_ref_v=2.1`,
+and at the crossing). At ss_cold the faster detector does not act, and the top reaches some 1.84 V after a
+12 ns gap (trial run), under the 1.98 V rating.
+
+The self-test keeps its margin over the input range: at -3 dBm at ss_hot, over 6 mismatch
+samples, every branch reads as it should, with 49.6 mV least margin (49.2 mV at 0 dBm),
+because the loop holds a lone branch's drive (`signoff sim` of a copy of the self-test deck
+with the carrier at -3 dBm).
 
 Power-up order: vdd, vdrain and the bias first, then det_ref, the enables and the carrier
 in any order. The loop's power-on delay (39 kohm and 0.2 pF) holds it throttled while vdd
@@ -682,8 +753,10 @@ Views
 Open budgets
 ------------
 
-Every row of the specification is met. Two budgets of the drawn core are not, and stay
-open in `signoff/pending`.
+Every row of the specification is met at the five signed-off corners. At one crossing,
+sf cold low supply, the sidebands from vdd ripple read -29.7 dBc against -30 dBc, and the
+drive loop's freeze through a short gap does not act at ss_cold. Two budgets of the drawn
+core are not met either. Each stays open in `signoff/pending`.
 
 .. list-table::
    :header-rows: 1

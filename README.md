@@ -1,12 +1,13 @@
 # belpac
 
 belpac is an S-band class-E power amplifier macro on SKY130 for the downlink of a
-low-orbit data-collection transponder. It takes a 0 dBm constant-envelope carrier at
-2267.52 MHz from 50 ohm and delivers at least 17 dBm into 50 ohm. A 4-bit code turns
-four binary-weighted branches on or off, and a detector with a clocked comparator, run by
-a test-mode sequencer in SystemVerilog, lets a production tester check each branch alone.
-A real-number SystemVerilog model gives the output amplitude and the supply currents per
-code for the chip's simulations. The user guide is the [datasheet](doc/datasheet.rst).
+low-orbit data-collection transponder. It takes a constant-envelope carrier at 2267.52 MHz
+from 50 ohm, -3 to +3 dBm available (0 dBm nominal), and delivers at least 17 dBm into 50
+ohm. A 4-bit code turns four binary-weighted branches on or off, and a detector with a
+clocked comparator, run by a test-mode sequencer in SystemVerilog, lets a production
+tester check each branch alone. A real-number SystemVerilog model gives the output
+amplitude and the supply currents per code for the chip's simulations. The user guide is
+the [datasheet](doc/datasheet.rst).
 
 The output stage is a cascode class-E switch: a g5v0d10v5 common-gate device stacked on
 an nfet_01v8 common-source switch, with a NOR gate per unit that gates the RF drive into
@@ -16,7 +17,9 @@ runs from vdd and its two taper inverters from the drain supply, through a core 
 their own, so that ripple on vdd moves the switch's edges less. A peak loop in the driver
 holds the top of its output (rf_drive) against det_ref, which keeps the NOR's thin RF input
 inside its rating at every corner. Without a carrier, and for some 5 ns after vdd rises, the
-loop waits with the driver fully throttled, so every carrier start eases up from there.
+loop waits with the driver fully throttled, so every carrier start eases up from there. A
+faster missing-pulse detector on rf_in holds the loop where it was through a short gap in
+the carrier.
 
 ```
  det_ref ───────────────┐
@@ -40,9 +43,10 @@ the sequence bench, where its RTL runs in ngspice's d_cosim with the whole ampli
 
 Unless the run column says otherwise, each figure was made by the whole sign-off run
 `signoff run signoff/belpac.toml` inside one CI run of the design as built (`bash .ci/run`
-from a clean clone of the commit "Hold run at its carrier value in the stability bench, read
-the model's driver once its loop has started, ...", with an empty HOME, on 8 cores). Both
-configurations end SIGNOFF PASS. The one stretch row missed is PAE at 38 %.
+from a clean clone of the commit "Take a 4 ps step in the loop-step, start-up, gap, weak and
+strong benches, ...", with an empty HOME, on 8 cores). Both configurations end SIGNOFF
+PASS. The stretch rows missed are PAE at 38 %, the freeze detector's turn-on against run's
+turn-off, and run's decay after a carrier stops (6 to 10 ns budget).
 
 | Figure | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
@@ -53,11 +57,11 @@ configurations end SIGNOFF PASS. The one stretch row missed is PAE at 38 %.
 | PAE, driver included | 30 % or more (stretch 38 %) | 36.0 % | tt | extracted core | `signoff run` |
 | Drain efficiency | none | 42.7 to 47.0 % (45.7 % at tt) | ff_hot to ss_cold | extracted core | `signoff run` (power bench) |
 | Second and third harmonic at the load | none (the board needs a filter) | -17.3 and -39.0 dBc at worst (-19.6 and -41.9 at tt) | ff_cold and ss_cold | extracted core | `signoff run` (power bench) |
-| DC power, all supplies | 220 mW or less | 210.4 mW | tt | extracted core | `signoff run` |
+| DC power, all supplies | 220 mW or less | 210.6 mW | tt | extracted core | `signoff run` |
 | Thin switch peak Vds, full power | 1.98 V or less | 1.35 V | ff_cold | extracted core | `signoff run` |
 | Cascode peak Vds, full power | 5.5 V or less | 3.53 V | ff_cold | extracted core | `signoff run` |
-| NOR RF input against either rail, full power | 1.98 V or less (own row; budget 1.88 V) | 1.774 V | ff_hot | extracted core | `signoff run` |
-| rf_drive's low peak, where the NOR switches with the least margin | 0.1 V or less (budget) | -0.052 V | ss_cold | extracted core | `signoff run` |
+| NOR RF input against either rail, full power | 1.98 V or less (own row; budget 1.88 V) | 1.771 V | ff_hot | extracted core | `signoff run` |
+| rf_drive's low peak, where the NOR switches with the least margin | 0.1 V or less (budget) | -0.053 V | ss_cold | extracted core | `signoff run` |
 | Control range, code 15 over code 1 | 12 dB or more | 13.06 dB | ff_cold | extracted core | `signoff run` |
 | Codes that do not rise | 0 | 0 | every corner | extracted core | `signoff run` |
 | Smallest step between adjacent codes (always 14 to 15) | 0.03 dB or more (own row) | 0.078 dB | ff_cold | extracted core | `signoff run` |
@@ -65,32 +69,40 @@ configurations end SIGNOFF PASS. The one stretch row missed is PAE at 38 %.
 | A code's last window against the eight periods before it | 0.01 dB or less (own row) | 0.0041 dB | tt | extracted core | `signoff run` |
 | Settling after a code change, to 0.05 dB | none | 1.8 (tt) to 4.4 ns (ff_hot) | every corner | extracted core | `signoff run` (control bench) |
 | Off isolation, code 15 over code 0 | 35 dB or more | 78.4 dB | ss_hot | extracted core | `signoff run` |
-| Sidebands from 50 mVpp at 22.6752 MHz on vdd, one ripple period from 30 ns | -30 dBc or less | -32.49 dBc (-36.69 tt, -35.96 ss_hot, -42.25 ff_cold, -41.37 ff_hot) | ss_cold | extracted core | `signoff run` |
-| Sidebands from the same ripple on vdrain | -30 dBc budget (stretch row) | -32.65 dBc | ss_cold | extracted core | `signoff run` |
+| Sidebands from 50 mVpp at 22.6752 MHz on vdd, one ripple period from 30 ns | -30 dBc or less | -32.58 dBc (-36.84 tt, -36.01 ss_hot, -42.22 ff_cold, -41.42 ff_hot) | ss_cold | extracted core | `signoff run` |
+| Sidebands from the same ripple on vdrain | -30 dBc budget (stretch row, at ss_cold only) | -32.40 dBc | ss_cold | extracted core | `signoff run` |
 | Self-test misreads, 6 mismatch samples | 0 | 0 | every corner | extracted core | `signoff run` |
-| Self-test margin, 6 mismatch samples | 40 mV or more | 51.7 mV | ss_hot | extracted core | `signoff run` |
-| Driver stability, least mu 0.1 to 10 GHz, trim and run held at their carrier values | 1 or more | 1.020 | ss_cold and ss_hot | extracted core | `signoff run` |
-| Driver stability, least mu 1.5 to 3.5 GHz in 5 MHz steps | 1.05 or more (own row) | 1.108 | ss_cold | extracted core | `signoff run` |
+| Self-test margin, 6 mismatch samples | 40 mV or more | 49.2 mV (51.7 mV with a 10 ps step) | ss_hot | extracted core | `signoff run` |
+| Driver stability, least mu 0.1 to 10 GHz, trim and run held at their carrier values | 1 or more | 1.019 | ss_cold | extracted core | `signoff run` |
+| Driver stability, least mu 1.5 to 3.5 GHz in 5 MHz steps | 1.05 or more (own row) | 1.101 | ss_cold | extracted core | `signoff run` |
 | Drain current, code 15 without carrier | 1 mA or less | 22 uA (0.14 uA at tt), the tapers' leakage | ff_hot | extracted core | `signoff run` |
 | Drain current, code 15 without carrier, det_ref at 0 V | 1 mA or less (own row) | 22 uA, the tapers' leakage (336 mA before the shift gate) | ff_hot | extracted core | `signoff run` (idle_noref bench) |
 | Same, det_ref rising 3 to 5 ns after the enables | 1 mA or less (own row) | 0.161 mA, while det_ref settles | ss_cold | extracted core | `signoff run` (idle_lateref bench) |
-| Drain and cascode peaks as the carrier starts with det_ref at 0 V, and after it came late | 6.5 V and 5.5 V or less (own rows) | 4.80 and 3.46 V; 4.88 and 3.53 V | ff_cold | extracted core | `signoff run` (idle_noref, idle_lateref) |
+| Drain and cascode peaks as the carrier starts with det_ref at 0 V, and after it came late | 6.5 V and 5.5 V or less (own rows) | 4.76 and 3.46 V; 4.88 and 3.53 V | ff_cold and ff_hot | extracted core | `signoff run` (idle_noref, idle_lateref) |
 | Drain peak as the carrier starts | 6.5 V or less | 4.88 V | ff_cold | extracted core | `signoff run` |
-| Thin switch peak Vds as the carrier starts | 1.98 V or less | 1.72 V | tt | extracted core | `signoff run` |
+| Thin switch peak Vds as the carrier starts | 1.98 V or less | 1.73 V | tt | extracted core | `signoff run` |
 | Cascode peak Vds as the carrier starts | 5.5 V or less | 3.53 V | ff_cold | extracted core | `signoff run` |
-| rf_drive's highest point as the carrier starts again after a gap | 1.98 V or less (own row; budget 1.88 V) | 1.79 V (2.43 V before the throttled preset) | tt (1.78 V at ff_cold) | extracted core | `signoff run` (idle bench) |
-| vdd less rf_drive's lowest point as the carrier starts again | 1.98 V or less (own row) | 1.69 V | ff_hot | extracted core | `signoff run` (idle bench) |
-| Thin switch peak Vds over every code change | 1.88 V or less (100 mV margin) | 1.72 V | tt | extracted core | `signoff run` |
-| Cascode peak Vds over every code change | 5.5 V or less | 3.73 V | ff_cold | extracted core | `signoff run` |
-| Drain peak over every code change | 6.5 V or less | 5.10 V | ff_cold | extracted core | `signoff run` |
+| rf_drive's highest point as the carrier starts again after a gap | 1.98 V or less (own row; budget 1.88 V) | 1.80 V (2.43 V before the throttled preset) | ff_cold (1.79 V at tt) | extracted core | `signoff run` (idle bench) |
+| vdd less rf_drive's lowest point as the carrier starts again | 1.98 V or less (own row) | 1.70 V | tt | extracted core | `signoff run` (idle bench) |
+| Thin switch peak Vds over every code change | 1.88 V or less (100 mV margin) | 1.73 V | tt | extracted core | `signoff run` |
+| Cascode peak Vds over every code change | 5.5 V or less | 3.74 V | ff_cold | extracted core | `signoff run` |
+| Drain peak over every code change | 6.5 V or less | 5.11 V | ff_cold | extracted core | `signoff run` |
 | Output power 41 ns after every supply, reference, enable and the carrier rise together | 17 dBm or more (own row) | 17.75 dBm | ss_hot | extracted core | `signoff run` (startup bench) |
-| NOR RF input once the peak loop has started | 1.98 V or less (own row) | 1.774 V | ff_hot | extracted core | `signoff run` (startup bench) |
-| rf_drive's highest point over the power-up | 1.98 V or less (own row; budget 1.88 V) | 1.85 V (2.21 V before the throttled preset) | ff_cold | extracted core | `signoff run` (startup bench) |
-| Peak loop, overshoot after det_ref steps down 100 mV at 60 ns | 30 % or less (own row) | 12.8 % (27.4 % before the loop's changes) | ff_cold | extracted core | `signoff run` (loopstep bench) |
-| Peak loop, settling to 10 % of that step | 25 ns or less (own row) | 23.4 ns | ss_hot | extracted core | `signoff run` (loopstep bench) |
+| NOR RF input once the peak loop has started | 1.98 V or less (own row) | 1.770 V | ff_hot | extracted core | `signoff run` (startup bench) |
+| rf_drive's highest point over the power-up | 1.98 V or less (own row; budget 1.88 V) | 1.86 V (2.21 V before the throttled preset) | ff_cold | extracted core | `signoff run` (startup bench) |
+| rf_drive's highest point through carrier gaps of 2 to 12 ns | 1.98 V or less (own row at ff_cold and ff_hot; budget 1.88 V) | 1.84 V (2.08 V before the freeze) | ff_cold (1.82 V at ff_hot) | extracted core | `signoff run` (gap bench) |
+| rf_drive's highest point with +3 dBm of input, the start included | 1.98 V or less (own row at ff_cold and ff_hot; budget 1.88 V) | 1.86 V (1.97 V before the wider throttle) | ff_hot (1.81 V at ff_cold) | extracted core | `signoff run` (strong bench) |
+| rf_drive's top settled with +3 dBm of input | 1.88 V or less (own row) | 1.82 V | ff_hot | extracted core | `signoff run` (strong bench) |
+| Full power with -3 dBm of input, read once settled | 17 dBm or more (own row at ss_hot and ss_cold) | 17.53 dBm (17.88 at ss_cold) | ss_hot | extracted core | `signoff run` (weak bench) |
+| Change of that power over 20 ns at the end of the run | 0.01 dB or less (own rows, +3 and -3 dBm) | 0.0016 dB | ss_hot | extracted core | `signoff run` (weak bench) |
+| Carrier detector (run) turn-on, available power | -7 dBm or lower (own row at ff_hot) | -7.52 dBm (-8.90 tt, -10.02 ss_hot, -10.30 ss_cold, -7.75 ff_cold) | ff_hot | driver schematic with its input match and the enable cells | `signoff run` (threshold bench) |
+| Carrier detector hysteresis | 1 dB or more (own row at ff_hot) | 2.09 dB (3.0 to 4.0 dB elsewhere) | ff_hot | same | `signoff run` (threshold bench) |
+| Freeze detector turn-on under run's turn-on | 0 dB or more (own row at ff_hot) | 1.50 dB | ff_hot | same | `signoff run` (threshold bench) |
+| Peak loop, overshoot after det_ref steps down 100 mV at 60 ns | 30 % or less (own row) | 21.1 % (12.8 % before the wider throttle) | ff_cold | extracted core | `signoff run` (loopstep bench) |
+| Peak loop, settling to 10 % of that step | 25 ns or less (own row) | 24.7 ns | ss_hot | extracted core | `signoff run` (loopstep bench) |
 | vcas, code 15 | none (the block description says near 2.5 V) | 1.90 (ff_hot) to 2.28 V (ss_cold), 2.11 V at tt | every corner | extracted core | `signoff run` (power bench) |
 | vcas ripple at full power | 50 mV budget | 51 to 88 mVpp | ss_hot to ff_cold | extracted core | `signoff run` (power bench) |
-| Model against transistors, largest error over codes 1 to 15 | 0.7 dB or less | 0.42 dB (code 1) | tt | model and extracted core | `signoff run` (model bench) |
+| Model against transistors, largest error over codes 1 to 15 | 0.7 dB or less | 0.41 dB (code 1) | tt | model and extracted core | `signoff run` (model bench) |
 | Model against transistors, other corners | none (only tt is compared by the specification) | 0.46 to 1.18 dB | ff_cold to ff_hot | model and extracted core, design before the loop's changes | `make model_corners` |
 | Failed checks of the sequencer bench | 0 | 0 | | RTL in Icarus, with the model | `signoff run` (seqbench) |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus | `signoff run` (seqbench) |
@@ -98,8 +110,8 @@ configurations end SIGNOFF PASS. The one stretch row missed is PAE at 38 %.
 | Setup and hold slack at 50 MHz, 5 % derate | 0 ns or more | 1.60 and 0.77 ns slow, 3.18 and 0.21 ns fast | ss_100C_1v60, ff_n40C_1v95 | routed netlist | `signoff run` (flow) |
 | Wrong bits of the pass vector, code 1011, sequencer acting | 0 | 0 (the vector reads 1011 at each corner) | every corner | extracted core with the RTL | `signoff run` (sequence bench) |
 | Held-off branch after branch 3 at the least test clock, 5 MHz | 40 mV or more | 73.5 mV (77.8 mV at ff_hot) | ss_hot | extracted core, nominal devices, design before the loop's changes | `make minimum_clock` |
-| CI wall time | 30 minutes aimed | 23.4 minutes | | | `bash .ci/run` from a clean clone, empty HOME, 8 cores |
-| CPU time of the whole CI run | 180 CPU minutes | 145.2 CPU minutes | | | same run |
+| CI wall time | 30 minutes aimed | 25.5 minutes | | | `bash .ci/run` from a clean clone, empty HOME, 8 cores |
+| CPU time of the whole CI run | 180 CPU minutes (150 aimed) | 154.3 CPU minutes | | | same run |
 
 The rows on the NOR input, the drain current without carrier (with det_ref present, absent
 and late), the stress and rf_drive's peak as the carrier
@@ -110,6 +122,72 @@ sits near 2.1 V rather than the 2.5 V of the specification's block description b
 also sets the middle node of an off or starting unit, and with vcas at 2.36 V that node
 reached 1.95 V at ff_cold, 30 mV under the thin switch's rating (review case V1). The
 open items, with their best figures, are in `signoff/pending`.
+
+### Input range and gaps at the other corners
+
+The range's own rows run only at the corners that bind. The same decks were run once at the
+others (`signoff sim` with `--samples 0` on the design as built, extracted core), and the gap
+deck also at fs cold high supply, at +3 dBm and with det_ref 5 % high:
+
+| Deck | Case | rf_drive's highest point | Full power | Change over 20 ns |
+|---|---|---|---|---|
+| gap | tt | 1.819 V | | |
+| gap | ss_hot | 1.782 V | | |
+| gap | ss_cold (trial run, the freeze does not act there) | 1.842 V | | |
+| gap | fs cold high supply | 1.813 V (at power-up) | | |
+| gap | ff_cold, +3 dBm | 1.867 V | | |
+| gap | ff_hot, det_ref 2.1 V | 1.911 V (over the 1.88 V budget) | | |
+| strong, +3 dBm | tt | 1.758 V | 18.84 dBm | 0.0004 dB |
+| strong, +3 dBm | ss_hot | 1.738 V | 17.70 dBm | 0.024 dB (still rising at 70 ns) |
+| strong, +3 dBm | ss_cold | 1.716 V | 17.78 dBm | 0.0049 dB |
+| weak, -3 dBm | tt | 1.776 V | 18.88 dBm | 0.0001 dB |
+| weak, -3 dBm | ff_cold | 1.824 V | 19.96 dBm | 0.0001 dB |
+| weak, -3 dBm | ff_hot | 1.778 V | 19.21 dBm | 0.0002 dB |
+
+The self-test at -3 dBm at ss_hot over 6 mismatch samples (a copy of its deck with the carrier
+changed) gave no misread and 49.6 mV least margin.
+
+### CPU time per bench
+
+The same CI run, from `make bench_times` (`doc/bench_times.py` on the run's folder). ngspice
+runs on one thread, so a run's time from its command file to its last log is its CPU time.
+A run that waited for a core reads long, so the column adds up to more than the benches used.
+The whole CI run took 154.3 CPU minutes (`/usr/bin/time`), which also holds the planted
+faults' reruns (about 3.5 minutes of wall time on 8 cores), the drawn core's configuration,
+the builds and the unit tests.
+
+| Bench | Runs | Seconds a run | CPU minutes |
+|---|---|---|---|
+| selftest | 30 | 79.5 | 39.7 |
+| control | 5 | 157.7 | 13.2 |
+| sequence | 5 | 144.7 | 12.1 |
+| ripple | 5 | 115.4 | 9.6 |
+| stability | 5 | 74.2 | 6.2 |
+| loopstep | 5 | 68.7 | 5.7 |
+| power | 5 | 55.4 | 4.6 |
+| idle_noref | 5 | 52.8 | 4.4 |
+| idle_lateref | 5 | 52.0 | 4.3 |
+| idle | 5 | 50.8 | 4.2 |
+| threshold | 5 | 49.4 | 4.1 |
+| startup | 5 | 48.5 | 4.0 |
+| gap | 2 | 115.5 | 3.9 |
+| codestep | 5 | 33.6 | 2.8 |
+| weak | 2 | 76.6 | 2.6 |
+| model | 1 | 142.6 | 2.4 |
+| flow | 1 | 104.9 | 1.8 |
+| strong | 2 | 51.0 | 1.7 |
+| ripple_vdrain | 1 | 98.0 | 1.6 |
+| seqbench | 1 | 0.1 | 0.0 |
+| total | 100 | | 128.9 |
+
+signoff runs a bench only at the corners that its rows name, so the gap and strong benches
+run at ff_cold and ff_hot, the weak bench at ss_hot and ss_cold, and ripple_vdrain at
+ss_cold. The self-test takes a 20 ps step and the control bench an 8 ps step, and the
+loop-step, start-up, gap, weak and strong benches a 4 ps step. Each was run against the
+smaller step at the corners that bind, with the same decisions. The self-test's enabled
+branches read up to 1.3 % lower with 20 ps, so its margin moved the stricter way by up to
+0.95 mV, and the control bench's codes read up to 0.01 dB lower. The other figures agreed
+within 0.1 %.
 
 [The drive-path note](doc/drive_path.rst) gives the per-node budget of the sidebands and
 the NOR input for the first, second and final design.
@@ -241,6 +319,22 @@ run there takes about 15 minutes, so the slope of the creep, which puts the real
 a period of some microseconds, has not been checked by a run.
 
 ## Crossings
+
+The tables below come from designs before the drive loop's range (the freeze through short
+gaps, the wider throttle and the new zero and integrator), except where a run names the design
+as built. `make crossings` was not rerun on the design as built. Its configuration now also
+holds the gap, strong, weak and threshold benches with their rows.
+
+On the design as built, the loop-step bench was run at the fifteen crossings
+(`signoff sim crossings/belpac_crossings.toml loopstep --corner C --samples 0`) and the ripple
+bench at sf_cold_low:
+
+| Row | Limit | Worst over the fifteen crossings | Where |
+| --- | --- | --- | --- |
+| loop_overshoot | max 30 % | 24.0 % | fs_cold_high |
+| loop_settle | max 25 ns | 34.82 ns (missed) | fs_hot_low |
+| loop_follows | max -40 mV | -37.37 mV (missed; -61.10 mV at sf_hot_high, which missed before) | fs_hot_low |
+| ripple_sidebands | max -30 dBc | -29.97 dBc (missed; -29.71 dBc before) | sf_cold_low |
 
 `make crossings CROSSING_JOBS=8` ran every block's shortest bench once at fifteen crossings
 of process, temperature and supplies, without mismatch samples (`crossings/README.md` lists
