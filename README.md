@@ -110,8 +110,8 @@ turn-off, and run's decay after a carrier stops (6 to 10 ns budget).
 | Setup and hold slack at 50 MHz, 5 % derate | 0 ns or more | 1.60 and 0.77 ns slow, 3.18 and 0.21 ns fast | ss_100C_1v60, ff_n40C_1v95 | routed netlist | `signoff run` (flow) |
 | Wrong bits of the pass vector, code 1011, sequencer acting | 0 | 0 (the vector reads 1011 at each corner) | every corner | extracted core with the RTL | `signoff run` (sequence bench) |
 | Held-off branch after branch 3 at the least test clock, 5 MHz | 40 mV or more | 73.5 mV (77.8 mV at ff_hot) | ss_hot | extracted core, nominal devices, design before the loop's changes | `make minimum_clock` |
-| CI wall time | 30 minutes aimed | 25.5 minutes | | | `bash .ci/run` from a clean clone, empty HOME, 8 cores |
-| CPU time of the whole CI run | 180 CPU minutes (150 aimed) | 154.3 CPU minutes | | | same run |
+| CI wall time | 30 minutes aimed | 25.5 minutes (31.5 minutes in a second CI run of the same design, with only documents changed) | | | `bash .ci/run` from a clean clone, empty HOME, 8 cores |
+| CPU time of the whole CI run | 180 CPU minutes (150 aimed) | 154.3 CPU minutes (186.1 in that second run, over the limit) | | | same run |
 
 The rows on the NOR input, the drain current without carrier (with det_ref present, absent
 and late), the stress and rf_drive's peak as the carrier
