@@ -72,7 +72,8 @@ def report(rows, results, corner):
         if name not in rows:
             raise RowsError(f"row {name} is not in the configuration")
         corners, stretch = rows[name]
-        label = f"  {name}{' (stretch)' if stretch else ''}: {text}"
+        tagged = f"{name} (stretch)" if stretch else name
+        label = f"  {tagged}: {text}"
         if status.startswith("not measured"):
             unmeasured.append(label)
         elif not status.startswith("missed"):
@@ -80,7 +81,7 @@ def report(rows, results, corner):
         elif corner in corners:
             applying.append(label)
         else:
-            elsewhere.append(f"  {name}{' (stretch)' if stretch else ''}, a row of {', '.join(corners)} only")
+            elsewhere.append(f"  {tagged}, a row of {', '.join(corners)} only")
 
     lines = []
     if unmeasured:

@@ -4,18 +4,10 @@ import os
 
 import numpy as np
 
-from measure import wrdata
+from measure import power, wrdata
 
 NO_CARRIER_DBM = -50
 OUTPUTS = {"run": "v(xdrv.run)", "seen": "v(xdrv.seen)"}
-
-
-def supply():
-    """Return vdd from the corner."""
-    try:
-        return float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        raise wrdata.MeasureError(f"corner supply not set: {error}") from None
 
 
 def crossings(time, signal, level):
@@ -96,8 +88,9 @@ def figures(columns, vdd):
     }
 
     # start and decay at the burst's level
-    rises = [moment for moment, direction in crossings(time, run, vdd / 2) if direction == 1 and start <= moment < stop]
-    falls = [moment for moment, direction in crossings(time, run, vdd / 2) if direction == -1 and moment >= stop]
+    run_edges = crossings(time, run, vdd / 2)
+    rises = [moment for moment, direction in run_edges if direction == 1 and start <= moment < stop]
+    falls = [moment for moment, direction in run_edges if direction == -1 and moment >= stop]
     if not rises or not falls or falls[0] > time[ramp_start]:
         raise wrdata.MeasureError("run does not follow the burst before the ramp")
     result["run_start_ns"] = (rises[0] - start) * 1e9
@@ -138,7 +131,7 @@ def main():
     print("threshold: reading threshold.txt")
     names = ["time", "v(dbm)"] + list(OUTPUTS.values())
     columns = wrdata.read(os.path.join(wrdata.run_dir(), "threshold.txt"), names)
-    for name, value in figures(columns, supply()).items():
+    for name, value in figures(columns, power.supply_voltages()["vdd"]).items():
         wrdata.emit(name, value)
 
 
