@@ -52,11 +52,21 @@ ccmp_out cmp_out 0 5f
 
 .control
 set num_threads=1
-save v(xdut.rf_drive) v(gate)
+save v(xdut.rf_drive) v(gate) v(xdut.arr_drain) v(xdut.arr_vss)
++ v(xdut.xarr.mid1) v(xdut.xarr.mid2) v(xdut.xarr.mid3)
++ v(xdut.xarr.mid4) v(xdut.xarr.mid5) v(xdut.xarr.mid6)
++ v(xdut.xarr.mid7) v(xdut.xarr.mid8) v(xdut.xarr.mid9)
++ v(xdut.xarr.mid10) v(xdut.xarr.mid11) v(xdut.xarr.mid12)
++ v(xdut.xarr.mid13) v(xdut.xarr.mid14) v(xdut.xarr.mid15)
 * a 4 ps step reads the same peaks and settled power as 2 ps, in two thirds of the time
 tran 1p 162n 0 4p
 set wr_singlescale
 set wr_vecnames
-wrdata gap.txt v(xdut.rf_drive) v(gate)
+wrdata gap.txt v(xdut.rf_drive) v(gate) v(xdut.arr_drain) v(xdut.arr_vss)
++ v(xdut.xarr.mid1) v(xdut.xarr.mid2) v(xdut.xarr.mid3)
++ v(xdut.xarr.mid4) v(xdut.xarr.mid5) v(xdut.xarr.mid6)
++ v(xdut.xarr.mid7) v(xdut.xarr.mid8) v(xdut.xarr.mid9)
++ v(xdut.xarr.mid10) v(xdut.xarr.mid11) v(xdut.xarr.mid12)
++ v(xdut.xarr.mid13) v(xdut.xarr.mid14) v(xdut.xarr.mid15)
 .endc
 .end

@@ -325,14 +325,20 @@ Device stress
      - 3.80 V (ff_cold)
      - 5.18 V (ff_cold)
      - codestep
+   * - Carrier gated off for 2 to 12 ns and back, code 15
+     - 1.72 V (tt)
+     - 5.87 V (ff_hot), over the limit
+     - 7.24 V (ff_hot), over the limit
+     - gap
    * - Limit
      - 1.98 V (1.88 V with margin)
      - 5.5 V
      - 6.5 V
      -
 
-Each figure is the worst over every unit and every corner, on the extracted core. An
-off unit's thin switch carries the most, because its middle node rests at vcas less the
+Each figure is the worst over every unit and every corner, on the extracted core. The gap
+row misses the limits at ff_hot and, for the drain, at ss_hot: see Carrier level and gaps.
+An off unit's thin switch carries the most, because its middle node rests at vcas less the
 cascode's threshold and the drain couples onto it. Over the fifteen crossings the thin
 switch reaches 1.76 V at fs_hot_high (crossings of the design before the loop's level was
 lowered). The NOR's thin RF input sees at most 1.775 V against either rail at ff_hot under
@@ -463,6 +469,18 @@ ff_hot with det_ref 5 % high (2.1 V), which is under the 1.98 V rating but over 
 budget (`signoff sim` runs of the gap deck with `--at carrier_dbm=3` and `--at det_ref_v=2.1`,
 and at the crossing). At ss_cold the faster detector does not act, and the top reaches some 1.84 V after a
 12 ns gap (trial run), under the 1.98 V rating.
+
+A gap in the carrier overstresses the array at the hot corners; keep the carrier on while
+any branch is enabled, or clear the enables before a gap. The loop's bias shift rests
+rf_drive at the NOR's trip point at ss_hot, tt and ff_hot, so when the carrier stops the
+enabled switches stay on and the current in the drain's feed coil builds up to the array's
+limit, about 0.33 A at ff_hot. The switches open on that current when the carrier returns,
+and the drain rings to 7.24 V at ff_hot, with 5.87 V across the cascode, after gaps of 2 to
+6 ns; at ss_hot the drain reaches 6.52 V with 5.22 V across the cascode after gaps of 2 to
+12 ns. Longer gaps at ff_hot end in the throttled start, which keeps the switches off (4.63 V
+across the cascode). The cold corners and tt stay inside the limits (3.57 V at ff_cold,
+3.41 V at tt, 2.74 V at ss_cold across the cascode). Gap bench, code 15, 0 dBm, every unit
+read.
 
 The self-test keeps its margin over the input range: at -3 dBm at ss_hot, over 6 mismatch
 samples, every branch reads as it should, with 49.6 mV least margin (49.2 mV at 0 dBm),

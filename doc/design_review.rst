@@ -488,3 +488,9 @@ come from those runs, Q7 to Q11 from a reading of the plan's fixes. No limit was
        less), and the range's rows sit at the corners that bind. The README keeps a CPU
        table per bench.
      - .ci/run, recorded in the README
+   * - Q12
+     - A gap leaves the switches on at hot corners; the cascode reaches 5.87 V.
+     - medium
+     - Open: four attempts missed or cost ss_cold's power; the datasheet asks to clear the
+       enables first.
+     - gap bench, own rows gap_vds_cascode and gap_drain_peak

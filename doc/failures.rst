@@ -583,3 +583,35 @@ let seen fall within 12 ns of the carrier's loss at ss_cold. There, miss climbs 
 and three fingers put seen's turn-on above run's at ff_hot. At ss_cold the loop therefore
 winds up through a gap as before the freeze, to 1.84 V after a 12 ns gap (gap bench, trial
 run). It stays open.
+
+Switches left on through a carrier gap
+--------------------------------------
+
+The gap bench first read only rf_drive's top. Read over every unit, it gives 5.87 V across
+the cascode and 7.24 V at the drain at ff_hot after gaps of 2 to 6 ns, and 6.52 V at the
+drain at ss_hot after every gap. The loop's 0.13 V bias shift rests rf_drive at the NOR's
+trip point at ss_hot, tt and ff_hot (19 mV under the enable chain's trip point at ff_hot),
+so once the carrier stops the enabled switches stay on, the feed coil's current builds up
+to the array's limit of about 0.33 A within a few tenths of a nanosecond, and the switches
+open on it when the carrier returns. Four changes were tried on the gap deck and the rows
+that bind:
+
+- Opening the shift's return while seen is low: no change (5.87 V). rf_drive's bias
+  returns through its 4 ns time constant, so a short gap ends before the switches open.
+- The same with a step of rf_drive from lost through 0.1 or 0.2 pF, or a charged 0.2 pF
+  shared onto it: 5.70 to 5.88 V. seen falls 0.5 to 1 ns into the gap, when the coil's
+  current has already built up, so the switches open on it inside the gap instead.
+- A 0.07 V shift (R12 at 42 kohm), which rests rf_drive 35 to 50 mV over the trip point:
+  3.20 V at ff_hot and 2.59 V at ss_hot, but full power at ss_cold fell from 17.82 to
+  16.73 dBm, the vdd sidebands there from -32.6 to -26.8 dBc, and the top at +3 dBm at
+  ff_hot rose to 1.885 V. Left out.
+- rf_drive biased from a self-biased quarter-size replica of the NOR, without the shift:
+  the replica's node is too soft for the bias current, so rf_drive rested 100 to 190 mV
+  over the trip point, with 15.7 dBm at ss_hot and no output at ss_cold. Left out.
+
+The enable chain's trip point rises about 0.6 mV/K, and the cold corners need the whole
+shift for full power and the sidebands, so no fixed shift keeps the rest above the trip
+point at 85 C. The cure is a bias that tracks the trip point over temperature and vdd, such
+as a buffered replica of the NOR; it is not built. The rows stay open in `signoff/pending`,
+and the datasheet asks for the enables to be cleared before a gap.
+

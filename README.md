@@ -19,7 +19,9 @@ holds the top of its output (rf_drive) against det_ref, which keeps the NOR's th
 inside its rating at every corner. Without a carrier, and for some 5 ns after vdd rises, the
 loop waits with the driver fully throttled, so every carrier start eases up from there. A
 faster missing-pulse detector on rf_in holds the loop where it was through a short gap in
-the carrier.
+the carrier. A short gap still overstresses the array at the hot corners (cascode 5.87 V
+against 5.5 V at ff_hot), so the datasheet asks for the enables to be cleared before a gap;
+that row is open in `signoff/pending`.
 
 ```
  det_ref ───────────────┐
@@ -91,6 +93,9 @@ turn-off, and run's decay after a carrier stops (6 to 10 ns budget).
 | NOR RF input once the peak loop has started | 1.98 V or less (own row) | 1.770 V | ff_hot | extracted core | `signoff run` (startup bench) |
 | rf_drive's highest point over the power-up | 1.98 V or less (own row; budget 1.88 V) | 1.86 V (2.21 V before the throttled preset) | ff_cold | extracted core | `signoff run` (startup bench) |
 | rf_drive's highest point through carrier gaps of 2 to 12 ns | 1.98 V or less (own row at ff_cold and ff_hot; budget 1.88 V) | 1.84 V (2.08 V before the freeze) | ff_cold (1.82 V at ff_hot) | extracted core | `signoff run` (gap bench) |
+| Cascode peak Vds through carrier gaps of 2 to 12 ns, each return included | 5.5 V or less (own row at ff_hot and ss_hot) | 5.87 V, missed (open in `signoff/pending`) | ff_hot (5.22 V at ss_hot, 3.57 V ff_cold, 3.41 V tt, 2.74 V ss_cold) | extracted core | `signoff sim signoff/belpac.toml gap --corner C` at each corner, design as built |
+| Drain peak through those gaps | 6.5 V or less (own row at ff_hot and ss_hot) | 7.24 V, missed (6.52 V at ss_hot, also missed) | ff_hot (4.92 V ff_cold, 4.70 V tt, 4.04 V ss_cold) | extracted core | same runs |
+| Thin switch peak Vds through those gaps, the start included | 1.98 V or less (own row at ff_hot and ss_hot) | 1.69 V at ss_hot (1.63 V ff_hot; 1.72 V at tt) | ss_hot | extracted core | same runs |
 | rf_drive's highest point with +3 dBm of input, the start included | 1.98 V or less (own row at ff_cold and ff_hot; budget 1.88 V) | 1.86 V (1.97 V before the wider throttle) | ff_hot (1.81 V at ff_cold) | extracted core | `signoff run` (strong bench) |
 | rf_drive's top settled with +3 dBm of input | 1.88 V or less (own row) | 1.82 V | ff_hot | extracted core | `signoff run` (strong bench) |
 | Full power with -3 dBm of input, read once settled | 17 dBm or more (own row at ss_hot and ss_cold) | 17.53 dBm (17.88 at ss_cold) | ss_hot | extracted core | `signoff run` (weak bench) |
