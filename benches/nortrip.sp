@@ -1,4 +1,4 @@
-belpac NOR trip point: an enabled unit's NOR output against its RF input
+belpac NOR trip point: an enabled unit's NOR and switch gate against its RF input, and the driver's rest
 
 * supplies
 vdd vdd 0 {vdd}
@@ -9,11 +9,17 @@ ven en 0 {vdd}
 vrf rf 0 0
 xen rf en gate nor taper vdd vdrain 0 belpac_enable
 
+* the driver without a carrier: its tank coil is a short at DC, and the input match blocks DC
+vdet_ref det_ref 0 2.0
+xdrv rf_in vdd rf_drive det_ref vdd 0 belpac_driver
+
 .control
 set num_threads=1
-dc vrf 0 2 1m
+op
 set wr_singlescale
 set wr_vecnames
-wrdata nortrip.txt v(nor)
+wrdata rest.txt v(rf_drive)
+dc vrf 0 2 1m
+wrdata nortrip.txt v(nor) v(gate)
 .endc
 .end

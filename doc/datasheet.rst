@@ -18,19 +18,23 @@ output (rf_drive) near 1.8 V against det_ref, so the NOR's thin RF input stays i
 rating. The coils and the class-E load network are off the core, as lumped elements with
 a Q of 15.
 
-The loop holds the top at 0.742 of det_ref plus the follower's drop, 1.74 to 1.78 V over the
-corners. It first lowers the NOR's RF bias by up to 0.13 V and then throttles the driver. A
-carrier detector on rf_in turns that bias shift on only while a carrier is present, so
-without a carrier the NOR's bias stays where its divider puts it and no switch turns on,
-whatever det_ref does. Without det_ref (0 V, or not yet risen) the loop throttles the
-driver fully; with a carrier the amplifier then still gives 18.66 dBm at tt (power bench
-with det_ref at 0 V). Without a carrier, and until a power-on delay of about 5 ns after vdd
+The loop holds the top at 0.742 of det_ref plus the follower's drop, 1.73 to 1.76 V over the
+corners, by throttling the driver. rf_drive's DC level comes from a half-size replica of the
+NOR whose input and output are joined, built a little weaker on its n side, so rf_drive
+rests 13 mV (ss_cold) to 67 mV (ff_hot) above the trip point of an enabled unit's gate
+chain and follows it over process, temperature and vdd (`make nor_trip`). Without a
+carrier, and in a gap of the carrier, no enabled switch conducts, whatever det_ref does.
+Without det_ref (0 V, or not yet risen) the loop throttles the
+driver fully, and with a carrier the amplifier gives no output (power deck at tt with
+det_ref at 0 V). Without a carrier, and until a power-on delay of about 5 ns after vdd
 is up has run, the loop waits throttled: its error pair is off and its integrator is held at
 vdd, where the throttle is fully on. Once the detector sees a carrier (about 3 ns at
 ss_cold), the loop eases the throttle until the top reaches its level, so no carrier start
 meets a wound-up loop. Through a short gap in the carrier a second, faster detector holds
-the loop where it was (Carrier level and gaps, below). The start costs time at the slow corners, which need no throttle:
-the top settles within 10 mV by 29 ns at ss_hot and 12.8 ns at tt (power bench).
+the loop where it was (Carrier level and gaps, below). The start costs time at the slow
+corners: at ss_cold with det_ref 5 % low the output reached full power about 30 ns after the
+carrier started (a trace of the power deck). The power bench's window opens at 26 ns and
+reads full power at every corner with det_ref at 2.0 V.
 
 .. code-block:: text
 
@@ -326,9 +330,9 @@ Device stress
      - 5.18 V (ff_cold)
      - codestep
    * - Carrier gated off for 2 to 12 ns and back, code 15
-     - 1.72 V (tt)
-     - 5.87 V (ff_hot), over the limit
-     - 7.24 V (ff_hot), over the limit
+     - 1.69 V (ss_hot)
+     - 3.46 V (ff_cold)
+     - 4.81 V (ff_cold)
      - gap
    * - Limit
      - 1.98 V (1.88 V with margin)
@@ -336,9 +340,8 @@ Device stress
      - 6.5 V
      -
 
-Each figure is the worst over every unit and every corner, on the extracted core. The gap
-row misses the limits at ff_hot and, for the drain, at ss_hot: see Carrier level and gaps.
-An off unit's thin switch carries the most, because its middle node rests at vcas less the
+Each figure is the worst over every unit and every corner, on the extracted core. An
+off unit's thin switch carries the most, because its middle node rests at vcas less the
 cascode's threshold and the drain couples onto it. Over the fifteen crossings the thin
 switch reaches 1.76 V at fs_hot_high (crossings of the design before the loop's level was
 lowered). The NOR's thin RF input sees at most 1.775 V against either rail at ff_hot under
@@ -352,9 +355,11 @@ the CI run of the design as built.
 Drive loop and det_ref
 ----------------------
 
-det_ref sets the drive loop's level: the top of rf_drive follows it at about 0.95 V/V. The
-power bench was run with det_ref at the ends of its stated 5 % (``signoff sim`` on a copy
-of the power deck with the source changed, extracted core, design as built):
+det_ref sets the drive loop's level: the top of rf_drive follows it at about 0.9 V/V. The
+figures below come from copies of the power deck (full power in its window from 26 to 39 ns)
+and of the weak bench at 0 dBm (full power once settled, read over 30 periods at 70 ns), each
+with det_ref as a parameter (``signoff sim --at det_ref_v=...``, extracted core, design as
+built):
 
 .. list-table::
    :header-rows: 1
@@ -366,58 +371,54 @@ of the power deck with the source changed, extracted core, design as built):
      - PAE
    * - 2.1 V
      - ff_hot
-     - 1.868 V
-     - 19.21 dBm
-     - 33.4 %
+     - 1.834 V
+     - 19.00 dBm
+     - 35.1 %
    * - 2.1 V
      - ff_cold
-     - 1.833 V
-     - 19.97 dBm
-     - 36.7 %
+     - 1.812 V
+     - 19.92 dBm
+     - 37.3 %
    * - 2.1 V
      - tt
-     - 1.835 V
-     - 18.89 dBm
-     - 35.7 %
+     - 1.813 V
+     - 18.80 dBm
+     - 36.2 %
    * - 1.9 V
      - tt
-     - 1.651 V
-     - 18.82 dBm
-     - 36.2 %
+     - 1.632 V
+     - 18.70 dBm (settled)
+     - 36.7 %
    * - 1.9 V
      - ss_hot
-     - 1.705 V
-     - 17.67 dBm
-     - 33.7 %
+     - 1.647 V
+     - 17.23 dBm (settled)
+     - 33.8 %
    * - 1.9 V
      - ss_cold
-     - 1.710 V
-     - 17.70 dBm
-     - 36.2 %
-   * - 0 V
-     - tt
-     -
-     - 18.66 dBm
-     - 37.1 %
+     - 1.662 V
+     - 17.84 dBm (settled)
+     - 30.9 % (in the window)
 
 So det_ref 5 % high keeps the NOR's input under its 1.88 V budget, and 5 % low still gives
-full power at the slow corners. The level, 0.742 of det_ref, was lowered 4.5 % from the
-first 0.777: at ss_hot full power rose from 17.53 to 17.75 dBm and at tt PAE from 35.7 to
-36.0 % and DC power fell from 214.0 to 210.5 mW, while ss_cold fell from 18.09 to 17.90 dBm
-(power bench at each corner, trial runs before the whole run).
+full power at the slow corners once the loop has settled. With det_ref 5 % low the carrier's
+start is slower at ss_cold: the loop releases the throttle from its preset over some 25 ns,
+so the power deck's window, which opens at 26 ns, reads 16.46 dBm there. Without det_ref
+(0 V) the loop holds the driver fully throttled and the amplifier gives no output (power
+deck at tt).
 
 Carrier level and gaps
 ~~~~~~~~~~~~~~~~~~~~~~
 
 Every row holds with the carrier anywhere from -3 to +3 dBm available from 50 ohm (0 dBm
-nominal). At +3 dBm the loop holds rf_drive's top at 1.82 V at ff_hot, and the top reaches
-1.86 V at most as the carrier starts (strong bench). At -3 dBm full power settles at
-17.53 dBm at ss_hot and 17.88 dBm at ss_cold, where the NOR still switches fully (weak bench,
+nominal). At +3 dBm the loop holds rf_drive's top at 1.82 V at ff_hot, where the carrier's
+start takes it no higher (strong bench). At -3 dBm full power settles at
+17.51 dBm at ss_hot and 18.15 dBm at ss_cold, where the NOR still switches fully (weak bench,
 read where two windows 20 ns apart agree within 0.01 dB).
 
 A carrier detector on rf_in starts the loop (run). Below its threshold the loop waits with
-the driver throttled and the bias shift off, so no switch turns on and the output is
-nothing. Its thresholds, in available power, were read with the input ramped slowly up and
+the driver throttled, and rf_drive rests above the NOR's trip point, so no switch turns
+on and the output is nothing. Its thresholds, in available power, were read with the input ramped slowly up and
 down around them (threshold bench, the driver alone with its input match and the enable
 cells as load, corrected to zero ramp rate):
 
@@ -463,27 +464,24 @@ The loop also holds through a short gap in the carrier. A second, faster detecto
 (missing-pulse) opens the loop's error pair within about a nanosecond of the carrier's loss
 and holds the integrator's value until the carrier returns, and a gap longer than run's
 decay (4 ns at ff, 11 to 12 ns at ss) goes through the throttled start. Gaps of 2 to 12 ns
-keep rf_drive's top at 1.84 V at ff_cold and 1.82 V at ff_hot (gap bench). The same deck
-gives 1.87 V at ff_cold with +3 dBm of input, 1.81 V at fs cold high supply, and 1.91 V at
-ff_hot with det_ref 5 % high (2.1 V), which is under the 1.98 V rating but over the 1.88 V
-budget (`signoff sim` runs of the gap deck with `--at carrier_dbm=3` and `--at det_ref_v=2.1`,
-and at the crossing). At ss_cold the faster detector does not act, and the top reaches some 1.84 V after a
-12 ns gap (trial run), under the 1.98 V rating.
+keep rf_drive's top at 1.86 V at ff_cold and 1.80 V at ff_hot (gap bench). The same deck
+gives 1.79 V at ff_cold with +3 dBm of input, 1.81 V at fs cold high supply, 1.91 V at
+sf cold high supply, and 1.91 V at ff_hot with det_ref 5 % high (2.1 V), the last two under
+the 1.98 V rating but over the 1.88 V budget (`signoff sim` runs of the gap deck with
+`--at carrier_dbm=3` and `--at det_ref_v=2.1`, and at the crossings). At ss_cold the faster
+detector does not act, and the top reaches 1.79 V after a 12 ns gap, under the 1.98 V
+rating.
 
-A gap in the carrier overstresses the array at the hot corners; keep the carrier on while
-any branch is enabled, or clear the enables before a gap. The loop's bias shift rests
-rf_drive at the NOR's trip point at ss_hot, tt and ff_hot, so when the carrier stops the
-enabled switches stay on and the current in the drain's feed coil builds up to the array's
-limit, about 0.33 A at ff_hot. The switches open on that current when the carrier returns,
-and the drain rings to 7.24 V at ff_hot, with 5.87 V across the cascode, after gaps of 2 to
-6 ns; at ss_hot the drain reaches 6.52 V with 5.22 V across the cascode after gaps of 2 to
-12 ns. Longer gaps at ff_hot end in the throttled start, which keeps the switches off (4.63 V
-across the cascode). The cold corners and tt stay inside the limits (3.57 V at ff_cold,
-3.41 V at tt, 2.74 V at ss_cold across the cascode). Gap bench, code 15, 0 dBm, every unit
-read.
+A gap also leaves every enabled switch off. Without swing, rf_drive rests where the NOR's
+replica puts it, above the gate chain's trip point (row rest_over_trip), so the current in
+the drain's feed coil does not build up while the carrier is away, and the switches start
+again from rest when it returns. Through gaps of 2 to 12 ns the cascode sees at most
+3.46 V across it (ff_cold) and the drain reaches 4.81 V (gap bench, rows gap_vds_cascode and
+gap_drain_peak at ff_cold, ff_hot and ss_hot; 3.17 V at ff_hot and 2.66 V at ss_hot across
+the cascode).
 
 The self-test keeps its margin over the input range: at -3 dBm at ss_hot, over 6 mismatch
-samples, every branch reads as it should, with 49.6 mV least margin (49.2 mV at 0 dBm),
+samples, every branch reads as it should, with 47.3 mV least margin (46.5 mV at 0 dBm),
 because the loop holds a lone branch's drive (`signoff sim` of a copy of the self-test deck
 with the carrier at -3 dBm).
 
@@ -491,7 +489,7 @@ Power-up order: vdd, vdrain and the bias first, then det_ref, the enables and th
 in any order. The loop's power-on delay (39 kohm and 0.2 pF) holds it throttled while vdd
 rises; the start-up bench raises every supply in 5 ns, and slower ramps were not run. With det_ref at 0 V or rising after the enables the drain draws at most
 0.16 mA with no carrier (idle_noref and idle_lateref benches, own rows at 1 mA), because
-the loop's bias shift acts only while the detector on rf_in sees a carrier.
+rf_drive rests above the NOR's trip point without a carrier.
 
 Self-test
 ---------

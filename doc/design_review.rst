@@ -489,8 +489,7 @@ come from those runs, Q7 to Q11 from a reading of the plan's fixes. No limit was
        table per bench.
      - .ci/run, recorded in the README
    * - Q12
-     - A gap leaves the switches on at hot corners; the cascode reaches 5.87 V.
+     - A gap left the switches on at hot corners; the cascode reached 5.87 V.
      - medium
-     - Open: four attempts missed or cost ss_cold's power; the datasheet asks to clear the
-       enables first.
-     - gap bench, own rows gap_vds_cascode and gap_drain_peak
+     - rf_drive rests on a NOR replica above the chain's trip point; no shift; thin throttle.
+     - gap, nortrip benches; rows gap_vds_cascode, gap_drain_peak, rest_over_trip

@@ -225,8 +225,57 @@ The chain's own nodes did not get smaller.
 rf_drive against the NOR's trip point
 -------------------------------------
 
-The NOR's trip point in an enabled unit comes from a DC sweep (``make nor_trip``): 0.743 V
-at ss_cold, 0.869 V at tt and 0.932 V at ff_cold (0.46 to 0.50 of vdd). The peak loop sets
-rf_drive's top near 1.81 to 1.86 V at every corner, and at ss_cold the low peak reaches
-about -0.09 V, well below the trip point, so the NOR still switches fully there. The
-power bench prints both peaks (``rf_drive_top_v``, ``rf_drive_low_v``).
+rf_drive's DC level comes from a half-size replica of the NOR in the driver (M50 to M52):
+the enable-side pfet held on, the RF-side pfet and the nfet with their gates and drains
+joined, so the node rtrip sits at the replica's trip point. R5 (about 2.6 kohm) ties
+rf_drive to rtrip and C20 (1 pF) holds rtrip against the carrier that R5 returns. No DC
+current flows on rf_drive, so rf_drive rests at rtrip without a carrier. The replica's nfet
+is 0.25 um long rather than the NOR's 0.15 um, which sets rtrip a little above the trip
+point of the whole gate chain, the RF input at which an enabled unit's switch gate falls
+through half of vdrain. ``make nor_trip`` sweeps an enabled unit and takes the driver's
+operating point without a carrier at each corner (``chain_trip_v``, ``rest_v``,
+``rest_margin_mv``); CI judges the margin at every corner (row rest_over_trip, 10 mV or
+more):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NOR trip point
+     - Gate chain's trip point
+     - rf_drive's rest
+     - Margin
+   * - tt
+     - 0.868 V
+     - 0.873 V
+     - 0.907 V
+     - 33.5 mV
+   * - ss_hot
+     - 0.813 V
+     - 0.812 V
+     - 0.836 V
+     - 24.3 mV
+   * - ss_cold
+     - 0.743 V
+     - 0.746 V
+     - 0.759 V
+     - 13.2 mV
+   * - ff_cold
+     - 0.932 V
+     - 0.949 V
+     - 0.995 V
+     - 45.6 mV
+   * - ff_hot
+     - 1.000 V
+     - 1.008 V
+     - 1.074 V
+     - 66.5 mV
+
+The chain's trip point rises about 0.6 mV/K and with vdd and the p to n balance of the
+process; the replica follows all three, where a divider of vdd with a fixed shift could not
+(Design failures, "Switches left on through a carrier gap"). The margin is smallest at
+ss_cold, where the NOR needs rf_drive's low peak near 0 V to switch fully, and largest at
+ff_hot, where the taper's supply (vdrain, 1.89 V) lies under vdd. The peak loop sets
+rf_drive's top near 1.73 to 1.76 V at every corner, and at ss_cold the low peak reaches
+about -0.09 V, below the trip point, so the NOR switches fully there. The power bench
+prints both peaks (``rf_drive_top_v``, ``rf_drive_low_v``).

@@ -587,14 +587,14 @@ run). It stays open.
 Switches left on through a carrier gap
 --------------------------------------
 
-The gap bench first read only rf_drive's top. Read over every unit, it gives 5.87 V across
+The gap bench first read only rf_drive's top. Read over every unit, it gave 5.87 V across
 the cascode and 7.24 V at the drain at ff_hot after gaps of 2 to 6 ns, and 6.52 V at the
-drain at ss_hot after every gap. The loop's 0.13 V bias shift rests rf_drive at the NOR's
+drain at ss_hot after every gap. The loop's 0.13 V bias shift rested rf_drive at the NOR's
 trip point at ss_hot, tt and ff_hot (19 mV under the enable chain's trip point at ff_hot),
-so once the carrier stops the enabled switches stay on, the feed coil's current builds up
-to the array's limit of about 0.33 A within a few tenths of a nanosecond, and the switches
-open on it when the carrier returns. Four changes were tried on the gap deck and the rows
-that bind:
+so once the carrier stopped the enabled switches stayed on, the feed coil's current built
+up to the array's limit of about 0.33 A within a few tenths of a nanosecond, and the
+switches opened on it when the carrier returned. Changes tried on trial copies of the
+driver's netlist, with the gap deck and the rows that bind:
 
 - Opening the shift's return while seen is low: no change (5.87 V). rf_drive's bias
   returns through its 4 ns time constant, so a short gap ends before the switches open.
@@ -604,14 +604,37 @@ that bind:
 - A 0.07 V shift (R12 at 42 kohm), which rests rf_drive 35 to 50 mV over the trip point:
   3.20 V at ff_hot and 2.59 V at ss_hot, but full power at ss_cold fell from 17.82 to
   16.73 dBm, the vdd sidebands there from -32.6 to -26.8 dBc, and the top at +3 dBm at
-  ff_hot rose to 1.885 V. Left out.
-- rf_drive biased from a self-biased quarter-size replica of the NOR, without the shift:
-  the replica's node is too soft for the bias current, so rf_drive rested 100 to 190 mV
-  over the trip point, with 15.7 dBm at ss_hot and no output at ss_cold. Left out.
+  ff_hot rose to 1.885 V. The enable chain's trip point rises about 0.6 mV/K, and the
+  cold corners need the whole shift, so no fixed shift serves every corner.
+- rf_drive biased from a self-biased quarter-size replica of the NOR through R5, with R4
+  left as a pull-up for an offset: the replica's node is too soft for R4's current, so
+  rf_drive rested 100 to 190 mV over the trip point, with 15.7 dBm at ss_hot and no
+  output at ss_cold.
 
-The enable chain's trip point rises about 0.6 mV/K, and the cold corners need the whole
-shift for full power and the sidebands, so no fixed shift keeps the rest above the trip
-point at 85 C. The cure is a bias that tracks the trip point over temperature and vdd, such
-as a buffered replica of the NOR; it is not built. The rows stay open in `signoff/pending`,
-and the datasheet asks for the enables to be cleared before a gap.
+The fix biases rf_drive through R5 alone from a half-size replica of the NOR, with its
+gate and drain joined and its nfet 0.25 um long, so rf_drive rests 13 mV (ss_cold) to
+67 mV (ff_hot) over the enable chain's trip point at every corner, with no DC current on
+the replica's node. The shift, its switch and its return (M9, R12, M21) and the divider's
+upper resistor R4 are gone, and the loop throttles the driver alone. That brought four
+more changes:
 
+- The 50 um thick throttle ran out at +3 dBm at ff_hot (1.913 V top). 70 um held 1.864 V
+  but overshot 30.6 % after the loop step at ss_cold_split_reverse, 90 um or a 0.25 kohm
+  R13 overshot 31 to 52 % at ff_cold, and a larger integrator did not cure that. M10 is now
+  a thin nfet, 16 um at 0.15 um, with the range of the 70 um thick device and a sixth of
+  its gate capacitance on trim.
+- Where the carrier is too weak for the level (ss_rc_low), the integrator wound down under
+  the throttle's threshold, and a step of det_ref then took 35 ns to settle and moved the
+  top only 24 mV. The shift had covered that range before. A floor (R24, M53 to M55) now
+  holds C6 where a replica of M10 starts to conduct.
+- With the thin throttle the top reached 1.89 V after a 2 ns gap at ff_cold: the peak
+  follower drooped in the nanosecond before seen fell, and when the carrier returned the
+  pair released the throttle on that droop. M56 now opens the peak bleed while seen is
+  low, and pair_on (M57, M58) closes the pair's tail about a nanosecond after seen rises;
+  each alone left 1.88 V.
+- Without the shift, full power rises at ss_cold and falls at ss_hot, and the vdd
+  sidebands improve at ss_cold and at sf_cold_low, because rf_drive's rest now follows the
+  NOR's trip point with vdd.
+
+The trial figures are `signoff sim` runs of each bench at the corner or crossing named, on
+trial netlists before the CI run; the README gives the design's figures from CI.

@@ -16,12 +16,12 @@ the thick device takes the drain swing of about three times the drain supply. Ea
 runs from vdd and its two taper inverters from the drain supply, through a core pin of
 their own, so that ripple on vdd moves the switch's edges less. A peak loop in the driver
 holds the top of its output (rf_drive) against det_ref, which keeps the NOR's thin RF input
-inside its rating at every corner. Without a carrier, and for some 5 ns after vdd rises, the
-loop waits with the driver fully throttled, so every carrier start eases up from there. A
-faster missing-pulse detector on rf_in holds the loop where it was through a short gap in
-the carrier. A short gap still overstresses the array at the hot corners (cascode 5.87 V
-against 5.5 V at ff_hot), so the datasheet asks for the enables to be cleared before a gap;
-that row is open in `signoff/pending`.
+inside its rating at every corner. rf_drive's DC level comes from a half-size replica of the
+NOR, set a little above the trip point of an enabled unit's gate chain, so no enabled
+switch conducts without a carrier or through a gap in it. Without a carrier, and for some
+5 ns after vdd rises, the loop waits with the driver fully throttled, so every carrier start
+eases up from there. A faster missing-pulse detector on rf_in holds the loop where it was
+through a short gap in the carrier.
 
 ```
  det_ref ───────────────┐
@@ -78,7 +78,7 @@ turn-off, and run's decay after a carrier stops (6 to 10 ns budget).
 | Driver stability, least mu 0.1 to 10 GHz, trim and run held at their carrier values | 1 or more | 1.019 | ss_cold | extracted core | `signoff run` |
 | Driver stability, least mu 1.5 to 3.5 GHz in 5 MHz steps | 1.05 or more (own row) | 1.101 | ss_cold | extracted core | `signoff run` |
 | Drain current, code 15 without carrier | 1 mA or less | 22 uA (0.14 uA at tt), the tapers' leakage | ff_hot | extracted core | `signoff run` |
-| Drain current, code 15 without carrier, det_ref at 0 V | 1 mA or less (own row) | 22 uA, the tapers' leakage (336 mA before the shift gate) | ff_hot | extracted core | `signoff run` (idle_noref bench) |
+| Drain current, code 15 without carrier, det_ref at 0 V | 1 mA or less (own row) | 22 uA, the tapers' leakage | ff_hot | extracted core | `signoff run` (idle_noref bench) |
 | Same, det_ref rising 3 to 5 ns after the enables | 1 mA or less (own row) | 0.161 mA, while det_ref settles | ss_cold | extracted core | `signoff run` (idle_lateref bench) |
 | Drain and cascode peaks as the carrier starts with det_ref at 0 V, and after it came late | 6.5 V and 5.5 V or less (own rows) | 4.76 and 3.46 V; 4.88 and 3.53 V | ff_cold and ff_hot | extracted core | `signoff run` (idle_noref, idle_lateref) |
 | Drain peak as the carrier starts | 6.5 V or less | 4.88 V | ff_cold | extracted core | `signoff run` |
@@ -136,21 +136,22 @@ deck also at fs cold high supply, at +3 dBm and with det_ref 5 % high:
 
 | Deck | Case | rf_drive's highest point | Full power | Change over 20 ns |
 |---|---|---|---|---|
-| gap | tt | 1.819 V | | |
-| gap | ss_hot | 1.782 V | | |
-| gap | ss_cold (trial run, the freeze does not act there) | 1.842 V | | |
-| gap | fs cold high supply | 1.813 V (at power-up) | | |
-| gap | ff_cold, +3 dBm | 1.867 V | | |
-| gap | ff_hot, det_ref 2.1 V | 1.911 V (over the 1.88 V budget) | | |
-| strong, +3 dBm | tt | 1.758 V | 18.84 dBm | 0.0004 dB |
-| strong, +3 dBm | ss_hot | 1.738 V | 17.70 dBm | 0.024 dB (still rising at 70 ns) |
-| strong, +3 dBm | ss_cold | 1.716 V | 17.78 dBm | 0.0049 dB |
-| weak, -3 dBm | tt | 1.776 V | 18.88 dBm | 0.0001 dB |
-| weak, -3 dBm | ff_cold | 1.824 V | 19.96 dBm | 0.0001 dB |
-| weak, -3 dBm | ff_hot | 1.778 V | 19.21 dBm | 0.0002 dB |
+| gap | tt | 1.840 V | | |
+| gap | ss_hot | 1.778 V | | |
+| gap | ss_cold (the freeze does not act there) | 1.790 V | | |
+| gap | fs cold high supply | 1.805 V | | |
+| gap | sf cold high supply | 1.913 V (over the 1.88 V budget) | | |
+| gap | ff_cold, +3 dBm | 1.790 V | | |
+| gap | ff_hot, det_ref 2.1 V | 1.906 V (over the 1.88 V budget) | | |
+| strong, +3 dBm | tt | 1.726 V | 18.73 dBm | 0.0019 dB |
+| strong, +3 dBm | ss_hot | 1.727 V | 17.38 dBm | 0.015 dB (still rising at 70 ns) |
+| strong, +3 dBm | ss_cold | 1.703 V | 18.03 dBm | 0.028 dB (still rising at 70 ns) |
+| weak, -3 dBm | tt | 1.767 V | 18.78 dBm | 0.0001 dB |
+| weak, -3 dBm | ff_cold | 1.788 V | 19.89 dBm | 0.0000 dB |
+| weak, -3 dBm | ff_hot | 1.735 V | 18.96 dBm | 0.0002 dB |
 
 The self-test at -3 dBm at ss_hot over 6 mismatch samples (a copy of its deck with the carrier
-changed) gave no misread and 49.6 mV least margin.
+changed) gave no misread and 47.3 mV least margin.
 
 ### CPU time per bench
 
@@ -439,7 +440,7 @@ clean build. These targets run once, outside CI, and their figures are recorded 
 | `make crossings` | Each block's shortest bench at the fifteen crossings of process, temperature and supplies (`crossings/README.md`) |
 | `make gate_cost` | The power bench at ss_hot on the schematic, without and with the drawn gate resistance |
 | `make vcas_cost` | Power, idle and code-step at ss_hot and ff_cold on the schematic, without and with each unit's share of the drawn vcas path |
-| `make nor_trip` | The NOR's trip point in an enabled unit at every corner |
+| `make nor_trip` | The NOR's and the gate chain's trip points in an enabled unit, and where the driver rests rf_drive without a carrier, at every corner |
 | `make code_settling` | Branch 0 turned on and off at code 14 at ss_cold, tracking rf_drive, vcas, the drain and the output |
 | `make driver_returns` | The driver's stability with 0.5 nH and 0.1 ohm in its returns, then with each coil 10 % low and high |
 | `make minimum_clock` | The self-test at the least test clock, 5 MHz, and at 50 MHz, at both hot corners |
