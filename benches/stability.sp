@@ -63,31 +63,39 @@ alter rhold = 1e-3
 alter vrunhold dc = $&run_hold
 alter rrunhold = 1e-3
 alter rport2 = 1e-3
-sp dec 40 100meg 10g
 
-* write the two-port as real and imaginary parts
-let s11_re = real(S_1_1)
-let s11_im = imag(S_1_1)
-let s21_re = real(S_2_1)
-let s21_im = imag(S_2_1)
-let s12_re = real(S_1_2)
-let s12_im = imag(S_1_2)
-let s22_re = real(S_2_2)
-let s22_im = imag(S_2_2)
+* S-parameters at the loop's carrier state, then with the throttle off (trim at 0 V)
+* At 0 dBm the loop throttles the driver to an S21 of about 0.1, where the input's damping
+* barely shows. The throttle off is the driver's most gain, which the loop nears at its floor
+* with the weakest carrier, and where mu is least. Each state gets a coarse sweep and a fine
+* sweep around the carrier in 5 MHz steps, written as real and imaginary parts.
 set wr_singlescale
 set wr_vecnames
-wrdata stability.txt s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im
-
-* fine sweep around the carrier, 5 MHz steps
-sp lin 401 1.5g 3.5g
-let s11_re = real(S_1_1)
-let s11_im = imag(S_1_1)
-let s21_re = real(S_2_1)
-let s21_im = imag(S_2_1)
-let s12_re = real(S_1_2)
-let s12_im = imag(S_1_2)
-let s22_re = real(S_2_2)
-let s22_im = imag(S_2_2)
-wrdata stability_fine.txt s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im
+foreach state 0 1
+  if $state = 1
+    alter vhold dc = 0
+    set prefix = stability_off
+  else
+    set prefix = stability
+  end
+  foreach sweep 0 1
+    if $sweep = 0
+      sp dec 40 100meg 10g
+      set file = {$prefix}.txt
+    else
+      sp lin 401 1.5g 3.5g
+      set file = {$prefix}_fine.txt
+    end
+    let s11_re = real(S_1_1)
+    let s11_im = imag(S_1_1)
+    let s21_re = real(S_2_1)
+    let s21_im = imag(S_2_1)
+    let s12_re = real(S_1_2)
+    let s12_im = imag(S_1_2)
+    let s22_re = real(S_2_2)
+    let s22_im = imag(S_2_2)
+    wrdata $file s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im
+  end
+end
 .endc
 .end

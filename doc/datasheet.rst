@@ -413,7 +413,7 @@ Carrier level and gaps
 Every row holds with the carrier anywhere from -3 to +3 dBm available from 50 ohm (0 dBm
 nominal). At +3 dBm the loop holds rf_drive's top at 1.82 V at ff_hot, where the carrier's
 start takes it no higher (strong bench). At -3 dBm full power settles at
-17.51 dBm at ss_hot and 18.15 dBm at ss_cold, where the NOR still switches fully (weak bench,
+17.50 dBm at ss_hot and 18.15 dBm at ss_cold, where the NOR still switches fully (weak bench,
 read where two windows 20 ns apart agree within 0.01 dB).
 
 A carrier detector on rf_in starts the loop (run). Below its threshold the loop waits with

@@ -638,3 +638,15 @@ more changes:
 
 The trial figures are `signoff sim` runs of each bench at the corner or crossing named, on
 trial netlists before the CI run; the README gives the design's figures from CI.
+
+Stability taken where the throttle hides the driver's gain
+-----------------------------------------------------------
+
+The CI run after the thin throttle ended SIGNOFF FAIL on the planted circuit fault alone:
+the gate termination R2 typed ten times too long no longer took mu under 1 (1.023 at
+ss_cold, as without the fault). The stability bench held trim at the loop's value under the
+0 dBm carrier, where the thin throttle holds the driver's S21 to about 0.11 at the carrier,
+so the input's damping barely showed. With trim at 0 V the driver has an S21 of about 1.8
+there, and the same fault gives mu 0.84 at ss_cold. The bench now also sweeps with the
+throttle off, and each row takes the lesser of the two states: mu 1.014 and 1.081 on the
+fine sweep at ss_cold, both met, against 1.023 and 1.142 at the carrier state.

@@ -2,14 +2,14 @@
 
 module belpac_model #(
     // Defaults are the tt figures of the model bench (signoff sim signoff/belpac.toml model --corner tt),
-    // on the design with the loop's throttled preset.
+    // on the design with the NOR replica's rest.
 
     // switch unit at the carrier, unit run
-    parameter real RON_UNIT_OHM = 21.58,
-    parameter real ISAT_UNIT_A = 25.61e-3,
+    parameter real RON_UNIT_OHM = 22.17,
+    parameter real ISAT_UNIT_A = 24.89e-3,
     // carrier fundamental of the unit's current pulse per ISAT, from the same run: a half
     // sine would give pi/4 (0.785), a flat-topped pulse 2/pi (0.637)
-    parameter real PULSE_FUNDAMENTAL_PER_ISAT = 0.663,
+    parameter real PULSE_FUNDAMENTAL_PER_ISAT = 0.678,
 
     // drain node at the carrier with every branch off, drain_ac run
     parameter real DRAIN_IMPEDANCE_OHM = 21.29,
@@ -20,8 +20,8 @@ module belpac_model #(
     parameter real VDRAIN_V = 1.8,
 
     // supply currents, driver_off and driver_on runs: each unit's NOR on vdd, its taper on vdrain
-    parameter real DRIVER_CURRENT_A = 2.72e-3,
-    parameter real GATE_CURRENT_A = 0.170e-3,
+    parameter real DRIVER_CURRENT_A = 2.57e-3,
+    parameter real GATE_CURRENT_A = 0.169e-3,
     parameter real CHAIN_CURRENT_A = 1.17e-3,
     parameter real BIAS_CURRENT_A = 20.0e-6
 ) (

@@ -88,27 +88,61 @@ def held_run(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
 
 
-def test_main_prints_the_figure(monkeypatch, tmp_path, capsys):
+def write_state(tmp_path, name, source, s22):
+    """Copy a unilateral case into the run folder with S22 set, so that mu = 1 / S22."""
+    columns = wrdata.read(os.path.join(CASES, source), stability.NAMES)
+    columns["s22_re"] = np.full(len(columns["frequency"]), s22)
+    rows = [" ".join(stability.NAMES)]
+    rows += [" ".join(f"{columns[key][index]:.9e}" for key in stability.NAMES)
+             for index in range(len(columns["frequency"]))]
+    (tmp_path / name).write_text("\n".join(rows) + "\n")
+
+
+def run_states(monkeypatch, tmp_path, held, off):
+    """Write both states' coarse and fine sweeps, S22 given as (coarse, fine) per state."""
     held_run(monkeypatch, tmp_path)
-    source = os.path.join(CASES, "stability_unilateral.txt")
-    (tmp_path / "stability.txt").write_text(open(source).read())
-    fine = os.path.join(CASES, "stability_fine_unilateral.txt")
-    (tmp_path / "stability_fine.txt").write_text(open(fine).read())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for tag, (coarse, fine) in (("", held), ("_off", off)):
+        write_state(tmp_path, f"stability{tag}.txt", "stability_unilateral.txt", coarse)
+        write_state(tmp_path, f"stability{tag}_fine.txt", "stability_fine_unilateral.txt", fine)
+
+
+def test_main_prints_the_figure(monkeypatch, tmp_path, capsys):
+    # carrier state S22 0.2 and 0.25 (mu 5 and 4), throttle off 0.5 and 0.4 (mu 2 and 2.5)
+    run_states(monkeypatch, tmp_path, (0.2, 0.25), (0.5, 0.4))
     stability.main()
     out = capsys.readouterr().out
-    assert "mu_min = 5" in out
-    # S22 0.25 on the fine sweep: mu = 0.64 / (0.25 * 0.64) = 4
-    assert "mu_fine_min = 4" in out
+    assert "mu_min = 2\n" in out
+    assert "mu_fine_min = 2.5\n" in out
+
+
+def test_main_takes_the_worse_state_in_either_order(monkeypatch, tmp_path, capsys):
+    # the carrier state worse this time: mu 2 and 2.5 held, 5 and 4 with the throttle off
+    run_states(monkeypatch, tmp_path, (0.5, 0.4), (0.2, 0.25))
+    stability.main()
+    out = capsys.readouterr().out
+    assert "mu_min = 2\n" in out
+    assert "mu_fine_min = 2.5\n" in out
+    assert "least mu_min in the carrier state" in out
 
 
 def test_main_without_fine_sweep_fails(monkeypatch, tmp_path):
-    held_run(monkeypatch, tmp_path)
-    source = os.path.join(CASES, "stability_unilateral.txt")
-    (tmp_path / "stability.txt").write_text(open(source).read())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    run_states(monkeypatch, tmp_path, (0.2, 0.25), (0.5, 0.4))
+    (tmp_path / "stability_fine.txt").unlink()
     with pytest.raises(MeasureError):
         stability.main()
+
+
+@pytest.mark.parametrize("name", ["stability_off.txt", "stability_off_fine.txt"])
+def test_main_without_the_throttle_off_fails(monkeypatch, tmp_path, name):
+    run_states(monkeypatch, tmp_path, (0.2, 0.25), (0.5, 0.4))
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasureError):
+        stability.main()
+
+
+def test_worst_state_of_none_fails():
+    with pytest.raises(MeasureError):
+        stability.worst_state([])
 
 
 def fine_columns(frequency, s22=0.2):

@@ -70,8 +70,21 @@ def held_state(log, vdd):
     return held
 
 
+STATES = (("carrier state", ""), ("throttle off", "_off"))
+
+
+def worst_state(results):
+    """Return the least mu over the states, with its state and frequency.
+
+    results holds (state, mu, frequency) for each state the bench swept.
+    """
+    if not results:
+        raise wrdata.MeasureError("no state was swept")
+    return min(results, key=lambda result: result[1])
+
+
 def main():
-    """Print the least mu of the coarse and the fine sweep of one stability run."""
+    """Print the least mu of the coarse and the fine sweep over both held states of one stability run."""
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
@@ -82,15 +95,19 @@ def main():
     except OSError as error:
         raise wrdata.MeasureError(f"no run log: {error}") from None
     held_state(log, vdd)
-    for name, least, figure in (("stability.txt", least_mu, "mu_min"),
-                                ("stability_fine.txt", least_mu_fine, "mu_fine_min")):
-        path = os.path.join(wrdata.run_dir(), name)
-        print(f"stability: reading {path}")
-        columns = wrdata.read(path, NAMES)
-        value, frequency = least(columns)
-        print(f"stability: {len(columns['frequency'])} points, least mu at {frequency / 1e9:.4g} GHz")
+    for kind, least, figure in (("", least_mu, "mu_min"), ("_fine", least_mu_fine, "mu_fine_min")):
+        results = []
+        for state, tag in STATES:
+            path = os.path.join(wrdata.run_dir(), f"stability{tag}{kind}.txt")
+            print(f"stability: reading {path}")
+            columns = wrdata.read(path, NAMES)
+            value, frequency = least(columns)
+            print(f"stability: {state}, {len(columns['frequency'])} points, "
+                  f"least mu {value:.5g} at {frequency / 1e9:.4g} GHz")
+            results.append((state, value, frequency))
+        state, value, frequency = worst_state(results)
+        print(f"stability: least {figure} in the {state}")
         wrdata.emit(figure, value)
-
 
 if __name__ == "__main__":
     wrdata.main(main)

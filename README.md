@@ -45,69 +45,70 @@ the sequence bench, where its RTL runs in ngspice's d_cosim with the whole ampli
 
 Unless the run column says otherwise, each figure was made by the whole sign-off run
 `signoff run signoff/belpac.toml` inside one CI run of the design as built (`bash .ci/run`
-from a clean clone of the commit "Take a 4 ps step in the loop-step, start-up, gap, weak and
-strong benches, ...", with an empty HOME, on 8 cores). Both configurations end SIGNOFF
+from a clean clone of the commit "Take the driver's stability with the throttle off as well
+as at the loop's carrier state", with an empty HOME, on 8 cores). Both configurations end SIGNOFF
 PASS. The stretch rows missed are PAE at 38 %, the freeze detector's turn-on against run's
 turn-off, and run's decay after a carrier stops (6 to 10 ns budget).
 
 | Figure | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
-| Output power, code 15 (main function) | 17 dBm or more | 18.85 dBm | tt | extracted core | `signoff run`, and `make power` |
-| Output power, code 15, worst corner | 17 dBm or more | 17.71 dBm | ss_hot (19.97 at ff_cold) | extracted core | `signoff run` |
-| Output power, code 15, drawn array's own row (core_pout) | 17 dBm or more | 17.71 dBm | ss_hot (19.97 at ff_cold) | extracted core | `signoff run signoff/belpac_switch_array.toml` |
+| Output power, code 15 (main function) | 17 dBm or more | 18.75 dBm | tt | extracted core | `signoff run`, and `make power` |
+| Output power, code 15, worst corner | 17 dBm or more | 17.41 dBm | ss_hot (19.90 at ff_cold) | extracted core | `signoff run` |
+| Output power, code 15, drawn array's own row (core_pout) | 17 dBm or more | 17.41 dBm | ss_hot (19.90 at ff_cold) | extracted core | `signoff run signoff/belpac_switch_array.toml` |
 | Output power, code 15, worst corner, with the drawn gate resistance | 17.7 dBm budget | 17.89 dBm (17.97 dBm without) | ss_hot | schematic, design before the loop's changes | `make gate_cost` |
-| PAE, driver included | 30 % or more (stretch 38 %) | 36.0 % | tt | extracted core | `signoff run` |
-| Drain efficiency | none | 42.7 to 47.0 % (45.7 % at tt) | ff_hot to ss_cold | extracted core | `signoff run` (power bench) |
-| Second and third harmonic at the load | none (the board needs a filter) | -17.3 and -39.0 dBc at worst (-19.6 and -41.9 at tt) | ff_cold and ss_cold | extracted core | `signoff run` (power bench) |
-| DC power, all supplies | 220 mW or less | 210.6 mW | tt | extracted core | `signoff run` |
-| Thin switch peak Vds, full power | 1.98 V or less | 1.35 V | ff_cold | extracted core | `signoff run` |
-| Cascode peak Vds, full power | 5.5 V or less | 3.53 V | ff_cold | extracted core | `signoff run` |
-| NOR RF input against either rail, full power | 1.98 V or less (own row; budget 1.88 V) | 1.771 V | ff_hot | extracted core | `signoff run` |
-| rf_drive's low peak, where the NOR switches with the least margin | 0.1 V or less (budget) | -0.053 V | ss_cold | extracted core | `signoff run` |
-| Control range, code 15 over code 1 | 12 dB or more | 13.06 dB | ff_cold | extracted core | `signoff run` |
+| PAE, driver included | 30 % or more (stretch 38 %) | 36.45 % | tt | extracted core | `signoff run` |
+| Drain efficiency | none | 44.6 to 46.9 % (46.6 % at tt) | ss_hot to ff_cold | extracted core | `signoff run` (power bench) |
+| Second and third harmonic at the load | none (the board needs a filter) | -18.0 and -38.0 dBc at worst (-20.5 and -40.8 at tt) | ff_cold and ss_hot | extracted core | `signoff run` (power bench) |
+| DC power, all supplies | 220 mW or less | 202.9 mW | tt | extracted core | `signoff run` |
+| Thin switch peak Vds, full power | 1.98 V or less | 1.34 V | ff_cold | extracted core | `signoff run` |
+| Cascode peak Vds, full power | 5.5 V or less | 3.44 V | ff_cold | extracted core | `signoff run` |
+| NOR RF input against either rail, full power | 1.98 V or less (own row; budget 1.88 V) | 1.738 V | ff_hot | extracted core | `signoff run` |
+| rf_drive's low peak, where the NOR switches with the least margin | 0.1 V or less (budget) | -0.090 V | ss_cold | extracted core | `signoff run` |
+| Control range, code 15 over code 1 | 12 dB or more | 13.02 dB | ff_cold | extracted core | `signoff run` |
 | Codes that do not rise | 0 | 0 | every corner | extracted core | `signoff run` |
-| Smallest step between adjacent codes (always 14 to 15) | 0.03 dB or more (own row) | 0.078 dB | ff_cold | extracted core | `signoff run` |
+| Smallest step between adjacent codes (always 14 to 15) | 0.03 dB or more (own row) | 0.077 dB | ff_cold | extracted core | `signoff run` |
 | Same, 6 mismatch samples | 0.03 dB or more | 0.111 to 0.121 dB | ss_cold | extracted core, design before the loop's changes | `signoff sim signoff/belpac.toml control --corner ss_cold --samples 6 -j 2` |
-| A code's last window against the eight periods before it | 0.01 dB or less (own row) | 0.0041 dB | tt | extracted core | `signoff run` |
-| Settling after a code change, to 0.05 dB | none | 1.8 (tt) to 4.4 ns (ff_hot) | every corner | extracted core | `signoff run` (control bench) |
-| Off isolation, code 15 over code 0 | 35 dB or more | 78.4 dB | ss_hot | extracted core | `signoff run` |
-| Sidebands from 50 mVpp at 22.6752 MHz on vdd, one ripple period from 30 ns | -30 dBc or less | -32.58 dBc (-36.84 tt, -36.01 ss_hot, -42.22 ff_cold, -41.42 ff_hot) | ss_cold | extracted core | `signoff run` |
-| Sidebands from the same ripple on vdrain | -30 dBc budget (stretch row, at ss_cold only) | -32.40 dBc | ss_cold | extracted core | `signoff run` |
+| A code's last window against the eight periods before it | 0.01 dB or less (own row) | 0.0057 dB | ss_hot | extracted core | `signoff run` |
+| Settling after a code change, to 0.05 dB | none | 1.8 (ff_hot) to 4.0 ns (ss_hot) | every corner | extracted core | `signoff run` (control bench) |
+| Off isolation, code 15 over code 0 | 35 dB or more | 78.5 dB | ss_hot | extracted core | `signoff run` |
+| Sidebands from 50 mVpp at 22.6752 MHz on vdd, one ripple period from 30 ns | -30 dBc or less | -33.53 dBc (-38.63 tt, -34.57 ss_hot, -43.06 ff_cold, -44.81 ff_hot) | ss_cold | extracted core | `signoff run` |
+| Sidebands from the same ripple on vdrain | -30 dBc budget (stretch row, at ss_cold only) | -33.22 dBc | ss_cold | extracted core | `signoff run` |
 | Self-test misreads, 6 mismatch samples | 0 | 0 | every corner | extracted core | `signoff run` |
-| Self-test margin, 6 mismatch samples | 40 mV or more | 49.2 mV (51.7 mV with a 10 ps step) | ss_hot | extracted core | `signoff run` |
-| Driver stability, least mu 0.1 to 10 GHz, trim and run held at their carrier values | 1 or more | 1.019 | ss_cold | extracted core | `signoff run` |
-| Driver stability, least mu 1.5 to 3.5 GHz in 5 MHz steps | 1.05 or more (own row) | 1.101 | ss_cold | extracted core | `signoff run` |
-| Drain current, code 15 without carrier | 1 mA or less | 22 uA (0.14 uA at tt), the tapers' leakage | ff_hot | extracted core | `signoff run` |
-| Drain current, code 15 without carrier, det_ref at 0 V | 1 mA or less (own row) | 22 uA, the tapers' leakage | ff_hot | extracted core | `signoff run` (idle_noref bench) |
-| Same, det_ref rising 3 to 5 ns after the enables | 1 mA or less (own row) | 0.161 mA, while det_ref settles | ss_cold | extracted core | `signoff run` (idle_lateref bench) |
-| Drain and cascode peaks as the carrier starts with det_ref at 0 V, and after it came late | 6.5 V and 5.5 V or less (own rows) | 4.76 and 3.46 V; 4.88 and 3.53 V | ff_cold and ff_hot | extracted core | `signoff run` (idle_noref, idle_lateref) |
-| Drain peak as the carrier starts | 6.5 V or less | 4.88 V | ff_cold | extracted core | `signoff run` |
-| Thin switch peak Vds as the carrier starts | 1.98 V or less | 1.73 V | tt | extracted core | `signoff run` |
-| Cascode peak Vds as the carrier starts | 5.5 V or less | 3.53 V | ff_cold | extracted core | `signoff run` |
-| rf_drive's highest point as the carrier starts again after a gap | 1.98 V or less (own row; budget 1.88 V) | 1.80 V (2.43 V before the throttled preset) | ff_cold (1.79 V at tt) | extracted core | `signoff run` (idle bench) |
-| vdd less rf_drive's lowest point as the carrier starts again | 1.98 V or less (own row) | 1.70 V | tt | extracted core | `signoff run` (idle bench) |
+| Self-test margin, 6 mismatch samples | 40 mV or more | 46.5 mV | ss_hot | extracted core | `signoff run` |
+| Driver stability, least mu 0.1 to 10 GHz, run held high, at trim's carrier value and with the throttle off | 1 or more | 1.014, throttle off (1.023 at the carrier state) | ss_cold | extracted core | `signoff run` |
+| Driver stability, least mu 1.5 to 3.5 GHz in 5 MHz steps, the same two states | 1.05 or more (own row) | 1.081, throttle off (1.142 at the carrier state) | ss_cold | extracted core | `signoff run` |
+| Drain current, code 15 without carrier | 1 mA or less | 25 uA (3.2 uA at tt), the tapers' leakage | ff_hot | extracted core | `signoff run` |
+| Drain current, code 15 without carrier, det_ref at 0 V | 1 mA or less (own row) | 25 uA, the tapers' leakage | ff_hot | extracted core | `signoff run` (idle_noref bench) |
+| Same, det_ref rising 3 to 5 ns after the enables | 1 mA or less (own row) | 0.163 mA, while det_ref settles | ss_cold | extracted core | `signoff run` (idle_lateref bench) |
+| Drain and cascode peaks as the carrier starts with det_ref at 0 V, and after it came late | 6.5 V and 5.5 V or less (own rows) | 4.40 and 3.09 V; 4.78 and 3.44 V | ff_cold | extracted core | `signoff run` (idle_noref, idle_lateref) |
+| Drain peak as the carrier starts | 6.5 V or less | 4.78 V | ff_cold | extracted core | `signoff run` |
+| Thin switch peak Vds as the carrier starts | 1.98 V or less | 1.72 V | tt | extracted core | `signoff run` |
+| Cascode peak Vds as the carrier starts | 5.5 V or less | 3.44 V | ff_cold | extracted core | `signoff run` |
+| rf_drive's highest point as the carrier starts again after a gap | 1.98 V or less (own row; budget 1.88 V) | 1.77 V | tt (1.77 V at ff_cold) | extracted core | `signoff run` (idle bench) |
+| vdd less rf_drive's lowest point as the carrier starts again | 1.98 V or less (own row) | 1.70 V | ss_cold | extracted core | `signoff run` (idle bench) |
 | Thin switch peak Vds over every code change | 1.88 V or less (100 mV margin) | 1.73 V | tt | extracted core | `signoff run` |
-| Cascode peak Vds over every code change | 5.5 V or less | 3.74 V | ff_cold | extracted core | `signoff run` |
-| Drain peak over every code change | 6.5 V or less | 5.11 V | ff_cold | extracted core | `signoff run` |
-| Output power 41 ns after every supply, reference, enable and the carrier rise together | 17 dBm or more (own row) | 17.75 dBm | ss_hot | extracted core | `signoff run` (startup bench) |
-| NOR RF input once the peak loop has started | 1.98 V or less (own row) | 1.770 V | ff_hot | extracted core | `signoff run` (startup bench) |
-| rf_drive's highest point over the power-up | 1.98 V or less (own row; budget 1.88 V) | 1.86 V (2.21 V before the throttled preset) | ff_cold | extracted core | `signoff run` (startup bench) |
-| rf_drive's highest point through carrier gaps of 2 to 12 ns | 1.98 V or less (own row at ff_cold and ff_hot; budget 1.88 V) | 1.84 V (2.08 V before the freeze) | ff_cold (1.82 V at ff_hot) | extracted core | `signoff run` (gap bench) |
-| Cascode peak Vds through carrier gaps of 2 to 12 ns, each return included | 5.5 V or less (own row at ff_hot and ss_hot) | 5.87 V, missed (open in `signoff/pending`) | ff_hot (5.22 V at ss_hot, 3.57 V ff_cold, 3.41 V tt, 2.74 V ss_cold) | extracted core | `signoff sim signoff/belpac.toml gap --corner C` at each corner, design as built |
-| Drain peak through those gaps | 6.5 V or less (own row at ff_hot and ss_hot) | 7.24 V, missed (6.52 V at ss_hot, also missed) | ff_hot (4.92 V ff_cold, 4.70 V tt, 4.04 V ss_cold) | extracted core | same runs |
-| Thin switch peak Vds through those gaps, the start included | 1.98 V or less (own row at ff_hot and ss_hot) | 1.69 V at ss_hot (1.63 V ff_hot; 1.72 V at tt) | ss_hot | extracted core | same runs |
-| rf_drive's highest point with +3 dBm of input, the start included | 1.98 V or less (own row at ff_cold and ff_hot; budget 1.88 V) | 1.86 V (1.97 V before the wider throttle) | ff_hot (1.81 V at ff_cold) | extracted core | `signoff run` (strong bench) |
+| Cascode peak Vds over every code change | 5.5 V or less | 3.59 V | ff_cold | extracted core | `signoff run` |
+| Drain peak over every code change | 6.5 V or less | 4.95 V | ff_cold | extracted core | `signoff run` |
+| Output power 41 ns after every supply, reference, enable and the carrier rise together | 17 dBm or more (own row) | 17.50 dBm | ss_hot | extracted core | `signoff run` (startup bench) |
+| NOR RF input once the peak loop has started | 1.98 V or less (own row) | 1.744 V | ss_cold | extracted core | `signoff run` (startup bench) |
+| rf_drive's highest point over the power-up | 1.98 V or less (own row; budget 1.88 V) | 1.82 V | ff_cold | extracted core | `signoff run` (startup bench) |
+| rf_drive's highest point through carrier gaps of 2 to 12 ns | 1.98 V or less (own row at ff_cold and ff_hot; budget 1.88 V) | 1.86 V | ff_cold (1.80 V at ff_hot) | extracted core | `signoff run` (gap bench) |
+| Cascode peak Vds through carrier gaps of 2 to 12 ns, each return included | 5.5 V or less (own row at ff_cold, ff_hot and ss_hot) | 3.46 V | ff_cold (3.17 V at ff_hot, 2.66 V at ss_hot) | extracted core | `signoff run` (gap bench) |
+| Drain peak through those gaps | 6.5 V or less (own row, same corners) | 4.81 V | ff_cold (4.37 V at ff_hot, 3.84 V at ss_hot) | extracted core | `signoff run` (gap bench) |
+| Thin switch peak Vds through those gaps, the start included | 1.98 V or less (own row, same corners) | 1.69 V | ss_hot (1.68 V at ff_cold, 1.62 V at ff_hot) | extracted core | `signoff run` (gap bench) |
+| rf_drive's rest without a carrier over the trip point of an enabled unit's gate chain | 10 mV or more (own row) | 13.2 mV | ss_cold (33.5 mV tt, 24.3 ss_hot, 45.6 ff_cold, 66.5 ff_hot) | driver and one enable cell, schematic | `signoff run` (nortrip bench) |
+| rf_drive's highest point with +3 dBm of input, the start included | 1.98 V or less (own row at ff_cold and ff_hot; budget 1.88 V) | 1.82 V | ff_hot (1.73 V at ff_cold) | extracted core | `signoff run` (strong bench) |
 | rf_drive's top settled with +3 dBm of input | 1.88 V or less (own row) | 1.82 V | ff_hot | extracted core | `signoff run` (strong bench) |
-| Full power with -3 dBm of input, read once settled | 17 dBm or more (own row at ss_hot and ss_cold) | 17.53 dBm (17.88 at ss_cold) | ss_hot | extracted core | `signoff run` (weak bench) |
-| Change of that power over 20 ns at the end of the run | 0.01 dB or less (own rows, +3 and -3 dBm) | 0.0016 dB | ss_hot | extracted core | `signoff run` (weak bench) |
-| Carrier detector (run) turn-on, available power | -7 dBm or lower (own row at ff_hot) | -7.52 dBm (-8.90 tt, -10.02 ss_hot, -10.30 ss_cold, -7.75 ff_cold) | ff_hot | driver schematic with its input match and the enable cells | `signoff run` (threshold bench) |
-| Carrier detector hysteresis | 1 dB or more (own row at ff_hot) | 2.09 dB (3.0 to 4.0 dB elsewhere) | ff_hot | same | `signoff run` (threshold bench) |
-| Freeze detector turn-on under run's turn-on | 0 dB or more (own row at ff_hot) | 1.50 dB | ff_hot | same | `signoff run` (threshold bench) |
-| Peak loop, overshoot after det_ref steps down 100 mV at 60 ns | 30 % or less (own row) | 21.1 % (12.8 % before the wider throttle) | ff_cold | extracted core | `signoff run` (loopstep bench) |
-| Peak loop, settling to 10 % of that step | 25 ns or less (own row) | 24.7 ns | ss_hot | extracted core | `signoff run` (loopstep bench) |
+| Full power with -3 dBm of input, read once settled | 17 dBm or more (own row at ss_hot and ss_cold) | 17.50 dBm (18.15 at ss_cold) | ss_hot | extracted core | `signoff run` (weak bench) |
+| Change of that power over 20 ns at the end of the run | 0.01 dB or less (own rows, +3 and -3 dBm) | 0.0054 dB | ss_cold (-3 dBm) | extracted core | `signoff run` (weak bench) |
+| Carrier detector (run) turn-on, available power | -7 dBm or lower (own row at ff_hot) | -7.49 dBm (-8.90 tt, -9.92 ss_hot, -10.16 ss_cold, -7.76 ff_cold) | ff_hot | driver schematic with its input match and the enable cells | `signoff run` (threshold bench) |
+| Carrier detector hysteresis | 1 dB or more (own row at ff_hot) | 2.54 dB (3.1 to 4.1 dB elsewhere) | ff_hot | same | `signoff run` (threshold bench) |
+| Freeze detector turn-on under run's turn-on | 0 dB or more (own row at ff_hot) | 1.53 dB | ff_hot | same | `signoff run` (threshold bench) |
+| Peak loop, overshoot after det_ref steps down 100 mV at 60 ns | 30 % or less (own row) | 19.1 % | ff_cold | extracted core | `signoff run` (loopstep bench) |
+| Peak loop, settling to 10 % of that step | 25 ns or less (own row) | 21.1 ns | ss_cold | extracted core | `signoff run` (loopstep bench) |
 | vcas, code 15 | none (the block description says near 2.5 V) | 1.90 (ff_hot) to 2.28 V (ss_cold), 2.11 V at tt | every corner | extracted core | `signoff run` (power bench) |
-| vcas ripple at full power | 50 mV budget | 51 to 88 mVpp | ss_hot to ff_cold | extracted core | `signoff run` (power bench) |
-| Model against transistors, largest error over codes 1 to 15 | 0.7 dB or less | 0.41 dB (code 1) | tt | model and extracted core | `signoff run` (model bench) |
+| vcas ripple at full power | 50 mV budget | 48 to 86 mVpp | ss_hot to ff_cold | extracted core | `signoff run` (power bench) |
+| Model against transistors, largest error over codes 1 to 15 | 0.7 dB or less | 0.37 dB (code 1) | tt | model and extracted core | `signoff run` (model bench) |
 | Model against transistors, other corners | none (only tt is compared by the specification) | 0.46 to 1.18 dB | ff_cold to ff_hot | model and extracted core, design before the loop's changes | `make model_corners` |
 | Failed checks of the sequencer bench | 0 | 0 | | RTL in Icarus, with the model | `signoff run` (seqbench) |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus | `signoff run` (seqbench) |
@@ -120,8 +121,9 @@ turn-off, and run's decay after a carrier stops (6 to 10 ns budget).
 
 The rows on the NOR input, the drain current without carrier (with det_ref present, absent
 and late), the stress and rf_drive's peak as the carrier
-starts and over the code changes, the smallest step, the settled codes, the fine stability
-sweep, the start-up and the peak loop are the project's own rows in `signoff/belpac.toml`.
+starts, through gaps and over the code changes, rf_drive's rest, the smallest step, the
+settled codes, the fine stability sweep, the start-up and the peak loop are the project's
+own rows in `signoff/belpac.toml`.
 The off isolation is high because the netlists hold no substrate or package coupling. vcas
 sits near 2.1 V rather than the 2.5 V of the specification's block description because it
 also sets the middle node of an off or starting unit, and with vcas at 2.36 V that node
@@ -247,14 +249,16 @@ rebuilds and runs against the row that must catch it.
 
 | Fault | Slip | Configuration and check | Figure under the fault |
 |---|---|---|---|
-| fault_circuit_model | The enable cell's last pull-up given its width per finger (10.5 um for 42 um), in the schematic and the layout alike | `signoff/belpac.toml`, pout_full | 12.07 dBm at ss_cold, 13.35 at ss_hot, 16.77 at tt (missed at three corners) |
-| fault_circuit | The driver's gate termination typed 10 um long for 1 um (1.45 kohm for 145 ohm) | `signoff/belpac.toml`, driver_stability | mu 0.873 at ss_hot (1.02 to 1.04 at the other corners) |
+| fault_circuit_model | The enable cell's last pull-up given its width per finger (10.5 um for 42 um), in the schematic and the layout alike | `signoff/belpac.toml`, pout_full | 11.41 dBm at ss_cold, 12.82 at ss_hot, 16.35 at tt (missed at three corners) |
+| fault_circuit | The driver's gate termination typed 10 um long for 1 um (1.45 kohm for 145 ohm) | `signoff/belpac.toml`, driver_stability | mu 0.837 at ss_cold, 0.925 ff_cold, 0.966 tt, 0.976 ss_hot (1.015 at ff_hot), with the throttle off |
 | fault_layout | The enable lines of branches 1 and 2 swapped in the layout script | `signoff/belpac_switch_array.toml`, lvs | en1 and en2 each reach the other branch's gates |
 | fault_logic | The sequencer releases det_rst at the edge that sets the branch's enable, one clock early | `signoff/belpac.toml`, sequencer_bench | 211 failed checks |
 
-The figures under the faults come from the faults check of the CI run's whole sign-off
-runs, which catches all four. fault_circuit takes mu under 1 at ss_hot only, so it is
-caught at one corner of five.
+The figures under the faults come from the faults check (`signoff run signoff/belpac.toml
+--only faults` on the design as built, and fault_layout from the CI run's drawn-core
+configuration), which catches all four. fault_circuit takes mu under 1 at four corners of
+five, with the throttle off; at the loop's carrier state under 0 dBm the throttle holds the
+driver's gain so low that it leaves mu unchanged.
 
 fault_circuit_model also moves the model. The model bench, run once at tt on a copy of
 the project with the patch applied (`signoff sim signoff/belpac.toml model --corner tt`
@@ -289,19 +293,19 @@ the corners enter only through the characterised parameters.
 
 | Corner | Largest error | Worst code | Unit on-resistance | Unit saturation current | Code 15, model / transistors |
 |---|---|---|---|---|---|
-| tt | 0.29 dB | 3 | 23.50 ohm | 23.40 mA | 18.79 / 18.89 dBm |
+| tt | 0.37 dB | 1 | 22.17 ohm | 24.89 mA | 18.80 / 18.74 dBm |
 | ss_hot | 0.79 dB | 1 | 34.79 ohm | 15.25 mA | 17.77 / 17.56 dBm |
 | ss_cold | 1.06 dB | 1 | 26.53 ohm | 18.96 mA | 18.18 / 18.07 dBm |
 | ff_cold | 0.46 dB | 1 | 16.30 ohm | 34.09 mA | 19.53 / 19.97 dBm |
 | ff_hot | 1.18 dB | 1 | 26.18 ohm | 21.46 mA | 19.07 / 19.21 dBm |
 
 The tt row is the model bench of the CI run's `signoff run`, and the others come from
-`make model_corners` (`signoff sim signoff/belpac.toml model --corner CORNER`) on the same
-design. The specification compares the model at tt only. At the other corners the error is
-largest at the lowest codes: the model reads 0.8 to 1.1 dB low at code 1 at the slow
-corners and 0.5 to 1.2 dB high at the fast ones, where only one or two units are on and
-the current limit holds, so the two constants set at tt do not follow the corners there.
-At full code every corner is within 0.44 dB. The module's default parameters are the tt
+`make model_corners` (`signoff sim signoff/belpac.toml model --corner CORNER`) on the design
+before the drive loop's changes, which was not rerun. The specification compares the model
+at tt only. At the other corners the error is largest at the lowest codes: the model reads
+0.8 to 1.1 dB low at code 1 at the slow corners and 0.5 to 1.2 dB high at the fast ones,
+where only one or two units are on and the current limit holds, so the two constants set
+at tt do not follow the corners there. At full code every corner is within 0.44 dB. The module's default parameters are the tt
 figures of the CI run's model bench. The datasheet tables every code at every corner.
 
 ## Sequencer
@@ -326,21 +330,23 @@ a period of some microseconds, has not been checked by a run.
 
 ## Crossings
 
-The tables below come from designs before the drive loop's range (the freeze through short
-gaps, the wider throttle and the new zero and integrator), except where a run names the design
-as built. `make crossings` was not rerun on the design as built. Its configuration now also
-holds the gap, strong, weak and threshold benches with their rows.
+`make crossings` was not rerun whole on the design as built. Its configuration now also
+holds the gap, strong, weak, threshold and gap-stress rows.
 
-On the design as built, the loop-step bench was run at the fifteen crossings
-(`signoff sim crossings/belpac_crossings.toml loopstep --corner C --samples 0`) and the ripple
-bench at sf_cold_low:
+On the design as built, the loop-step, ripple and gap benches were run at the fifteen
+crossings (`signoff sim crossings/belpac_crossings.toml BENCH --corner C --samples 0`), and
+every row of theirs is met there:
 
 | Row | Limit | Worst over the fifteen crossings | Where |
 | --- | --- | --- | --- |
-| loop_overshoot | max 30 % | 24.0 % | fs_cold_high |
-| loop_settle | max 25 ns | 34.82 ns (missed) | fs_hot_low |
-| loop_follows | max -40 mV | -37.37 mV (missed; -61.10 mV at sf_hot_high, which missed before) | fs_hot_low |
-| ripple_sidebands | max -30 dBc | -29.97 dBc (missed; -29.71 dBc before) | sf_cold_low |
+| loop_overshoot | max 30 % | 25.4 % | ss_cold_split_reverse |
+| loop_settle | max 25 ns | 21.6 ns | ss_rc_low |
+| loop_follows | max -40 mV | -62.6 mV | ss_rc_low |
+| ripple_sidebands | max -30 dBc | -31.15 dBc (-32.69 dBc at sf_cold_low) | fs_cold_low |
+| gap_vds_cascode | max 5.5 V | 3.47 V | sf_cold_high |
+
+The other benches have no figures at the crossings on this design (open in
+`signoff/pending`). The rest of this section is the record of the earlier designs.
 
 `make crossings CROSSING_JOBS=8` ran every block's shortest bench once at fifteen crossings
 of process, temperature and supplies, without mismatch samples (`crossings/README.md` lists
@@ -353,19 +359,19 @@ minutes on eight cores:
 
 - The vdd sidebands at sf_cold_low, -29.71 dBc against -30 dBc. The design before the
   preset gives -29.28 dBc there in the same window from 30 ns; its -35.13 dBc came from the
-  window at 12 ns, during its start. Open in `signoff/pending`.
+  window at 12 ns, during its start.
 - The loop's settling at fs_hot_low, 34.68 ns against 25 ns (25.42 ns before): an
-  overdamped step there, whose slow tail crosses the 10 % band late. Open.
+  overdamped step there, whose slow tail crosses the 10 % band late.
 - The loop following det_ref at sf_hot_high (-31.06 mV) and fs_hot_low (-34.12 mV) against
   -40 mV: the step at 35 ns came during the start. With the step at 60 ns, below, only
-  sf_hot_high stays open, where the throttle runs out.
+  sf_hot_high stayed missed, where the throttle ran out.
 
 The vdrain sidebands that missed at ss_cold_high and ss_cold_split_reverse before now read
 -35.72 and -32.96 dBc: the window from 12 ns had counted the loop's start as ripple. The
 NOR's input under the full carrier is at most 1.776 V (sf_hot_high), full power at least
 17.63 dBm (ss_rc_low). The idle drain current is in mA.
 
-Rerun on the design as built, with the waiting throttle: the loop-step bench at the fifteen
+Rerun on the design with the waiting throttle M30, before the NOR replica: the loop-step bench at the fifteen
 crossings (`signoff sim crossings/belpac_crossings.toml loopstep --corner C --samples 0`,
 step at 60 ns), and, in trial runs of `signoff sim` on copies of the idle and start-up decks
 with the same driver netlist, rf_drive's peak at every carrier start.
