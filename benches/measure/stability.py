@@ -109,5 +109,6 @@ def main():
         print(f"stability: least {figure} in the {state}")
         wrdata.emit(figure, value)
 
+
 if __name__ == "__main__":
     wrdata.main(main)
