@@ -89,10 +89,19 @@ Ports
        det_ref at about 0.95 V/V. Needed in every mode, normal mode too, within 5 % (1.9
        to 2.1 V). It may rise after vdd and the enables: until it does, and whenever it
        is absent, the loop throttles the driver and no switch turns on without a carrier.
+       It feeds the loop's level divider, R6 and R7 (48.5 squares of res_high_po to vss,
+       16.5 kohm at tt, 14.0 to 19.2 kohm over the corners), so it draws 121 uA at tt and
+       104 (ss_hot) to 143 uA (ff_cold) at 2.0 V. The self-test threshold rises by as much
+       as det_ref falls, and the loop's level falls with it, so drive det_ref from a source
+       of 35 ohm or less, which holds it within 5 mV at 143 uA; a resistive divider is too
+       weak. The currents are from an operating point of the whole amplifier at each
+       corner (the idle bench's deck, run once for this table, not in CI), where the divider
+       is det_ref's whole DC load.
    * - vref
      - in
      - 2.08 V
      - Replica gate of the detector. The self-test threshold is vref minus det_ref (80 mV).
+       It draws no DC current (the same operating points).
    * - det_rst, cmp_clk
      - in
      - vdd logic
@@ -486,8 +495,14 @@ because the loop holds a lone branch's drive (`signoff sim` of a copy of the sel
 with the carrier at -3 dBm).
 
 Power-up order: vdd, vdrain and the bias first, then det_ref, the enables and the carrier
-in any order. The loop's power-on delay (39 kohm and 0.2 pF) holds it throttled while vdd
-rises; the start-up bench raises every supply in 5 ns, and slower ramps were not run. With det_ref at 0 V or rising after the enables the drain draws at most
+in any order. Full power needs vcas, which the 20 uA on ibias charges into the 204 pF vcas
+MIM: 204 pF times vcas's 1.92 to 2.29 V over the corners (start-up bench), over 20 uA, is
+20 to 23 us, so the output reaches full power only some 20 us after vbias and ibias are
+applied. The start-up bench raises vdd, vdrain, the references, the enables and the carrier
+together in 5 ns with the bias rail and its current already on and vcas settled, and reads
+the output 41 ns later; a bias rail that rises with the rest, and slower ramps, were not
+run. The loop's power-on delay (39 kohm and 0.2 pF) holds it throttled while vdd rises.
+With det_ref at 0 V or rising after the enables the drain draws at most
 0.16 mA with no carrier (idle_noref and idle_lateref benches, own rows at 1 mA), because
 rf_drive rests above the NOR's trip point without a carrier.
 

@@ -493,3 +493,8 @@ come from those runs, Q7 to Q11 from a reading of the plan's fixes. No limit was
      - medium
      - rf_drive rests on a NOR replica above the chain's trip point; no shift; thin throttle.
      - gap, nortrip benches; rows gap_vds_cascode, gap_drain_peak, rest_over_trip
+   * - Q13
+     - The documents gave full power 41 ns after power-up, and det_ref as a gate.
+     - low
+     - Full power comes some 20 us after the bias rail; det_ref draws up to 143 uA.
+     - datasheet ports, power-up order

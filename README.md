@@ -89,7 +89,7 @@ turn-off, and run's decay after a carrier stops (6 to 10 ns budget).
 | Thin switch peak Vds over every code change | 1.88 V or less (100 mV margin) | 1.73 V | tt | extracted core | `signoff run` |
 | Cascode peak Vds over every code change | 5.5 V or less | 3.59 V | ff_cold | extracted core | `signoff run` |
 | Drain peak over every code change | 6.5 V or less | 4.95 V | ff_cold | extracted core | `signoff run` |
-| Output power 41 ns after every supply, reference, enable and the carrier rise together | 17 dBm or more (own row) | 17.50 dBm | ss_hot | extracted core | `signoff run` (startup bench) |
+| Output power 41 ns after vdd, vdrain, the references, the enables and the carrier rise together, with the bias rail and its 20 uA already on (full power comes some 20 us after the bias rail: datasheet, power-up order) | 17 dBm or more (own row) | 17.50 dBm | ss_hot | extracted core | `signoff run` (startup bench) |
 | NOR RF input once the peak loop has started | 1.98 V or less (own row) | 1.744 V | ss_cold | extracted core | `signoff run` (startup bench) |
 | rf_drive's highest point over the power-up | 1.98 V or less (own row; budget 1.88 V) | 1.82 V | ff_cold | extracted core | `signoff run` (startup bench) |
 | rf_drive's highest point through carrier gaps of 2 to 12 ns | 1.98 V or less (own row at ff_cold and ff_hot; budget 1.88 V) | 1.86 V | ff_cold (1.80 V at ff_hot) | extracted core | `signoff run` (gap bench) |
@@ -465,8 +465,8 @@ clean build. These targets run once, outside CI, and their figures are recorded 
 | drain | inout | 0 to 6.5 V | Common cascode drain, to the load network |
 | en[3:0] | in | vdd logic | Branch enables, active high (code 15 is full power) |
 | ibias | in | 20 uA | Bias stack current, from the bias rail |
-| det_ref | in | 2.0 V | Detector gate bias, and the reference of the driver's peak loop, so it is needed in every mode |
-| vref | in | 2.08 V | Detector replica gate (the self-test threshold is vref minus det_ref, 80 mV) |
+| det_ref | in | 2.0 V, 104 to 143 uA | Detector gate bias, and the reference of the driver's peak loop, so it is needed in every mode. It feeds the loop's level divider (R6 and R7, 14.0 to 19.2 kohm to vss), so drive it from a source of 35 ohm or less: 5 mV at 143 uA, and the self-test threshold rises by as much as det_ref falls (operating point at each corner, datasheet, ports) |
+| vref | in | 2.08 V, no DC current | Detector replica gate (the self-test threshold is vref minus det_ref, 80 mV) |
 | det_rst, cmp_clk | in | vdd logic | Detector reset and comparator clock |
 | cmp_out | out | vdd logic | Comparator decision, high for a branch that passes |
 | vdd | supply | 1.62 to 1.98 V | Driver, the enable cells' NOR gates, detector and comparator |
