@@ -116,8 +116,8 @@ turn-off, and run's decay after a carrier stops (6 to 10 ns budget).
 | Setup and hold slack at 50 MHz, 5 % derate | 0 ns or more | 1.60 and 0.77 ns slow, 3.18 and 0.21 ns fast | ss_100C_1v60, ff_n40C_1v95 | routed netlist | `signoff run` (flow) |
 | Wrong bits of the pass vector, code 1011, sequencer acting | 0 | 0 (the vector reads 1011 at each corner) | every corner | extracted core with the RTL | `signoff run` (sequence bench) |
 | Held-off branch after branch 3 at the least test clock, 5 MHz | 40 mV or more | 73.5 mV (77.8 mV at ff_hot) | ss_hot | extracted core, nominal devices, design before the loop's changes | `make minimum_clock` |
-| CI wall time | 30 minutes aimed | 25.5 minutes (31.5 minutes in a second CI run of the same design, with only documents changed) | | | `bash .ci/run` from a clean clone, empty HOME, 8 cores |
-| CPU time of the whole CI run | 180 CPU minutes (150 aimed) | 154.3 CPU minutes (186.1 in that second run, over the limit) | | | same run |
+| CI wall time | 30 minutes aimed | 29.5 minutes | | | `bash .ci/run` from a clean clone, empty HOME, 8 cores, on the design as built |
+| CPU time of the whole CI run | 180 CPU minutes (150 aimed) | 168.6 CPU minutes (over the 150 aimed) | | | same run |
 
 The rows on the NOR input, the drain current without carrier (with det_ref present, absent
 and late), the stress and rf_drive's peak as the carrier
@@ -160,36 +160,37 @@ changed) gave no misread and 47.3 mV least margin.
 The same CI run, from `make bench_times` (`doc/bench_times.py` on the run's folder). ngspice
 runs on one thread, so a run's time from its command file to its last log is its CPU time.
 A run that waited for a core reads long, so the column adds up to more than the benches used.
-The whole CI run took 154.3 CPU minutes (`/usr/bin/time`), which also holds the planted
-faults' reruns (about 3.5 minutes of wall time on 8 cores), the drawn core's configuration,
-the builds and the unit tests.
+The whole CI run took 168.6 CPU minutes (`/usr/bin/time`), which also holds the planted
+faults' reruns (350 s of wall time on 8 cores), the drawn core's configuration (its power
+bench 12.2 CPU minutes, the same tool on its folder), the builds and the unit tests.
 
 | Bench | Runs | Seconds a run | CPU minutes |
 |---|---|---|---|
-| selftest | 30 | 79.5 | 39.7 |
-| control | 5 | 157.7 | 13.2 |
-| sequence | 5 | 144.7 | 12.1 |
-| ripple | 5 | 115.4 | 9.6 |
-| stability | 5 | 74.2 | 6.2 |
-| loopstep | 5 | 68.7 | 5.7 |
-| power | 5 | 55.4 | 4.6 |
-| idle_noref | 5 | 52.8 | 4.4 |
-| idle_lateref | 5 | 52.0 | 4.3 |
-| idle | 5 | 50.8 | 4.2 |
-| threshold | 5 | 49.4 | 4.1 |
-| startup | 5 | 48.5 | 4.0 |
-| gap | 2 | 115.5 | 3.9 |
-| codestep | 5 | 33.6 | 2.8 |
-| weak | 2 | 76.6 | 2.6 |
-| model | 1 | 142.6 | 2.4 |
-| flow | 1 | 104.9 | 1.8 |
-| strong | 2 | 51.0 | 1.7 |
-| ripple_vdrain | 1 | 98.0 | 1.6 |
+| selftest | 30 | 76.0 | 38.0 |
+| sequence | 5 | 180.6 | 15.1 |
+| control | 5 | 153.1 | 12.8 |
+| stability | 5 | 105.5 | 8.8 |
+| ripple | 5 | 102.9 | 8.6 |
+| loopstep | 5 | 76.1 | 6.3 |
+| gap | 3 | 121.6 | 6.1 |
+| power | 5 | 61.2 | 5.1 |
+| idle | 5 | 53.2 | 4.4 |
+| threshold | 5 | 52.9 | 4.4 |
+| idle_noref | 5 | 47.4 | 4.0 |
+| idle_lateref | 5 | 46.6 | 3.9 |
+| startup | 5 | 40.1 | 3.3 |
+| codestep | 5 | 39.6 | 3.3 |
+| weak | 2 | 88.0 | 2.9 |
+| model | 1 | 146.5 | 2.4 |
+| nortrip | 5 | 24.7 | 2.1 |
+| flow | 1 | 108.7 | 1.8 |
+| ripple_vdrain | 1 | 106.6 | 1.8 |
+| strong | 2 | 52.9 | 1.8 |
 | seqbench | 1 | 0.1 | 0.0 |
-| total | 100 | | 128.9 |
+| total | 106 | | 136.8 |
 
-signoff runs a bench only at the corners that its rows name, so the gap and strong benches
-run at ff_cold and ff_hot, the weak bench at ss_hot and ss_cold, and ripple_vdrain at
+signoff runs a bench only at the corners that its rows name, so the gap bench
+runs at ff_cold, ff_hot and ss_hot, the strong bench at ff_cold and ff_hot, the weak bench at ss_hot and ss_cold, and ripple_vdrain at
 ss_cold. The self-test takes a 20 ps step and the control bench an 8 ps step, and the
 loop-step, start-up, gap, weak and strong benches a 4 ps step. Each was run against the
 smaller step at the corners that bind, with the same decisions. The self-test's enabled
