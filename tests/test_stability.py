@@ -106,23 +106,23 @@ def run_states(monkeypatch, tmp_path, held, off):
         write_state(tmp_path, f"stability{tag}_fine.txt", "stability_fine_unilateral.txt", fine)
 
 
-def test_main_prints_the_figure(monkeypatch, tmp_path, capsys):
-    # carrier state S22 0.2 and 0.25 (mu 5 and 4), throttle off 0.5 and 0.4 (mu 2 and 2.5)
-    run_states(monkeypatch, tmp_path, (0.2, 0.25), (0.5, 0.4))
+@pytest.mark.parametrize(
+    "held, off, state",
+    [
+        # carrier state S22 0.2 and 0.25 (mu 5 and 4), throttle off 0.5 and 0.4 (mu 2 and 2.5)
+        ((0.2, 0.25), (0.5, 0.4), "throttle off"),
+        # the same values swapped, so the carrier state is the worse
+        ((0.5, 0.4), (0.2, 0.25), "carrier state"),
+    ],
+)
+def test_main_takes_the_worse_state_in_either_order(monkeypatch, tmp_path, capsys, held, off, state):
+    run_states(monkeypatch, tmp_path, held, off)
     stability.main()
     out = capsys.readouterr().out
     assert "mu_min = 2\n" in out
     assert "mu_fine_min = 2.5\n" in out
-
-
-def test_main_takes_the_worse_state_in_either_order(monkeypatch, tmp_path, capsys):
-    # the carrier state worse this time: mu 2 and 2.5 held, 5 and 4 with the throttle off
-    run_states(monkeypatch, tmp_path, (0.5, 0.4), (0.2, 0.25))
-    stability.main()
-    out = capsys.readouterr().out
-    assert "mu_min = 2\n" in out
-    assert "mu_fine_min = 2.5\n" in out
-    assert "least mu_min in the carrier state" in out
+    assert f"least mu_min in the {state}" in out
+    assert f"least mu_fine_min in the {state}" in out
 
 
 def test_main_without_fine_sweep_fails(monkeypatch, tmp_path):
@@ -213,9 +213,7 @@ def test_run_low_under_the_carrier_fails():
 
 
 def test_main_without_run_log_fails(monkeypatch, tmp_path):
-    held_run(monkeypatch, tmp_path)
+    run_states(monkeypatch, tmp_path, (0.2, 0.25), (0.5, 0.4))
     (tmp_path / "run.log").unlink()
-    for name in ("stability_unilateral.txt", "stability_fine_unilateral.txt"):
-        (tmp_path / name.replace("_unilateral", "")).write_text(open(os.path.join(CASES, name)).read())
     with pytest.raises(MeasureError):
         stability.main()
